@@ -1,0 +1,34 @@
+bandgap output noise
+xdut vdd 0 vref bandgap
+vsup vdd 0 {vdd} ac 1
+
+* resistor body noise
+* The kit models the res_xhigh_po body as a behavioural resistor, which ngspice
+* makes a noiseless B source. Each string gets the thermal noise of its body
+* back from a plain resistor held at 0 V, whose current is copied across the
+* string, so no DC current is added. The injector keeps the kit's body tempco,
+* which ngspice drops from the behavioural body itself.
+.param xhigh_width = 2.85 unit_length = 28 trim_length = 22
+.func xhigh_body(length) {sw_sky130_fd_pr__res_xhigh_po_rs*(length-0.0592)/(xhigh_width-0.056+2*sw_polycd)}
+.model xhigh_body_noise r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25
+
+.subckt body_noise a b rbody=1
+rbody tap 0 xhigh_body_noise r={rbody}
+vsense tap 0 0
+fcopy a b vsense 1
+.ends body_noise
+
+xbody_r2a xdut.va 0 body_noise rbody={12*xhigh_body(unit_length)+xhigh_body(trim_length)}
+xbody_r2b xdut.vb 0 body_noise rbody={12*xhigh_body(unit_length)+xhigh_body(trim_length)}
+xbody_r3 xdut.vb xdut.ve2 body_noise rbody={2*xhigh_body(unit_length)}
+xbody_r4a xdut.vtop vref body_noise rbody={2*xhigh_body(unit_length)}
+xbody_r4b vref 0 body_noise rbody={5*xhigh_body(unit_length)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(vref) vsup dec 20 10 1meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,15 @@
+bandgap supply rejection
+xdut vdd 0 vref bandgap
+vsup vdd 0 {vdd} ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10 100meg
+let vref_re = real(v(vref))
+let vref_im = imag(v(vref))
+let vdd_re = real(v(vdd))
+let vdd_im = imag(v(vdd))
+wrdata psrr.txt vref_re vref_im vdd_re vdd_im
+.endc
+.end

@@ -1,0 +1,56 @@
+import math
+import os
+import sys
+
+
+def fail(message):
+    sys.exit(f"{os.path.basename(sys.argv[0])}: {message}")
+
+
+def read_table(name, columns):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    path = os.path.join(folder, name)
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+
+    if not lines or lines[0] != columns:
+        fail(f"{path}: expected the columns {' '.join(columns)}")
+    table = [[] for _ in columns]
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            fail(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
+        for column, field in zip(table, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                fail(f"{path}:{number}: '{field}' is not a number")
+            if not math.isfinite(value):
+                fail(f"{path}:{number}: '{field}' is not finite")
+            column.append(value)
+    if not table[0]:
+        fail(f"{path}: no data rows")
+    return table
+
+
+def check_sweep(values, start, stop, step):
+    # endpoints are matched to a millionth of the span, as ngspice accumulates its steps
+    tolerance = 1e-6 * (stop - start)
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        fail("the sweep is not increasing")
+    if abs(values[0] - start) > tolerance or abs(values[-1] - stop) > tolerance:
+        fail(f"the sweep runs from {values[0]:g} to {values[-1]:g}, not {start:g} to {stop:g}")
+    widest = max(later - earlier for earlier, later in zip(values, values[1:]))
+    if widest > step + tolerance:
+        fail(f"a sweep step of {widest:g} is wider than {step:g}")
+
+
+def spot_row(frequencies, target):
+    for row, frequency in enumerate(frequencies):
+        if abs(frequency / target - 1) <= 1e-3:
+            return row
+    fail(f"no point at {target:g} Hz")

@@ -1,0 +1,72 @@
+import math
+import re
+
+import pytest
+
+from conftest import ROOT, run_ngspice, run_post
+
+BOLTZMANN = 1.380649e-23
+
+
+def run_bench(folder, bench, cell, header=""):
+    title, body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
+    (folder / "cells.spice").write_text(cell)
+    return run_ngspice(folder, f"{title}\n{header}.temp 27\n.param vdd=1.8\n.include cells.spice\n{body}")
+
+
+def printed(text, name):
+    match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    assert match, text
+    return float(match.group(1))
+
+
+def divider(top, bottom, extra=""):
+    return f".subckt bandgap vdd vss vref\nrtop vdd vref {top}\nrbottom vref vss {bottom}\n{extra}.ends\n"
+
+
+def test_temp_deck(tmp_path):
+    run_bench(tmp_path, "temp", divider("1k tc1=1e-3", "1k"))
+    tc_ppm = printed(run_post("temp", tmp_path).stdout, "tc_ppm")
+
+    # vref = 1.8 / (2 + a (T - 27)), its mean taken as the integral over -40 to 125 C
+    a = 1e-3
+    high, low = 1.8 / (2 - 67 * a), 1.8 / (2 + 98 * a)
+    mean = 1.8 / (165 * a) * math.log((2 + 98 * a) / (2 - 67 * a))
+    assert tc_ppm == pytest.approx((high - low) / mean / 165 * 1e6, rel=2e-3)
+
+
+def test_line_deck(tmp_path):
+    run_bench(tmp_path, "line", divider("3k", "1k"))
+    assert printed(run_post("line", tmp_path).stdout, "line_sens") == pytest.approx(250.0, rel=1e-4)
+
+
+def test_psrr_deck(tmp_path):
+    capacitance = 10e-9
+    run_bench(tmp_path, "psrr", divider("99k", "1k", f"cbottom vref vss {capacitance}\n"))
+    psrr_1k = printed(run_post("psrr", tmp_path).stdout, "psrr_1k")
+
+    bottom = 1 / (1 / 1e3 + 2j * math.pi * 1e3 * capacitance)
+    assert psrr_1k == pytest.approx(-20 * math.log10(abs(bottom / (99e3 + bottom))), abs=0.01)
+
+
+def test_supply_deck(tmp_path):
+    log = run_bench(tmp_path, "supply", divider("60k", "30k"))
+    assert printed(log, "idd") == pytest.approx(20.0, rel=1e-6)
+
+
+def test_mc_deck(tmp_path):
+    log = run_bench(tmp_path, "mc", divider("3k", "1k"))
+    assert printed(log, "vref") == pytest.approx(0.45, rel=1e-6)
+
+
+def test_noise_deck(tmp_path, library):
+    # the injectors of r4a and r4b drive vref, whose only load is a 100 kohm resistor
+    cell = (".subckt bandgap vdd vss vref\nroutput vref vss 100k\n"
+            + "".join(f"r{net} {net} vss 1k\n" for net in ["va", "vb", "ve2", "vtop"]) + ".ends\n")
+    run_bench(tmp_path, "noise", cell, f".lib {library} tt\n")
+    vn_10k = printed(run_post("noise", tmp_path).stdout, "vn_10k")
+
+    segment = 2000 * (28 - 0.0592) / (2.85 - 0.056) * (1 + 2 * (-2.47e-3) + 4 * 2.7e-6)
+    load = 100e3
+    density = 4 * BOLTZMANN * 300.15 * load * (1 + load / (2 * segment) + load / (5 * segment))
+    assert vn_10k == pytest.approx(math.sqrt(density) * 1e9, rel=0.005)

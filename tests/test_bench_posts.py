@@ -1,0 +1,192 @@
+import math
+import re
+
+import pytest
+
+from conftest import run_post
+
+BOLTZMANN = 1.380649e-23
+
+
+def write_table(folder, name, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def figure(result, name):
+    assert result.returncode == 0, result.stderr
+    match = re.fullmatch(rf"{name} = (\S+)\n", result.stdout)
+    assert match, result.stdout
+    return float(match.group(1))
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def grid(start, stop, step):
+    count = round((stop - start) / step)
+    return [start + step * index for index in range(count + 1)]
+
+
+# temp
+
+TEMP_HEADER = ["temp-sweep", "v(vref)"]
+
+
+def test_temp_box_tempco_by_hand(tmp_path):
+    temperatures = grid(-40, 125, 5)
+    vref = [0.5 + 1e-4 * (t + 40) for t in temperatures]
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, zip(temperatures, vref))
+
+    # 16.5 mV over 165 C about a mean of 508.25 mV
+    assert figure(run_post("temp", tmp_path), "tc_ppm") == pytest.approx(196.754, rel=1e-5)
+
+
+def test_temp_extremes_in_either_order(tmp_path):
+    temperatures = grid(-40, 125, 5)
+    bowed = [0.44 + 2e-7 * (t - 20) ** 2 for t in temperatures]
+    results = []
+    for vref in (bowed, bowed[::-1]):
+        write_table(tmp_path, "temp.txt", TEMP_HEADER, zip(temperatures, vref))
+        results.append(figure(run_post("temp", tmp_path), "tc_ppm"))
+
+    spread = 2e-7 * (105 ** 2 - 0)
+    expected = spread / (sum(bowed) / len(bowed)) / 165 * 1e6
+    assert results[0] == pytest.approx(expected, rel=1e-6)
+    assert results[1] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("temperatures", [
+    grid(-39.9, 125, 5.0) + [125.0],
+    grid(-40, 120, 5) + [124.9],
+    [-40.0, -35.0, -29.9, -25.0] + grid(-20, 125, 5),
+], ids=["starts_late", "stops_early", "wide_step"])
+def test_temp_sweep_just_short(tmp_path, temperatures):
+    temperatures = sorted(set(temperatures))
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, [(t, 0.44) for t in temperatures])
+    assert_fails(run_post("temp", tmp_path))
+
+
+def test_temp_rejects_dead_reference(tmp_path):
+    temperatures = grid(-40, 125, 5)
+    vref = [0.44] * len(temperatures)
+    vref[10] = 0.0
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, zip(temperatures, vref))
+    assert_fails(run_post("temp", tmp_path))
+
+
+# line
+
+LINE_HEADER = ["v-sweep", "v(vref)"]
+
+
+@pytest.mark.parametrize("slope", [2e-3, -2e-3], ids=["rising", "falling"])
+def test_line_sensitivity_by_hand(tmp_path, slope):
+    supplies = grid(1.62, 1.98, 0.01)
+    write_table(tmp_path, "line.txt", LINE_HEADER, [(v, 0.44 + slope * (v - 1.62)) for v in supplies])
+    assert figure(run_post("line", tmp_path), "line_sens") == pytest.approx(2.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("supplies", [
+    grid(1.63, 1.98, 0.01),
+    grid(1.62, 1.97, 0.01),
+    [1.62, 1.641] + grid(1.65, 1.98, 0.01),
+], ids=["starts_late", "stops_early", "wide_step"])
+def test_line_sweep_just_short(tmp_path, supplies):
+    write_table(tmp_path, "line.txt", LINE_HEADER, [(v, 0.44) for v in supplies])
+    assert_fails(run_post("line", tmp_path))
+
+
+# psrr
+
+PSRR_HEADER = ["frequency", "vref_re", "vref_im", "vdd_re", "vdd_im"]
+
+
+def test_psrr_at_1k_by_hand(tmp_path):
+    rows = [(100.0, 1e-3, 0.0, 1.0, 0.0), (1e3, 6e-3, 8e-3, 0.5, 0.0), (1e4, 0.5, 0.0, 1.0, 0.0)]
+    write_table(tmp_path, "psrr.txt", PSRR_HEADER, rows)
+
+    # |vref/vdd| = 0.01/0.5
+    assert figure(run_post("psrr", tmp_path), "psrr_1k") == pytest.approx(33.9794, abs=1e-4)
+
+
+@pytest.mark.parametrize("frequency, passes", [(1000.9, True), (1001.1, False), (999.1, True), (998.9, False)])
+def test_psrr_spot_frequency(tmp_path, frequency, passes):
+    write_table(tmp_path, "psrr.txt", PSRR_HEADER, [(frequency, 0.01, 0.0, 1.0, 0.0)])
+    result = run_post("psrr", tmp_path)
+    if passes:
+        assert figure(result, "psrr_1k") == pytest.approx(40.0)
+    else:
+        assert_fails(result)
+
+
+@pytest.mark.parametrize("row", [(1e3, 0.0, 0.0, 1.0, 0.0), (1e3, 0.01, 0.0, 0.0, 0.0)],
+                         ids=["no_output", "no_supply"])
+def test_psrr_rejects_missing_transfer(tmp_path, row):
+    write_table(tmp_path, "psrr.txt", PSRR_HEADER, [row])
+    assert_fails(run_post("psrr", tmp_path))
+
+
+# noise
+
+NOISE_HEADER = ["frequency", "onoise_spectrum"]
+
+
+def test_noise_in_nanovolts(tmp_path):
+    # 4kTR of 1 Mohm at 27 C
+    density = math.sqrt(4 * BOLTZMANN * 300.15 * 1e6)
+    write_table(tmp_path, "noise.txt", NOISE_HEADER, [(1e3, 1e-6), (1e4, density), (1e5, 1e-9)])
+    assert figure(run_post("noise", tmp_path), "vn_10k") == pytest.approx(128.748, abs=0.001)
+
+
+@pytest.mark.parametrize("frequency, passes", [(10009.0, True), (10011.0, False), (9991.0, True), (9989.0, False)])
+def test_noise_spot_frequency(tmp_path, frequency, passes):
+    write_table(tmp_path, "noise.txt", NOISE_HEADER, [(frequency, 2.5e-8)])
+    result = run_post("noise", tmp_path)
+    if passes:
+        assert figure(result, "vn_10k") == pytest.approx(25.0)
+    else:
+        assert_fails(result)
+
+
+def test_noise_rejects_zero_density(tmp_path):
+    write_table(tmp_path, "noise.txt", NOISE_HEADER, [(1e4, 0.0)])
+    assert_fails(run_post("noise", tmp_path))
+
+
+# broken input, for every script
+
+BENCHES = {
+    "temp": ("temp.txt", TEMP_HEADER, [(t, 0.44) for t in grid(-40, 125, 5)]),
+    "line": ("line.txt", LINE_HEADER, [(v, 0.44) for v in grid(1.62, 1.98, 0.01)]),
+    "psrr": ("psrr.txt", PSRR_HEADER, [(1e3, 0.01, 0.0, 1.0, 0.0)]),
+    "noise": ("noise.txt", NOISE_HEADER, [(1e4, 2.5e-8)]),
+}
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_missing_file(tmp_path, bench):
+    assert_fails(run_post(bench, tmp_path))
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("damage", ["header", "field", "nan", "short_row", "empty"])
+def test_garbled_file(tmp_path, bench, damage):
+    name, header, rows = BENCHES[bench]
+    write_table(tmp_path, name, header, rows)
+    lines = (tmp_path / name).read_text().splitlines()
+    if damage == "header":
+        lines[0] = "x" + lines[0].lstrip()
+    elif damage == "field":
+        lines[1] = lines[1].replace("e", "x", 1)
+    elif damage == "nan":
+        fields = lines[1].split()
+        lines[1] = " ".join(fields[:-1] + ["nan"])
+    elif damage == "short_row":
+        lines[1] = " ".join(lines[1].split()[:-1])
+    else:
+        lines = lines[:1]
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    assert_fails(run_post(bench, tmp_path))
