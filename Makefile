@@ -25,13 +25,15 @@ figures: layout
 pytest:
 	python3 -m pytest -q tests
 
+# pending is printed whatever the verdict, then the verdict decides
 signoff: layout
-	signoff run signoff/bandgap.toml
+	@status=0; signoff run signoff/bandgap.toml || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
-test: pytest signoff pending
+test: pytest signoff
 
 clean:
 	rm -rf build
