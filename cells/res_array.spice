@@ -8,7 +8,7 @@ xr2a_3 r2a_2 r2a_3 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2a_4 r2a_3 r2a_4 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2a_5 r2a_4 r2a_5 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2a_6 r2a_5 r2a_6 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
-xr2a_trim r2a_6 r2a_7 vss sky130_fd_pr__res_xhigh_po_2p85 l=26.5
+xr2a_trim r2a_6 r2a_7 vss sky130_fd_pr__res_xhigh_po_2p85 l=19.5
 xr2a_7 r2a_7 r2a_8 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2a_8 r2a_8 r2a_9 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2a_9 r2a_9 r2a_10 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
@@ -23,7 +23,7 @@ xr2b_3 r2b_2 r2b_3 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2b_4 r2b_3 r2b_4 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2b_5 r2b_4 r2b_5 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2b_6 r2b_5 r2b_6 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
-xr2b_trim r2b_6 r2b_7 vss sky130_fd_pr__res_xhigh_po_2p85 l=26.5
+xr2b_trim r2b_6 r2b_7 vss sky130_fd_pr__res_xhigh_po_2p85 l=19.5
 xr2b_7 r2b_7 r2b_8 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2b_8 r2b_8 r2b_9 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
 xr2b_9 r2b_9 r2b_10 vss sky130_fd_pr__res_xhigh_po_2p85 l=28
