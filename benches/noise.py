@@ -1,5 +1,6 @@
-from wrdata import fail, read_table, spot_row
+from wrdata import check_operating_point, fail, read_table, spot_row
 
+check_operating_point()
 frequency, spectrum = read_table("noise.txt", ["frequency", "onoise_spectrum"])
 row = spot_row(frequency, 1e4)
 

@@ -8,7 +8,7 @@ vsup vdd 0 {vdd} ac 1
 * back from a plain resistor held at 0 V, whose current is copied across the
 * string, so no DC current is added. The injector keeps the kit's body tempco,
 * which ngspice drops from the behavioural body itself.
-.param xhigh_width = 2.85 unit_length = 28 trim_length = 22
+.param xhigh_width = 2.85 unit_length = 28 trim_length = 19.5
 .func xhigh_body(length) {sw_sky130_fd_pr__res_xhigh_po_rs*(length-0.0592)/(xhigh_width-0.056+2*sw_polycd)}
 .model xhigh_body_noise r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25
 
@@ -25,8 +25,17 @@ xbody_r4a xdut.vtop vref body_noise rbody={2*xhigh_body(unit_length)}
 xbody_r4b vref 0 body_noise rbody={5*xhigh_body(unit_length)}
 
 .control
+op
+let point = 0
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let ve2 = v(xdut.ve2)
+let vtop = v(xdut.vtop)
+setscale point
 set wr_singlescale
 set wr_vecnames
+wrdata operating.txt vref vdd va vb ve2 vtop
+
 noise v(vref) vsup dec 20 10 1meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

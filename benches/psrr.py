@@ -1,7 +1,8 @@
 import math
 
-from wrdata import fail, read_table, spot_row
+from wrdata import check_operating_point, fail, read_table, spot_row
 
+check_operating_point()
 frequency, vref_re, vref_im, vdd_re, vdd_im = read_table(
     "psrr.txt", ["frequency", "vref_re", "vref_im", "vdd_re", "vdd_im"])
 row = spot_row(frequency, 1e3)

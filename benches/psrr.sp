@@ -3,8 +3,17 @@ xdut vdd 0 vref bandgap
 vsup vdd 0 {vdd} ac 1
 
 .control
+op
+let point = 0
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let ve2 = v(xdut.ve2)
+let vtop = v(xdut.vtop)
+setscale point
 set wr_singlescale
 set wr_vecnames
+wrdata operating.txt vref vdd va vb ve2 vtop
+
 ac dec 20 10 100meg
 let vref_re = real(v(vref))
 let vref_im = imag(v(vref))

@@ -54,3 +54,17 @@ def spot_row(frequencies, target):
         if abs(frequency / target - 1) <= 1e-3:
             return row
     fail(f"no point at {target:g} Hz")
+
+
+def check_rails(supplies, nets):
+    # a solved net more than 0.1 V outside the rails is a numerical artefact, not a design point
+    for row, supply in enumerate(supplies):
+        for name, values in nets.items():
+            if not -0.1 <= values[row] <= supply + 0.1:
+                fail(f"{name} is {values[row]:g} V with a supply of {supply:g} V (row {row + 1})")
+
+
+def check_operating_point():
+    _, vref, vdd, va, vb, ve2, vtop = read_table(
+        "operating.txt", ["point", "vref", "vdd", "va", "vb", "ve2", "vtop"])
+    check_rails(vdd, {"vref": vref, "va": va, "vb": vb, "ve2": ve2, "vtop": vtop})

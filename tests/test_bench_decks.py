@@ -20,8 +20,11 @@ def printed(text, name):
     return float(match.group(1))
 
 
+INNER = "".join(f"r{net} {net} vss 1k\n" for net in ["va", "vb", "ve2", "vtop"])
+
+
 def divider(top, bottom, extra=""):
-    return f".subckt bandgap vdd vss vref\nrtop vdd vref {top}\nrbottom vref vss {bottom}\n{extra}.ends\n"
+    return f".subckt bandgap vdd vss vref\nrtop vdd vref {top}\nrbottom vref vss {bottom}\n{INNER}{extra}.ends\n"
 
 
 def test_temp_deck(tmp_path):
@@ -61,8 +64,7 @@ def test_mc_deck(tmp_path):
 
 def test_noise_deck(tmp_path, library):
     # the injectors of r4a and r4b drive vref, whose only load is a 100 kohm resistor
-    cell = (".subckt bandgap vdd vss vref\nroutput vref vss 100k\n"
-            + "".join(f"r{net} {net} vss 1k\n" for net in ["va", "vb", "ve2", "vtop"]) + ".ends\n")
+    cell = f".subckt bandgap vdd vss vref\nroutput vref vss 100k\n{INNER}.ends\n"
     run_bench(tmp_path, "noise", cell, f".lib {library} tt\n")
     vn_10k = printed(run_post("noise", tmp_path).stdout, "vn_10k")
 

@@ -32,13 +32,25 @@ def grid(start, stop, step):
 
 # temp
 
-TEMP_HEADER = ["temp-sweep", "v(vref)"]
+TEMP_HEADER = ["temperature", "vref", "vdd", "va", "vb", "ve2", "vtop"]
+LINE_HEADER = ["supply", "vref", "vdd", "va", "vb", "ve2", "vtop"]
+OPERATING_HEADER = ["point", "vref", "vdd", "va", "vb", "ve2", "vtop"]
+
+
+def nets(sweep, vref, vdd=1.8):
+    # inner nets at their tt, 27 C values
+    return [(point, reference, vdd, 0.70, 0.70, 0.62, 0.67) for point, reference in zip(sweep, vref)]
+
+
+def write_operating(folder, **changes):
+    row = dict(zip(OPERATING_HEADER, (0.0, 0.478, 1.8, 0.70, 0.70, 0.62, 0.67)), **changes)
+    write_table(folder, "operating.txt", OPERATING_HEADER, [row.values()])
 
 
 def test_temp_box_tempco_by_hand(tmp_path):
     temperatures = grid(-40, 125, 5)
     vref = [0.5 + 1e-4 * (t + 40) for t in temperatures]
-    write_table(tmp_path, "temp.txt", TEMP_HEADER, zip(temperatures, vref))
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, vref))
 
     # 16.5 mV over 165 C about a mean of 508.25 mV
     assert figure(run_post("temp", tmp_path), "tc_ppm") == pytest.approx(196.754, rel=1e-5)
@@ -49,7 +61,7 @@ def test_temp_extremes_in_either_order(tmp_path):
     bowed = [0.44 + 2e-7 * (t - 20) ** 2 for t in temperatures]
     results = []
     for vref in (bowed, bowed[::-1]):
-        write_table(tmp_path, "temp.txt", TEMP_HEADER, zip(temperatures, vref))
+        write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, vref))
         results.append(figure(run_post("temp", tmp_path), "tc_ppm"))
 
     spread = 2e-7 * (105 ** 2 - 0)
@@ -65,7 +77,7 @@ def test_temp_extremes_in_either_order(tmp_path):
 ], ids=["starts_late", "stops_early", "wide_step"])
 def test_temp_sweep_just_short(tmp_path, temperatures):
     temperatures = sorted(set(temperatures))
-    write_table(tmp_path, "temp.txt", TEMP_HEADER, [(t, 0.44) for t in temperatures])
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, [0.44] * len(temperatures)))
     assert_fails(run_post("temp", tmp_path))
 
 
@@ -73,29 +85,27 @@ def test_temp_rejects_dead_reference(tmp_path):
     temperatures = grid(-40, 125, 5)
     vref = [0.44] * len(temperatures)
     vref[10] = 0.0
-    write_table(tmp_path, "temp.txt", TEMP_HEADER, zip(temperatures, vref))
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, vref))
     assert_fails(run_post("temp", tmp_path))
 
 
 # line
 
-LINE_HEADER = ["v-sweep", "v(vref)"]
-
-
 @pytest.mark.parametrize("slope", [2e-3, -2e-3], ids=["rising", "falling"])
 def test_line_sensitivity_by_hand(tmp_path, slope):
     supplies = grid(1.62, 1.98, 0.01)
-    write_table(tmp_path, "line.txt", LINE_HEADER, [(v, 0.44 + slope * (v - 1.62)) for v in supplies])
+    vref = [0.44 + slope * (v - 1.62) for v in supplies]
+    write_table(tmp_path, "line.txt", LINE_HEADER, nets(supplies, vref))
     assert figure(run_post("line", tmp_path), "line_sens") == pytest.approx(2.0, rel=1e-5)
 
 
 @pytest.mark.parametrize("supplies", [
     grid(1.63, 1.98, 0.01),
     grid(1.62, 1.97, 0.01),
-    [1.62, 1.641] + grid(1.65, 1.98, 0.01),
+    [1.62, 1.64, 1.661] + grid(1.68, 1.98, 0.02),
 ], ids=["starts_late", "stops_early", "wide_step"])
 def test_line_sweep_just_short(tmp_path, supplies):
-    write_table(tmp_path, "line.txt", LINE_HEADER, [(v, 0.44) for v in supplies])
+    write_table(tmp_path, "line.txt", LINE_HEADER, nets(supplies, [0.44] * len(supplies)))
     assert_fails(run_post("line", tmp_path))
 
 
@@ -105,6 +115,7 @@ PSRR_HEADER = ["frequency", "vref_re", "vref_im", "vdd_re", "vdd_im"]
 
 
 def test_psrr_at_1k_by_hand(tmp_path):
+    write_operating(tmp_path)
     rows = [(100.0, 1e-3, 0.0, 1.0, 0.0), (1e3, 6e-3, 8e-3, 0.5, 0.0), (1e4, 0.5, 0.0, 1.0, 0.0)]
     write_table(tmp_path, "psrr.txt", PSRR_HEADER, rows)
 
@@ -114,6 +125,7 @@ def test_psrr_at_1k_by_hand(tmp_path):
 
 @pytest.mark.parametrize("frequency, passes", [(1000.9, True), (1001.1, False), (999.1, True), (998.9, False)])
 def test_psrr_spot_frequency(tmp_path, frequency, passes):
+    write_operating(tmp_path)
     write_table(tmp_path, "psrr.txt", PSRR_HEADER, [(frequency, 0.01, 0.0, 1.0, 0.0)])
     result = run_post("psrr", tmp_path)
     if passes:
@@ -125,6 +137,7 @@ def test_psrr_spot_frequency(tmp_path, frequency, passes):
 @pytest.mark.parametrize("row", [(1e3, 0.0, 0.0, 1.0, 0.0), (1e3, 0.01, 0.0, 0.0, 0.0)],
                          ids=["no_output", "no_supply"])
 def test_psrr_rejects_missing_transfer(tmp_path, row):
+    write_operating(tmp_path)
     write_table(tmp_path, "psrr.txt", PSRR_HEADER, [row])
     assert_fails(run_post("psrr", tmp_path))
 
@@ -135,6 +148,7 @@ NOISE_HEADER = ["frequency", "onoise_spectrum"]
 
 
 def test_noise_in_nanovolts(tmp_path):
+    write_operating(tmp_path)
     # 4kTR of 1 Mohm at 27 C
     density = math.sqrt(4 * BOLTZMANN * 300.15 * 1e6)
     write_table(tmp_path, "noise.txt", NOISE_HEADER, [(1e3, 1e-6), (1e4, density), (1e5, 1e-9)])
@@ -143,6 +157,7 @@ def test_noise_in_nanovolts(tmp_path):
 
 @pytest.mark.parametrize("frequency, passes", [(10009.0, True), (10011.0, False), (9991.0, True), (9989.0, False)])
 def test_noise_spot_frequency(tmp_path, frequency, passes):
+    write_operating(tmp_path)
     write_table(tmp_path, "noise.txt", NOISE_HEADER, [(frequency, 2.5e-8)])
     result = run_post("noise", tmp_path)
     if passes:
@@ -152,6 +167,7 @@ def test_noise_spot_frequency(tmp_path, frequency, passes):
 
 
 def test_noise_rejects_zero_density(tmp_path):
+    write_operating(tmp_path)
     write_table(tmp_path, "noise.txt", NOISE_HEADER, [(1e4, 0.0)])
     assert_fails(run_post("noise", tmp_path))
 
@@ -159,8 +175,8 @@ def test_noise_rejects_zero_density(tmp_path):
 # broken input, for every script
 
 BENCHES = {
-    "temp": ("temp.txt", TEMP_HEADER, [(t, 0.44) for t in grid(-40, 125, 5)]),
-    "line": ("line.txt", LINE_HEADER, [(v, 0.44) for v in grid(1.62, 1.98, 0.01)]),
+    "temp": ("temp.txt", TEMP_HEADER, nets(grid(-40, 125, 5), [0.44] * 34)),
+    "line": ("line.txt", LINE_HEADER, nets(grid(1.62, 1.98, 0.01), [0.44] * 37)),
     "psrr": ("psrr.txt", PSRR_HEADER, [(1e3, 0.01, 0.0, 1.0, 0.0)]),
     "noise": ("noise.txt", NOISE_HEADER, [(1e4, 2.5e-8)]),
 }
@@ -168,6 +184,14 @@ BENCHES = {
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_missing_file(tmp_path, bench):
+    write_operating(tmp_path)
+    assert_fails(run_post(bench, tmp_path))
+
+
+@pytest.mark.parametrize("bench", ["psrr", "noise"])
+def test_missing_operating_point(tmp_path, bench):
+    name, header, rows = BENCHES[bench]
+    write_table(tmp_path, name, header, rows)
     assert_fails(run_post(bench, tmp_path))
 
 
@@ -175,6 +199,7 @@ def test_missing_file(tmp_path, bench):
 @pytest.mark.parametrize("damage", ["header", "field", "nan", "short_row", "empty"])
 def test_garbled_file(tmp_path, bench, damage):
     name, header, rows = BENCHES[bench]
+    write_operating(tmp_path)
     write_table(tmp_path, name, header, rows)
     lines = (tmp_path / name).read_text().splitlines()
     if damage == "header":
@@ -190,3 +215,42 @@ def test_garbled_file(tmp_path, bench, damage):
         lines = lines[:1]
     (tmp_path / name).write_text("\n".join(lines) + "\n")
     assert_fails(run_post(bench, tmp_path))
+
+
+# nets outside the rails
+
+@pytest.mark.parametrize("voltage, passes", [(1.89, True), (1.91, False), (-0.09, True), (-0.11, False)])
+def test_temp_rails(tmp_path, voltage, passes):
+    rows = nets(grid(-40, 125, 5), [0.44] * 34)
+    rows[20] = rows[20][:4] + (voltage,) + rows[20][5:]
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, rows)
+    result = run_post("temp", tmp_path)
+    if passes:
+        assert figure(result, "tc_ppm") == 0.0
+    else:
+        assert_fails(result)
+
+
+@pytest.mark.parametrize("voltage, passes", [(1.71, True), (1.73, False)])
+def test_line_rails_follow_the_supply(tmp_path, voltage, passes):
+    # the supply is 1.62 V in the first row
+    rows = nets(grid(1.62, 1.98, 0.01), [0.44] * 37)
+    rows = [(supply, vref, supply, *rest) for supply, vref, _, *rest in rows]
+    rows[0] = rows[0][:6] + (voltage,)
+    write_table(tmp_path, "line.txt", LINE_HEADER, rows)
+    result = run_post("line", tmp_path)
+    if passes:
+        assert figure(result, "line_sens") == 0.0
+    else:
+        assert_fails(result)
+
+
+@pytest.mark.parametrize("bench", ["psrr", "noise"])
+@pytest.mark.parametrize("voltage, passes", [(1.89, True), (1.91, False), (-0.09, True), (-0.11, False)])
+def test_operating_point_rails(tmp_path, bench, voltage, passes):
+    name, header, rows = BENCHES[bench]
+    write_table(tmp_path, name, header, rows)
+    write_operating(tmp_path, ve2=voltage)
+    result = run_post(bench, tmp_path)
+    assert (result.returncode == 0) == passes
+    assert bool(result.stdout) == passes

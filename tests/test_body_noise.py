@@ -22,7 +22,7 @@ def body(length, width=2.85, temperature=25.0):
 
 def injector():
     lines = DECK.read_text().splitlines()
-    start = lines.index(".param xhigh_width = 2.85 unit_length = 28 trim_length = 22")
+    start = next(index for index, line in enumerate(lines) if line.startswith(".param xhigh_width"))
     end = lines.index(".ends body_noise")
     return "\n".join(lines[start:end + 1])
 
@@ -82,21 +82,49 @@ print noise4.onoise_spectrum
         assert current_density / expected == pytest.approx(1, rel=0.01)
 
 
-def test_injectors_follow_the_sizing():
-    sizing = json.loads((ROOT / "design/bandgap_hand.json").read_text())["resistor"]
+def deck_strings():
     text = DECK.read_text()
-    assert f".param xhigh_width = {sizing['width']:g} unit_length = {sizing['unit_length']:g} " \
-           f"trim_length = {sizing['trim_length']:g}" in text
-
+    lengths = dict(re.findall(r"(\w+_length) = (\S+)", text))
     pattern = re.compile(r"^xbody_(\w+) (\S+) (\S+) body_noise "
                          r"rbody=\{(\d+)\*xhigh_body\(unit_length\)(\+xhigh_body\(trim_length\))?\}$",
                          re.MULTILINE)
-    found = {name: (first, second, int(units), bool(trim))
-             for name, first, second, units, trim in pattern.findall(text)}
+    strings = {}
+    for name, first, second, units, trim in pattern.findall(text):
+        segments = [float(lengths["unit_length"])] * int(units)
+        if trim:
+            segments.append(float(lengths["trim_length"]))
+        strings[name] = ({first, second}, sorted(segments))
+    return strings
+
+
+def test_injectors_follow_the_sizing():
+    sizing = json.loads((ROOT / "design/bandgap_hand.json").read_text())["resistor"]
+    assert f".param xhigh_width = {sizing['width']:g} " in DECK.read_text()
 
     def net(name):
         return {"vss": "0", "vref": "vref"}.get(name, f"xdut.{name}")
 
-    expected = {name: (net(string["from"]), net(string["to"]), string["units"], string["trim"])
-                for name, string in sizing["strings"].items()}
-    assert found == expected
+    expected = {}
+    for name, string in sizing["strings"].items():
+        segments = [sizing["unit_length"]] * string["units"] + [sizing["trim_length"]] * string["trim"]
+        expected[name] = ({net(string["from"]), net(string["to"])}, sorted(segments))
+    assert deck_strings() == expected
+
+
+def test_injectors_follow_the_netlist():
+    # each string of res_array is a chain, so its ends are the nets that occur once
+    netlist = (ROOT / "cells/res_array.spice").read_text()
+    segments = re.findall(r"^xr(\w+?)_\w+ (\S+) (\S+) vss sky130_fd_pr__res_xhigh_po_2p85 l=(\S+)$",
+                          netlist, re.MULTILINE)
+    strings = {}
+    for name, first, second, length in segments:
+        nets, lengths = strings.setdefault(f"r{name}", ([], []))
+        nets += [first, second]
+        lengths.append(float(length))
+
+    def net(name):
+        return {"vss": "0", "vref": "vref"}.get(name, f"xdut.{name}")
+
+    found = {name: ({net(node) for node in nets if nets.count(node) == 1}, sorted(lengths))
+             for name, (nets, lengths) in strings.items()}
+    assert found == deck_strings()
