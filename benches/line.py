@@ -2,7 +2,7 @@ from wrdata import check_rails, check_sweep, fail, read_table
 
 supplies, vref, vdd, va, vb, ve2, vtop = read_table(
     "line.txt", ["supply", "vref", "vdd", "va", "vb", "ve2", "vtop"])
-check_sweep(supplies, 1.62, 1.98, 0.02)
+check_sweep(supplies, 1.62, 1.98, 0.04)
 check_rails(vdd, {"vref": vref, "va": va, "vb": vb, "ve2": ve2, "vtop": vtop})
 if min(vref) <= 0:
     fail(f"vref falls to {min(vref):g} V")

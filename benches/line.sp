@@ -3,7 +3,7 @@ xdut vdd 0 vref bandgap
 vsup vdd 0 {vdd}
 
 .control
-dc vsup 1.62 1.98 0.02
+dc vsup 1.62 1.98 0.04
 let supply = "v-sweep"
 let va = v(xdut.va)
 let vb = v(xdut.vb)

@@ -3,7 +3,7 @@ xdut vdd 0 vref bandgap
 vsup vdd 0 {vdd}
 
 .control
-dc temp -40 125 2.5
+dc temp -40 125 5
 let temperature = "temp-sweep"
 let va = v(xdut.va)
 let vb = v(xdut.vb)

@@ -102,7 +102,7 @@ def test_line_sensitivity_by_hand(tmp_path, slope):
 @pytest.mark.parametrize("supplies", [
     grid(1.63, 1.98, 0.01),
     grid(1.62, 1.97, 0.01),
-    [1.62, 1.64, 1.661] + grid(1.68, 1.98, 0.02),
+    [1.62, 1.66, 1.701] + grid(1.74, 1.98, 0.04),
 ], ids=["starts_late", "stops_early", "wide_step"])
 def test_line_sweep_just_short(tmp_path, supplies):
     write_table(tmp_path, "line.txt", LINE_HEADER, nets(supplies, [0.44] * len(supplies)))
