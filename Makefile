@@ -4,7 +4,7 @@ BENCHES := temp noise supply line psrr loop startup mc
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout figures test pytest signoff pending clean
+.PHONY: all layout figures hand test pytest signoff pending clean
 
 all: layout figures
 
@@ -21,6 +21,10 @@ figures: layout
 	    || { tail -20 build/figures/$$bench.txt; echo "make: bench $$bench failed"; exit 1; }; \
 	  echo "== $$bench"; grep -E '^[A-Za-z_0-9.]+ *= *[-+0-9.eE]+' build/figures/$$bench.txt; \
 	done
+
+# hand-sizing runs of design/runs, two ngspice runs at a time
+hand:
+	python3 design/runs/hand.py --jobs 2
 
 pytest:
 	python3 -m pytest -q tests
