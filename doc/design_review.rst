@@ -25,7 +25,7 @@ The architecture was reviewed before any design work by reviewers who had only t
    * - R3
      - K taken from dVEB/dT at a constant 2 µA gave 72 to 91 ppm/°C, because Iq rises 2.6 times over temperature.
      - blocks tempco row
-     - K is set along Iq(T). R2 is 12 units and a 26.5 µm trim segment, the optimum of a closed-loop trim sweep over seven corners.
+     - K is set along Iq(T). R2 is 12 units and a 19.5 µm trim segment. ngspice drops the body tempco of res_xhigh_po, so its optimum (26.5 µm) differs from the one with the model card's tc1 (near 12 µm), and the trim sits between them.
      - temp bench at every corner (signoff row tempco). The zero-TC ratio test of kaygap is not built yet.
    * - R4
      - drop_voff moved the predicted σ by only 4 to 42 %, inside a ±35 % bound, and compare read predictions that the patch did not rebuild.
