@@ -22,7 +22,7 @@ CI runs `bash .ci/run`, which installs what it uses and runs `make test`.
 | Path | Contents |
 |---|---|
 | cells/ | schematics: bandgap, pnp_array, res_array |
-| design/ | hand sizing (bandgap_hand.json), read by the layout generators |
+| design/ | hand sizing (bandgap_hand.json), read by the layout generators, and the ngspice runs behind the hand calculation (design/runs/, run by `make hand`) |
 | layout/ | Magic Tcl generators and their batch runner |
 | lef/ | LEF abstracts written by Magic through `make layout`; signoff's rebuilt check compares them with fresh ones |
 | benches/ | ngspice testbenches and their post scripts |
