@@ -82,24 +82,25 @@ Chosen values
      - eq. (1) with Iq near 2 µA gives 41.1 kΩ, and 2 units is the nearest
        whole count
    * - R2a, R2b
-     - 12 units + 26.5 µm trim, 260.10 kΩ each
-     - trim segment of 19.016 kΩ (``devices.sp``), length from the
-       closed-loop trim sweep (``bandgap_trim.sp``)
+     - 12 units + 19.5 µm trim, 255.09 kΩ each
+     - trim segment of 14.006 kΩ (``devices.sp``), length set between the
+       optima of the two resistor views (``bandgap_trim.sp``,
+       ``bandgap_card.sp``), see `Resistor temperature coefficient`_
    * - K = R2/R3
-     - 6.473
+     - 6.349
      - ratio of the two rows above
    * - R4a, R4b
      - 2 and 5 units, R4 = 140.63 kΩ, k = 5/7
-     - eq. (4) puts the top of R4 at 0.669 V, inside the range of VEB1 over
+     - eq. (4) puts the top of R4 at 0.676 V, inside the range of VEB1 over
        temperature, 0.509 to 0.818 V at 2 µA (``devices.sp``)
    * - mirror unit
      - pfet_01v8_lvt W4 L20 at 0.6 µA
      - VSG 0.829 V at tt, 27 °C and 1.020 V at sf, −40 °C (``devices.sp``)
    * - M1, M2, M3
      - 8 units each
-     - eq. (3) gives I = 4.757 µA, or 0.595 µA a unit
+     - eq. (3) gives I = 4.810 µA, or 0.601 µA a unit
    * - M4
-     - 4 units, 2.38 µA
+     - 4 units, 2.40 µA
      - eq. (6)
    * - amplifier load
      - 3 + 3 mirror units
@@ -111,7 +112,7 @@ Chosen values
      - 0.3 µA a unit, VGS 0.381 V, gm/ID 24.7 /V (``devices.sp``)
    * - tail
      - 3 × nfet_01v8 W10 L2 from a 2-unit diode fed by M4
-     - eq. (6) gives 3.57 µA, with VGS of 0.559 V at 1.2 µA a unit
+     - eq. (6) gives 3.61 µA, with VGS of 0.559 V at 1.2 µA a unit
        (``devices.sp``)
    * - compensation
      - 6 × pfet_01v8_lvt W20 L20 gate capacitors from vg to vdd
@@ -182,11 +183,12 @@ the hand calculation reads. The mirror unit is at 0.6 µA with its drain at
 
 The resistor unit reads 20.088, 20.090 and 20.075 kΩ at −40, 27 and 125 °C.
 The body of res_xhigh_po is a behavioural element in ngspice, and the tc1 of
-its model card does not take effect, so only the heads move with temperature.
-Iq therefore rises as T alone, from 1.61 to 2.75 µA over the range
-(``core_ideal.sp``), while the branch current of (3) stays between 4.74 and
-4.76 µA (``core_ideal.sp``) and the supply current between 20.45 and
-20.56 µA at −40, 27 and 125 °C (``bandgap_op.sp``).
+its model card does not take effect, so only the heads move with temperature
+(see `Resistor temperature coefficient`_). Iq therefore rises as T alone,
+from 1.61 to 2.75 µA over the range (``core_ideal.sp``), while the branch
+current of (3) stays between 4.79 and 4.81 µA (``core_ideal.sp``) and the
+supply current between 20.70 and 20.78 µA at −40, 27 and 125 °C
+(``bandgap_op.sp``).
 
 Trim of R2
 ----------
@@ -196,7 +198,8 @@ The trim length sets K. It was chosen from box tempco sweeps over −40 to
 A and B equal with a gain of 1e5 and ideal 1 µA/V mirrors, so it shows the
 curvature floor of the core alone. The closed loop (``bandgap_trim.sp``) adds
 the drain-voltage difference of the mirrors and the amplifier's systematic
-offset.
+offset. The closed loop is also run with the resistor tempco of the model
+card (``bandgap_card.sp``), which ngspice otherwise drops.
 
 .. list-table::
    :header-rows: 1
@@ -205,70 +208,133 @@ offset.
      - K
      - Ideal core (ppm/°C)
      - Ideal core, top of R4 at 27 °C (V)
-     - Closed loop (ppm/°C)
+     - Closed loop, ngspice (ppm/°C)
+     - Closed loop, card tempco (ppm/°C)
    * - 12
      - 6.22
      - 45.4
      - 0.6846
      -
+     - 10.7
    * - 16
      - 6.29
      - 33.4
      - 0.6801
-     -
+     - 45.1
+     - 20.9
+   * - 19.5
+     - 6.35
+     - 24.3
+     - 0.6763
+     - 34.5
+     - 33.7
    * - 20
      - 6.36
      - 23.1
      - 0.6757
+     -
      -
    * - 22
      - 6.39
      - 19.0
      - 0.6736
      - 27.7
+     - 43.5
    * - 24
      - 6.43
      - 23.0
      - 0.6715
      - 22.8
+     -
    * - 26
      - 6.46
      -
      -
      - 18.3
+     -
    * - 26.5
      - 6.47
      - 28.7
      - 0.6689
      - 17.9
+     - 61.0
    * - 28
      - 6.50
      - 32.4
      - 0.6673
      - 20.9
+     -
    * - 30
      - 6.54
      -
      -
      - 25.2
+     -
    * - 32
      - 6.57
      - 43.5
      - 0.6632
      -
+     -
 
 K is R2/R3 of the ideal core at 27 °C. For 26 and 30 µm, which only the closed
-loop ran, it is scaled from the segment resistances of ``devices.sp`` (0.716
-kΩ per µm of trim). The ideal core has its optimum near 22 µm. The closed loop
-has its optimum near 26.5 µm, about 4 µm or 1 % in K higher, and 26.5 µm is
-the committed length. Near either optimum, 2 µm of trim (0.5 % in K) moves the
-tempco by about 4 ppm/°C.
+loop ran, the driver scales it from the segment resistances of ``devices.sp``
+(0.716 kΩ per µm of trim). The ideal core has its optimum near 22 µm. The
+closed loop as ngspice simulates the kit has its optimum near 26.5 µm, about
+4 µm or 1 % in K higher, and with the card's resistor tempco near 12 µm. Near
+the optima of the ideal core and of the ngspice view, 2 µm of trim (0.5 % in
+K) moves the tempco by about 4 ppm/°C. The committed length is 19.5 µm, where
+a micrometre of trim moves the tempco by about 3 ppm/°C in the ngspice view
+and 4 ppm/°C in the card view, in opposite directions.
+
+Resistor temperature coefficient
+--------------------------------
+
+The res_xhigh_po model is a subcircuit of two heads and a body. The body
+resistance depends on the voltage across it and on the substrate voltage, so
+ngspice turns it into a behavioural source, and the temperature
+coefficients of its model card are lost. The card gives
+tc1 = −1.47e-3 − 5e-7 rs, which is −2.47e-3 at the tt sheet resistance of
+2000 Ω, and tc2 = 2.7e-6, with tnom = 25 °C. The heads are plain resistors
+and keep their own coefficients, which is why the unit moves by less than
+0.1 % over the range (`Device figures`_). By the card, the body would be
+17 % higher at −40 °C and 22 % lower at 125 °C than at 25 °C.
+
+``bandgap_card.sp`` runs the closed loop at tt in the card's view. The driver
+swaps every res_xhigh_po_2p85 of a copy of res_array for a subcircuit of the
+deck whose body is a plain resistor of the card's body value, with the card's
+tc1 and tc2 in a ``.model`` with tnom = 25 °C. The heads stay as in the kit,
+and the voltage coefficients and the parasitic capacitors are left out.
+
+All strings share the coefficients, so K and R4/R2 hold over temperature and
+the resistor tempco enters through Iq alone. A body that falls with
+temperature makes Iq grow faster than T, and VEB1 falls less steeply by
+
+.. math::
+
+   \Delta V_{EB1}(T) = n V_t \ln\frac{R(27\,^\circ\mathrm{C})}{R(T)}  \qquad (9)
+
+With n = 1.012 from ΔVEB, (9) gives −3.3 mV at −40 °C and +8.5 mV at
+125 °C, or 0.071 mV/K over the range. The PTAT term of (4) rises by
+n (k/q) ln 24 = 0.277 mV/K per unit of K, so the card's tempco calls for
+0.26 less K. At 0.716 kΩ per µm against R3 = 40.17 kΩ, that is 14.5 µm less
+trim, which moves the optimum from 26.5 µm to 12 µm as the two sweeps show.
+
+Neither optimum suits both views. At 26.5 µm the card view gives 61.0 ppm/°C,
+and at 16 µm the ngspice view already gives 45.1 ppm/°C. The trim is set at
+19.5 µm, close to where the two views give the same tempco at tt, so that
+both stay under the 50 ppm/°C limit of ``signoff/bandgap.limits.toml``. At
+the seven corners of that file, 19.5 µm gives 32 to 36 ppm/°C with the kit as
+ngspice simulates it and 21 to 45 ppm/°C in the card view (scratch runs, not
+kept). Every signoff bench simulates the resistors as ngspice does, so no
+signed-off bench checks the card view. The gap stands in ``signoff/pending`` as
+kaygap:res_tempco.
 
 Hand figures against the runs
 -----------------------------
 
 Inputs of the hand column come from ``devices.sp`` at tt, 27 °C. The run
-column is the ideal core (``core_ideal.sp``, trim 26.5 µm) for the resistor
+column is the ideal core (``core_ideal.sp``, trim 19.5 µm) for the resistor
 values and Iq, and the closed loop (``bandgap_op.sp``, ``bandgap_offset.sp``)
 for the rest.
 
@@ -287,23 +353,23 @@ for the rest.
      - ``core_ideal.sp``
    * - R2
      - 12 units + trim
-     - 260.10 kΩ
-     - 260.05 kΩ
+     - 255.09 kΩ
+     - 255.04 kΩ
      - ``core_ideal.sp``
    * - K
      - R2/R3
-     - 6.473
-     - 6.474
+     - 6.349
+     - 6.350
      - ``core_ideal.sp``
    * - Iq
      - eq. (1) with Vt ln 24
      - 2.046 µA
-     - 2.071 µA
+     - 2.070 µA
      - ``core_ideal.sp``
    * - Iq
      - eq. (1) with ΔVEB = 83.21 mV
      - 2.071 µA
-     - 2.071 µA
+     - 2.070 µA
      - ``core_ideal.sp``
    * - VA
      - eq. (2), VEB1(2 µA) + Vt ln(Iq/2 µA)
@@ -312,43 +378,43 @@ for the rest.
      - ``bandgap_op.sp``
    * - branch current
      - eq. (3)
-     - 4.757 µA
-     - 4.757 µA (M1)
+     - 4.810 µA
+     - 4.810 µA (M1)
      - ``bandgap_op.sp``
    * - top of R4
      - eq. (4)
-     - 0.6690 V
-     - 0.6691 V
+     - 0.6764 V
+     - 0.6765 V
      - ``bandgap_op.sp``
    * - vref
      - eq. (4), k = 5/7
-     - 0.4779 V
-     - 0.4780 V
+     - 0.4832 V
+     - 0.4832 V
      - ``bandgap_op.sp``
    * - M4
      - eq. (6)
-     - 2.379 µA
-     - 2.382 µA
+     - 2.405 µA
+     - 2.408 µA
      - ``bandgap_op.sp``
    * - tail
      - eq. (6)
-     - 3.568 µA
-     - 3.447 µA
+     - 3.607 µA
+     - 3.485 µA
      - ``bandgap_op.sp``
    * - supply current
      - eq. (6)
-     - 20.75 µA
-     - 20.56 µA
+     - 20.98 µA
+     - 20.78 µA
      - ``bandgap_op.sp``
    * - dVtop/dVoff
-     - eq. (5), re = 12.49 kΩ, F = 1.048
-     - −4.41 V/V
-     - −4.40 V/V
+     - eq. (5), re = 12.49 kΩ, F = 1.049
+     - −4.43 V/V
+     - −4.42 V/V
      - ``bandgap_offset.sp``
    * - dVref/dVoff
      - k times (5)
-     - −3.15 V/V
-     - −3.14 V/V
+     - −3.16 V/V
+     - −3.16 V/V
      - ``bandgap_offset.sp``
    * - σ(Voff)
      - eq. (7), listed A
@@ -363,11 +429,12 @@ for the rest.
 
 Iq from Vt ln 24 alone is 1.2 % low, because ΔVEB is 1.2 % above Vt ln 24. The
 tail carries 3.4 % less than its ratio because its drain sits at 0.320 V
-(``bandgap_op.sp``) against 0.557 V on the diode. The start-up comparator tail,
-a W4.5 device mirrored from W10 units, draws 0.453 µA against 0.535 µA by
-ratio. Together they account for the 0.9 % difference in the supply current. The ideal core gives
-−4.42 V/V for (5) at the top of R4 (``core_ideal.sp``). Relative to vref the
-offset gain is −6.58 per volt at the tap and at the top of R4 alike.
+(``bandgap_op.sp``) against 0.558 V on the diode. The start-up comparator tail,
+a W4.5 device mirrored from W10 units, draws 0.458 µA against 0.541 µA by
+ratio. Together they account for the 1.0 % difference in the supply current.
+The ideal core gives −4.44 V/V for (5) at the top of R4 (``core_ideal.sp``).
+Relative to vref the offset gain is −6.54 per volt at the tap and at the top
+of R4 alike.
 
 Offset and mismatch
 -------------------
@@ -388,9 +455,9 @@ this geometry. With the coefficients of the unit run, (7) gives 0.338 mV
 (7 % above the block's 0.315 mV) and (8) gives 0.260 % for two branches of
 8 units (7 % above the 0.242 % of the same run). M3 against M1 shows 0.244 %.
 
-The offset reaches vref as 0.315 mV × 3.14 / 0.478 V = 0.21 %. The whole
+The offset reaches vref as 0.315 mV × 3.16 / 0.483 V = 0.21 %. The whole
 spread of the 40 samples is σ/mean = 0.49 % (3σ = 1.47 %) about a mean of
-0.4785 V (``bandgap_mc.sp``). The remaining terms (resistor ratios, PNP IS,
+0.4838 V (``bandgap_mc.sp``). The remaining terms (resistor ratios, PNP IS,
 mirrors) were not computed by hand.
 
 Loop stability
@@ -400,31 +467,31 @@ The loop is broken at the amplifier output. The amplifier output (the drains
 of the pair side and of its load, ``vgx``) is split from the gate net of the
 mirrors and capacitors (``vg``), and the loop gain is taken by Tian's method
 (``bandgap_loop.sp``). At tt, 27 °C and 1.8 V the loop gain is 42.9 dB at
-10 Hz and 41.2 dB at 1 kHz, crosses unity at 195 kHz, and has 63.1° of phase
+10 Hz and 41.3 dB at 1 kHz, crosses unity at 197 kHz, and has 63.0° of phase
 margin.
 
 The node impedances follow from re = 12.49 kΩ. Node A sees R2a in parallel
-with re, 11.9 kΩ, and node B sees R2b in parallel with R3 + re, 43.8 kΩ, so
+with re, 11.9 kΩ, and node B sees R2b in parallel with R3 + re, 43.6 kΩ, so
 a current into B moves B more than the same current into A moves A. This
 makes the path through B the negative one, and vb drives the diode side of
 the amplifier load. A change of vg moves VB − VA by gm(M) (ZB − ZA), with
-gm(M) = 27.4 µS for 8 units (``bandgap_loop.sp``), which is 0.87 V/V. The
-amplifier has gm = 24.7 /V × 1.72 µA = 42.6 µS a side, and vg carries 16.3 pF
-of compensation and 12.2 pF of mirror gates (``bandgap_loop.sp``). The
-crossing is therefore near 42.6 µS × 0.87 / (2π × 28.5 pF) = 207 kHz,
+gm(M) = 27.5 µS for 8 units (``bandgap_loop.sp``), which is 0.87 V/V. The
+amplifier has gm = 24.7 /V × 1.74 µA = 43.1 µS a side, and vg carries 16.3 pF
+of compensation and 12.3 pF of mirror gates (``bandgap_loop.sp``). The
+crossing is therefore near 43.1 µS × 0.87 / (2π × 28.5 pF) = 210 kHz,
 6 % above the run. The phase margin and the DC loop gain were not computed by
 hand.
 
 The pair's gate capacitance loads node B. In the committed block it is
 3.13 pF a side (4.3 fF/µm² in weak inversion, ``bandgap_loop.sp``), which
-puts a pole near 1.2 MHz against 43.8 kΩ. A first attempt used 10 ×
+puts a pole near 1.2 MHz against 43.6 kΩ. A first attempt used 10 ×
 nfet_01v8_lvt W20 L10 a side (2000 µm²), a 6 µA tail and no capacitor on vg,
 and crossed at 522 kHz with a margin of −15.6° (scratch run, not kept). The
 scratch notes give about 17 pF for that pair and a node-B pole near 210 kHz.
 At the capacitance density of the committed pair it would carry about 8.7 pF
 and a pole near 420 kHz, still below the crossing. The pair was cut to
 6 × W20 L6, the tail to 3.6 µA by ratio, and the six gate capacitors were
-added to vg, which brings the crossing to 195 kHz and the pair's share of the
+added to vg, which brings the crossing to 197 kHz and the pair's share of the
 node-B pole above 1 MHz. The margins at other corners, 57.5° at ss, 1.62 V and
 −40 °C, and 55.5° at sf, −40 °C with res and cap high as the worst seen, are
 from scratch runs, not kept.
@@ -447,7 +514,7 @@ so va − ve2 is 0 V. In normal operation va − ve2 is ΔVEB, 64.6, 83.2 and
 110.5 mV at −40, 27 and 125 °C (``devices.sp``), and the release point, which
 also scales with T, stays near half of it. In operation su sits at 0.275 V,
 the kick device carries 11 pA, the pull-up stack 21 nA and the comparator tail
-0.453 µA (``bandgap_op.sp``). The kick device is long (W0.5 L20) so that it
+0.458 µA (``bandgap_op.sp``). The kick device is long (W0.5 L20) so that it
 sinks only a few µA, which keeps the start-up from driving the core to a large
 current. A pfet_01v8 W0.42 L20 gives a fatal BSIM parameter at ss, and W0.5 is
 clean at every corner (scratch run, not kept). The start-up transient itself
@@ -460,8 +527,9 @@ The hand calculation covers the operating point, the currents, the offset
 gain and the offset and mirror mismatch above. The following come from runs
 only:
 
-* box tempco of the ideal core and of the closed loop, and the trim optimum
-  (``core_ideal.sp``, ``bandgap_trim.sp``, 17.9 ppm/°C at tt for 26.5 µm in
+* box tempco of the ideal core and of the closed loop in both resistor views,
+  and the trim optima (``core_ideal.sp``, ``bandgap_trim.sp``,
+  ``bandgap_card.sp``, 34.5 ppm/°C at tt for the committed 19.5 µm in
   ``bandgap_op.sp``)
 * the phase margin and DC loop gain (``bandgap_loop.sp``)
 * the spread of vref beyond its offset term (``bandgap_mc.sp``)
@@ -475,7 +543,7 @@ Runs
 ``make hand`` runs ``design/runs/hand.py``. Each deck runs in its own folder
 under ``build/hand/``, one ngspice thread a run and two runs at a time, and
 the driver prints the tables above and writes ``build/hand/results.json``.
-The whole set takes about 65 s on two cores.
+The whole set takes 70 to 100 s on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -489,11 +557,15 @@ The whole set takes about 65 s on two cores.
    * - ``core_ideal.sp``
      - pnp_array and res_array with an amplifier of gain 1e5 and three
        1 µA/V mirror outputs, the R2 trim from 12 to 32 µm, and the offset
-       gain from a ±1 mV source in series with the amplifier input
+       gain at the committed trim from a ±1 mV source in series with the
+       amplifier input
    * - ``bandgap_op.sp``
      - operating point and a −40 to 125 °C sweep of the block
    * - ``bandgap_trim.sp``
-     - temperature sweeps of the block with the R2 trim at 22 to 30 µm
+     - temperature sweeps of the block with the R2 trim at 16 to 30 µm
+   * - ``bandgap_card.sp``
+     - temperature sweeps of the block with the card's tempco on the
+       res_xhigh_po body, R2 trim at 12 to 26.5 µm
    * - ``bandgap_offset.sp``
      - the block with a ±1 mV source in series with the pair input at node A
    * - ``bandgap_loop.sp``
@@ -503,10 +575,17 @@ The whole set takes about 65 s on two cores.
    * - ``mismatch_units.sp``
      - 40 mismatch samples of three mirror branches and two pair halves
 
-The driver writes the variant netlists into the run folder: a copy of
-``res_array`` with the trim length as a parameter, and copies of ``bandgap``
-with the pair gate at node A or the amplifier output brought out as ports. The
+The driver writes the variant netlists into the run folder: two copies of
+``res_array`` with the trim length as a parameter (the second with the
+card-tempco resistor in every segment), and copies of ``bandgap`` with the
+pair gate at node A or the amplifier output brought out as ports. The
 committed cells are not changed.
+
+The trim is taken from ``trim_length`` in ``design/bandgap_hand.json``. The
+driver sets the ``trim`` parameter of every deck to it, adds it to every trim
+sweep, and stops if the trim segments of ``cells/res_array.spice`` have
+another length. The trim segment of ``devices.sp`` and the ideal-core figures
+of `Hand figures against the runs`_ are taken at that trim.
 
 Every closed-loop deck sets ``.option noopiter gminsteps=0``. Gmin stepping
 can land on points where the res_xhigh_po body resistance turns negative above
@@ -518,4 +597,12 @@ node A until Q1 conducts, solves with reltol = 1e-6, and reaches every point
 by stepping the amplifier gain from 1e3 to 1e5 in the inner loop of a DC
 sweep. The driver rejects a trim whose R4 (top of R4 over the mirror current)
 varies by more than 0.5 % over temperature, and a closed-loop vref outside
-0.40 to 0.55 V.
+0.40 to 0.55 V. The card-tempco deck has plain resistors without the hazard,
+but keeps the options of the other closed-loop decks, so the two views differ
+in the resistors alone.
+
+The project benches go further. In signoff's runs Newton, gmin and source
+stepping can all land on such points, so signoff takes every operating point
+of a bench as the end of a 200 µs power-up transient (``init`` in the
+``[spice]`` table of ``signoff/bandgap.toml``). The hand decks keep source
+stepping and rely on the checks above.

@@ -69,6 +69,62 @@ def test_trim_copy_changes_the_two_trim_segments_only():
     assert len(original.splitlines()) == len(trimmed.splitlines())
 
 
+def test_card_copy_swaps_every_segment_and_keeps_the_nets():
+    original = (ROOT / "cells" / "res_array.spice").read_text()
+    card = hand.replace_device(original, "sky130_fd_pr__res_xhigh_po_2p85", "res_xhigh_po_2p85_card")
+    assert "sky130_fd_pr__res_xhigh_po_2p85" not in card
+    pairs = list(zip(instance_lines(original), instance_lines(card)))
+    assert len(pairs) == original.count("sky130_fd_pr__res_xhigh_po_2p85")
+    for a, b in pairs:
+        assert a.split()[:4] == b.split()[:4] and a.split()[5:] == b.split()[5:]
+        assert b.split()[4] == "res_xhigh_po_2p85_card"
+
+
+def test_design_trim_is_read_from_the_sizing_file(tmp_path):
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text('{"resistor": {"trim_length": 21.25}}')
+    assert hand.design_trim(sizing) == 21.25
+
+
+def test_committed_cell_has_the_design_trim():
+    netlist = (ROOT / "cells" / "res_array.spice").read_text()
+    assert hand.committed_trim(netlist) == hand.design_trim()
+
+
+def test_trim_segments_of_two_lengths_are_refused():
+    netlist = (ROOT / "cells" / "res_array.spice").read_text()
+    uneven = re.sub(r"^(xr2b_trim\s.*\sl=)\S+", r"\g<1>30", netlist, flags=re.M)
+    with pytest.raises(RuntimeError, match="trim segments"):
+        hand.committed_trim(uneven)
+
+
+def test_deck_trim_follows_the_sizing():
+    deck = ".param trim=26.5 celsius=27\n.control\nforeach length 22 26.5 28\n  alterparam trim=$length\nend\n"
+    moved = hand.set_trim(deck, 19.5)
+    assert ".param trim=19.5 celsius=27" in moved
+    assert "foreach length 19.5 22 26.5 28\n" in moved
+    assert "alterparam trim=$length" in moved
+    assert hand.set_trim(deck, 26.5) == deck
+
+
+def test_rendered_decks_run_the_design_trim():
+    trim = hand.design_trim()
+    for run in hand.plan():
+        text = hand.render(run)
+        for value in re.findall(r"^\.param\s+trim=(\S+)", text, re.M):
+            assert float(value) == trim, run.name
+        for sweep in re.findall(r"^\s*foreach\s+length\s+(.+)$", text, re.M):
+            assert trim in [float(word) for word in sweep.split()], run.name
+
+
+def test_trim_ratio_is_linear_in_length():
+    unit, segment = 20090.0, 14000.0
+    assert hand.trim_ratio(19.5, unit, segment, 19.5) == pytest.approx((12 * unit + segment) / (2 * unit))
+    assert hand.trim_ratio(28.0, unit, segment, 19.5) == pytest.approx(13 / 2)
+    step = hand.trim_ratio(23.0, unit, segment, 19.5) - hand.trim_ratio(22.0, unit, segment, 19.5)
+    assert step == pytest.approx((unit - segment) / 8.5 / (2 * unit))
+
+
 def test_offset_copy_moves_only_the_pair_gates_at_node_a():
     original = (ROOT / "cells" / "bandgap.spice").read_text()
     split = hand.split_net(original, ["xmia_"], 2, "va", "vin")
@@ -112,7 +168,7 @@ def test_every_closed_loop_deck_steps_sources_only():
         if any(Path(path).name.startswith("bandgap") for path in includes):
             closed += 1
             assert re.search(r"^\.option noopiter gminsteps=0$", text, re.M), run.deck
-    assert closed == 5
+    assert closed == 6
 
 
 def test_false_operating_points_are_refused():

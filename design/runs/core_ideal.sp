@@ -2,7 +2,7 @@ bandgap core with an ideal amplifier, trim of r2 swept
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/pnp_array.spice
 .include res_array_trim.spice
-.param trim=26.5 celsius=27
+.param trim=19.5 celsius=27
 .option temp={celsius}
 
 * at the default reltol the top of R4 scatters by up to 0.3 mV between points
@@ -31,7 +31,14 @@ bstart 0 va i=0.5u*max(0, 1 - i(vq1)/0.2u)
 .nodeset v(va)={va0} v(vb)={va0} v(ve2)={va0 - 0.2767m*(celsius + 273.15)} v(vg)=4.75
 
 .control
-foreach length 12 16 20 22 24 26.5 28 32
+* offset gain at the design trim, before the sweep moves it
+dc vgain 1e3 1e5 2.475e4 voff -1m 1m 1m
+let step = v(va,vb)[14] - v(va,vb)[4]
+let top = (v(vtop)[14] - v(vtop)[4])/step
+let tap = (v(vref)[14] - v(vref)[4])/step
+echo "hand core_offset temp=27 vtop_slope=$&top vref_slope=$&tap"
+
+foreach length 12 16 19.5 20 22 24 26.5 28 32
   alterparam trim=$length
 
   * Newton from a cold start often fails at a gain of 1e5, so every point is
@@ -65,13 +72,5 @@ foreach length 12 16 20 22 24 26.5 28 32
   echo "hand core_room trim=$length va=$&node_a vb=$&node_b ve2=$&emitter vtop=$&top vref=$&tap"
   echo "hand core_room trim=$length ibranch=$&branch iq1=$&q1 iq2=$&q2 r4=$&r4"
 end
-
-alterparam trim=26.5
-reset
-dc vgain 1e3 1e5 2.475e4 voff -1m 1m 1m
-let step = v(va,vb)[14] - v(va,vb)[4]
-let top = (v(vtop)[14] - v(vtop)[4])/step
-let tap = (v(vref)[14] - v(vref)[4])/step
-echo "hand core_offset trim=26.5 temp=27 vtop_slope=$&top vref_slope=$&tap"
 .endc
 .end

@@ -1,6 +1,7 @@
 single devices of the bandgap at one process corner
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/pnp_array.spice
+.param trim=19.5
 
 * mirror unit, source at 1.8 V, drain at 1.0 V
 vsp sp 0 1.8
@@ -27,7 +28,7 @@ xpnp e1 e2 0 pnp_array
 ir1 0 r1 2u
 xr1 r1 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=28
 ir2 0 r2 2u
-xr2 r2 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=26.5
+xr2 r2 0 0 sky130_fd_pr__res_xhigh_po_2p85 l={trim}
 
 .control
 foreach celsius -40 27 125

@@ -17,6 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "design" / "runs"
 CELLS = ROOT / "cells"
+SIZING = ROOT / "design" / "bandgap_hand.json"
 BUILD = ROOT / "build" / "hand"
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -67,8 +68,41 @@ def merge_records(records, *keys):
     return list(merged.values())
 
 
+def design_trim(path=SIZING):
+    return float(json.loads(path.read_text())["resistor"]["trim_length"])
+
+
+def committed_trim(netlist):
+    lengths = {float(length) for length in re.findall(r"^x\S+_trim\s.*\sl=(\S+)", netlist, flags=re.M)}
+    if len(lengths) != 1:
+        raise RuntimeError(f"res_array: trim segments of {sorted(lengths)} um, expected one length")
+    return lengths.pop()
+
+
 def replace_trim(netlist, length="{trim}"):
     return re.sub(r"^(x\S+_trim\s.*\sl=)\S+", rf"\g<1>{length}", netlist, flags=re.M)
+
+
+def replace_device(netlist, old, new):
+    return re.sub(rf"^(x\S+\s.*\s){re.escape(old)}(\s)", rf"\g<1>{new}\g<2>", netlist, flags=re.M)
+
+
+def set_trim(deck, trim):
+    """Sets the trim parameter of a deck and adds the trim to its sweep."""
+    deck = re.sub(r"^(\.param\s+trim=)\S+", rf"\g<1>{trim:g}", deck, flags=re.M)
+
+    def sweep(match):
+        lengths = sorted({float(word) for word in match.group(2).split()} | {trim})
+        return match.group(1) + " ".join(f"{length:g}" for length in lengths)
+
+    return re.sub(r"^(\s*foreach\s+length\s+)(.+)$", sweep, deck, flags=re.M)
+
+
+def trim_ratio(trim, unit, segment, segment_length, unit_length=28.0):
+    """K of a trim length, from the resistance of the unit and of one trim segment."""
+    per_length = (unit - segment) / (unit_length - segment_length)
+    r2 = 12 * unit + segment + (trim - segment_length) * per_length
+    return r2 / (2 * unit)
 
 
 def split_net(netlist, prefixes, terminal, old, new):
@@ -87,7 +121,7 @@ def split_net(netlist, prefixes, terminal, old, new):
 
 
 def render(run):
-    text = (RUNS / run.deck).read_text()
+    text = set_trim((RUNS / run.deck).read_text(), design_trim())
     if run.corner:
         text = re.sub(r"^(\.lib\s+\S+sky130\.lib\.spice\s+)\S+", rf"\g<1>{run.corner}", text, flags=re.M)
 
@@ -100,8 +134,19 @@ def render(run):
 def plan():
     res_array = (CELLS / "res_array.spice").read_text()
     bandgap = (CELLS / "bandgap.spice").read_text()
+    committed, sized = committed_trim(res_array), design_trim()
+    if committed != sized:
+        raise RuntimeError(f"cells/res_array.spice has a {committed:g} um trim, {SIZING.name} {sized:g} um")
     trimmed = {"res_array_trim.spice": replace_trim(res_array)}
-    runs = [Run("core_ideal", "core_ideal.sp", files=trimmed), Run("bandgap_trim", "bandgap_trim.sp", files=trimmed)]
+    card = {"res_array_card.spice": replace_device(replace_trim(res_array), "sky130_fd_pr__res_xhigh_po_2p85",
+                                                   "res_xhigh_po_2p85_card")}
+
+    # longest first, so the two workers finish together
+    runs = [
+        Run("bandgap_trim", "bandgap_trim.sp", files=trimmed),
+        Run("bandgap_card", "bandgap_card.sp", files=card),
+        Run("core_ideal", "core_ideal.sp", files=trimmed),
+    ]
     runs += [Run(f"devices_{corner}", "devices.sp", corner) for corner in ("tt", "ss", "ff", "sf", "fs")]
     runs += [
         Run("bandgap_op", "bandgap_op.sp"),
@@ -162,7 +207,7 @@ def thermal_voltage(celsius):
     return BOLTZMANN_OVER_Q * (celsius + 273.15)
 
 
-def analyse(records):
+def analyse(records, trim):
     figures = {}
 
     # single devices
@@ -174,13 +219,14 @@ def analyse(records):
 
     # ideal-amplifier core
     core = [r for r in records["core_ideal"] if r["kind"] == "core"]
-    for trim in sorted({r["trim"] for r in core}):
-        points = [r for r in core if r["trim"] == trim]
+    for length in sorted({r["trim"] for r in core}):
+        points = [r for r in core if r["trim"] == length]
         r4 = [p["r4"] for p in points]
         if max(r4) / min(r4) > 1.005:
-            raise RuntimeError(f"core_ideal: trim {trim:g} has points off the solution (R4 {min(r4):.0f} to {max(r4):.0f})")
-        figures[f"core.trim.{trim:g}.tempco"] = box_tempco(p["vtop"] for p in points)
-        if trim == 26.5:
+            raise RuntimeError(f"core_ideal: trim {length:g} has points off the solution "
+                               f"(R4 {min(r4):.0f} to {max(r4):.0f})")
+        figures[f"core.trim.{length:g}.tempco"] = box_tempco(p["vtop"] for p in points)
+        if length == trim:
             branch = [p["vtop"] / p["r4"] for p in points]
             figures["core.branch_min"], figures["core.branch_max"] = min(branch), max(branch)
             figures["core.iq_cold"] = min(points, key=lambda p: p["temp"])["iq2"]
@@ -190,7 +236,7 @@ def analyse(records):
             resistance = room["va"] / (room["ibranch"] - room["iq1"]), (room["vb"] - room["ve2"]) / room["iq2"]
             figures[f"core.trim.{room['trim']:g}.vtop"] = room["vtop"]
             figures[f"core.trim.{room['trim']:g}.k"] = resistance[0] / resistance[1]
-    room = next(r for r in merge_records(records["core_ideal"], "trim") if r["kind"] == "core_room" and r["trim"] == 26.5)
+    room = next(r for r in merge_records(records["core_ideal"], "trim") if r["kind"] == "core_room" and r["trim"] == trim)
     figures.update({f"core.{key}": room[key] for key in ("va", "vb", "ve2", "vtop", "vref", "ibranch", "iq1", "iq2", "r4")})
     figures["core.r2"] = room["va"] / (room["ibranch"] - room["iq1"])
     figures["core.r3"] = (room["vb"] - room["ve2"]) / room["iq2"]
@@ -210,11 +256,12 @@ def analyse(records):
     figures["bandgap.tempco_top"] = box_tempco(column[1] for column in columns)
     figures["bandgap.idd_cold"] = -columns[0][2]
     figures["bandgap.idd_hot"] = -columns[-1][2]
-    for path in sorted((BUILD / "bandgap_trim").glob("bandgap_trim_*")):
-        trim = float(path.name.rsplit("_", 1)[1])
-        vref = [column[0] for column in read_sweep(path)[1]]
-        check_vref(path.name, vref)
-        figures[f"bandgap.trim.{trim:g}.tempco"] = box_tempco(vref)
+    for run, view in (("bandgap_trim", "bandgap"), ("bandgap_card", "card")):
+        for path in sorted((BUILD / run).glob(f"{run}_*")):
+            length = float(path.name.rsplit("_", 1)[1])
+            vref = [column[0] for column in read_sweep(path)[1]]
+            check_vref(path.name, vref)
+            figures[f"{view}.trim.{length:g}.tempco"] = box_tempco(vref)
 
     offset = records["bandgap_offset"][0]
     figures["bandgap.offset_top"] = offset["vtop_slope"]
@@ -306,7 +353,7 @@ def hand(figures):
         "emitter_resistance": emitter, "spread_factor": spread}
 
 
-def report(figures, rows):
+def report(figures, rows, trim):
     print(f"{'corner':<8}{'temp':>6}{'VSG':>8}{'gm/ID p':>9}{'VGS n':>8}{'gm/ID n':>9}{'VGS tail':>10}"
           f"{'VEB1':>8}{'dVEB mV':>9}{'unit kOhm':>11}")
     for corner in ("tt", "ss", "ff", "sf", "fs"):
@@ -317,17 +364,20 @@ def report(figures, rows):
                   f"{value['gmid_n']:>9.2f}{value['vgs_tail']:>10.3f}{value['veb1']:>8.4f}"
                   f"{value['dveb'] * 1e3:>9.2f}{value['r_unit'] / 1e3:>11.3f}")
 
-    print(f"\n{'trim um':<10}{'K':>12}{'ideal ppm/C':>12}{'ideal vtop':>12}{'loop ppm/C':>12}")
+    # K of a trim that the ideal core did not run is scaled from the two segments of devices.sp
+    print(f"\n{'trim um':<10}{'K':>12}{'ideal ppm/C':>12}{'ideal vtop':>12}{'loop ppm/C':>12}{'card ppm/C':>12}")
     trims = sorted({float(key.split(".trim.")[1].rsplit(".", 1)[0]) for key in figures if ".trim." in key})
-    for trim in trims:
-        cells = [figures.get(f"core.trim.{trim:g}.{key}") for key in ("k", "tempco", "vtop")]
-        cells.append(figures.get(f"bandgap.trim.{trim:g}.tempco"))
+    for length in trims:
+        cells = [figures.get(f"core.trim.{length:g}.{key}") for key in ("k", "tempco", "vtop")]
+        if cells[0] is None:
+            cells[0] = trim_ratio(length, figures["device.tt.27.r_unit"], figures["device.tt.27.r_trim"], trim)
+        cells += [figures.get(f"{view}.trim.{length:g}.tempco") for view in ("bandgap", "card")]
         text = "".join(f"{cell:>12.4g}" if cell is not None else f"{'':>12}" for cell in cells)
-        print(f"{trim:<10g}{text}")
+        print(f"{length:<10g}{text}")
 
     print(f"\n{'figure':<24}{'value':>14}")
     for key in sorted(figures):
-        if not key.startswith(("device.", "core.trim.", "bandgap.trim.")):
+        if not key.startswith(("device.", "core.trim.", "bandgap.trim.", "card.trim.")):
             print(f"{key:<24}{figures[key]:>14.6g}")
 
     print(f"\n{'quantity':<22}{'equation':<26}{'hand':>11}{'run':>11}{'diff %':>9}")
@@ -353,11 +403,13 @@ def main():
         if run.name not in records:
             records[run.name] = parse_records((BUILD / run.name / "ngspice.log").read_text())
 
-    figures = analyse(records)
+    trim = design_trim()
+    figures = analyse(records, trim)
+    figures["hand.trim"] = trim
     rows, intermediate = hand(figures)
     figures.update({f"hand.{key}": value for key, value in intermediate.items()})
     (BUILD / "results.json").write_text(json.dumps({"figures": figures, "hand": rows}, indent=1) + "\n")
-    report(figures, rows)
+    report(figures, rows, trim)
     print(f"\nwall time {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 
