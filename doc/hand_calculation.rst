@@ -601,8 +601,9 @@ varies by more than 0.5 % over temperature, and a closed-loop vref outside
 but keeps the options of the other closed-loop decks, so the two views differ
 in the resistors alone.
 
-The project benches go further. In signoff's runs Newton, gmin and source
-stepping can all land on such points, so signoff takes every operating point
-of a bench as the end of a 200 µs power-up transient (``init`` in the
-``[spice]`` table of ``signoff/bandgap.toml``). The hand decks keep source
-stepping and rely on the checks above.
+The project benches go further. In signoff's runs a .dc sweep can step onto
+such points, so the temperature and line benches take each point as the end
+of a power-up transient (``optran`` in their control sections, 100 µs and
+200 µs). That transient leaves source currents and noise unreliable, so every
+other bench keeps source stepping, as the hand decks do, and relies on the
+rail checks of its post script.
