@@ -10,7 +10,7 @@ all: layout figures
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/magic.sh $(SIZING)
+build/gds/%.gds: layout/%.tcl layout/sizing.tcl layout/magic.sh $(SIZING)
 	layout/magic.sh $* $(SIZING)
 
 # figures of the schematic at tt, one bench at a time

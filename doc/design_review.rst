@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the requirements and the plan. The findings below are the ones that held, each with the case that failed, its severity, the fix and the test or run that now covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, and the cases of the second reading of the plan (S1 and S2). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@ Hand calculation of the bandgap
 ===============================
 
 The schematic ``cells/bandgap.spice`` is a Banba current-mode bandgap with
-N = 24, sized by hand at tt, 27 °C and 1.8 V. Mirror outputs M1 and M2 feed
+N = 24, sized from the equations below at tt, 27 °C and 1.8 V. Mirror outputs M1 and M2 feed
 nodes A and B. Node A is the emitter of Q1 and drains to ground through R2a.
 Node B drives the emitter of Q2 (24 units) through R3 and drains to ground
 through R2b. The error amplifier holds A and B equal, and M3 copies the branch
@@ -458,7 +458,7 @@ this geometry. With the coefficients of the unit run, (7) gives 0.338 mV
 The offset reaches vref as 0.315 mV × 3.16 / 0.483 V = 0.21 %. The whole
 spread of the 40 samples is σ/mean = 0.49 % (3σ = 1.47 %) about a mean of
 0.4838 V (``bandgap_mc.sp``). The remaining terms (resistor ratios, PNP IS,
-mirrors) were not computed by hand.
+mirrors) are not part of the hand calculation.
 
 Loop stability
 --------------
@@ -518,10 +518,10 @@ the kick device carries 11 pA, the pull-up stack 21 nA and the comparator tail
 sinks only a few µA, which keeps the start-up from driving the core to a large
 current. A pfet_01v8 W0.42 L20 gives a fatal BSIM parameter at ss, and W0.5 is
 clean at every corner (scratch run, not kept). The start-up transient itself
-was not computed by hand.
+is not part of the hand calculation.
 
-Figures not computed by hand
-----------------------------
+Figures outside the hand calculation
+------------------------------------
 
 The hand calculation covers the operating point, the currents, the offset
 gain and the offset and mirror mismatch above. The following come from runs

@@ -1,10 +1,4 @@
-package require json
-
-set root $env(KAYGAP_ROOT)
-set cell $env(KAYGAP_CELL)
-set channel [open $env(KAYGAP_SIZING)]
-set sizing [json::json2dict [read $channel]]
-close $channel
+source $env(KAYGAP_ROOT)/layout/sizing.tcl
 
 # array plan
 set pnp [dict get $sizing pnp]

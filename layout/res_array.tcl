@@ -1,10 +1,4 @@
-package require json
-
-set root $env(KAYGAP_ROOT)
-set cell $env(KAYGAP_CELL)
-set handle [open $env(KAYGAP_SIZING)]
-set sizing [json::json2dict [read $handle]]
-close $handle
+source $env(KAYGAP_ROOT)/layout/sizing.tcl
 
 set resistor [dict get $sizing resistor]
 set device [dict get $resistor device]

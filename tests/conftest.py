@@ -6,7 +6,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # the same ngspice settings as the sign-off runs
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -31,6 +30,9 @@ def run_post(bench, folder):
 
 @pytest.fixture
 def library():
-    if not LIBRARY.is_file():
-        pytest.fail(f"no combined model library at {LIBRARY}")
-    return LIBRARY
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        pytest.fail(f"no combined model library at {path}")
+    return path
