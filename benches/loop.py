@@ -178,7 +178,7 @@ iprobe 0 probe_amp dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 op
-wrdata operating_point.txt v(probe_load)
+wrdata operating_point.txt v(probe_load) v({supply})
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 1m 10g
@@ -255,6 +255,12 @@ def margins(points):
     return margin, frequency, 20 * math.log10(abs(dc))
 
 
+def check_bias(bias, supply):
+    # a loop opened around a point outside the rails measures a numerical artefact
+    if not -0.1 <= bias <= supply + 0.1:
+        raise BenchError(f"the amplifier output sits at {bias:g} V with a supply of {supply:g} V")
+
+
 def run(netlist_path, header_path, folder, cell, net, supply, ground):
     folder.mkdir(parents=True, exist_ok=True)
     netlist, ports, moved = split_netlist(Path(netlist_path).read_text(), cell, net)
@@ -271,7 +277,8 @@ def run(netlist_path, header_path, folder, cell, net, supply, ground):
         cause = bad.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed ({cause}); see {folder / 'loop.log'}")
 
-    operating = read_table(folder / "operating_point.txt", 2)
+    operating = read_table(folder / "operating_point.txt", 3)
+    check_bias(operating[0][1], operating[0][2])
     points = loop_gain(read_table(folder / "voltage_run.txt", 7), read_table(folder / "current_run.txt", 7))
     margin, frequency, dc_db = margins(points)
     return moved, operating[0][1], margin, frequency, dc_db

@@ -111,3 +111,12 @@ def test_split_without_amplifier_fails():
     with pytest.raises(loop.BenchError):
         loop.split_netlist(FLAT.replace("vg vdd sky130_fd_pr__pfet", "vx vdd sky130_fd_pr__pfet").replace("va vg tail", "va vx tail"),
                            "bandgap", "vg")
+
+
+@pytest.mark.parametrize("bias, passes", [(1.89, True), (1.91, False), (-0.09, True), (-0.11, False)])
+def test_bias_inside_the_rails(bias, passes):
+    if passes:
+        loop.check_bias(bias, 1.8)
+    else:
+        with pytest.raises(loop.BenchError):
+            loop.check_bias(bias, 1.8)
