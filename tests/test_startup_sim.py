@@ -1,34 +1,17 @@
-import os
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
-import pytest
+from conftest import ROOT, run_ngspice
 
-ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import startup  # noqa: E402
 
 
-def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.exists():
-        pytest.fail(f"no model library at {path}")
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
-    return path
-
-
-def ramp(folder, bandgap_text):
+def ramp(folder, library, bandgap_text):
     (folder / "bandgap.spice").write_text(bandgap_text)
     deck = [
         "* start-up of the bandgap after a 1 us ramp",
-        f".lib {library()} tt",
+        f".lib {library} tt",
         f".include {ROOT / 'cells/pnp_array.spice'}",
         f".include {ROOT / 'cells/res_array.spice'}",
         ".include bandgap.spice",
@@ -44,12 +27,7 @@ def ramp(folder, bandgap_text):
         ".endc",
         ".end",
     ]
-    (folder / "ramp.sp").write_text("\n".join(deck) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    if result.returncode or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    run_ngspice(folder, "\n".join(deck) + "\n")
 
 
 def started(folder, capsys):
@@ -60,14 +38,14 @@ def started(folder, capsys):
 
 
 # the block starts, and the same block with its kick device removed stays at vref = 0
-def test_block_starts(tmp_path, capsys):
-    ramp(tmp_path, (ROOT / "cells/bandgap.spice").read_text())
+def test_block_starts(tmp_path, library, capsys):
+    ramp(tmp_path, library, (ROOT / "cells/bandgap.spice").read_text())
     assert started(tmp_path, capsys) == 1
 
 
-def test_block_without_kick_does_not_start(tmp_path, capsys):
+def test_block_without_kick_does_not_start(tmp_path, library, capsys):
     text = (ROOT / "cells/bandgap.spice").read_text()
     stripped = "\n".join(line for line in text.splitlines() if not line.startswith("xmk ")) + "\n"
     assert stripped != text
-    ramp(tmp_path, stripped)
+    ramp(tmp_path, library, stripped)
     assert started(tmp_path, capsys) == 0
