@@ -55,11 +55,13 @@ def test_psrr_deck(tmp_path):
 def test_supply_deck(tmp_path):
     log = run_bench(tmp_path, "supply", divider("60k", "30k"))
     assert printed(log, "idd") == pytest.approx(20.0, rel=1e-6)
+    assert run_post("operating", tmp_path).returncode == 0
 
 
 def test_mc_deck(tmp_path):
     log = run_bench(tmp_path, "mc", divider("3k", "1k"))
     assert printed(log, "vref") == pytest.approx(0.45, rel=1e-6)
+    assert run_post("operating", tmp_path).returncode == 0
 
 
 def test_noise_deck(tmp_path, library):

@@ -254,3 +254,14 @@ def test_operating_point_rails(tmp_path, bench, voltage, passes):
     result = run_post(bench, tmp_path)
     assert (result.returncode == 0) == passes
     assert bool(result.stdout) == passes
+
+
+# supply and mc judge nothing but their operating point
+@pytest.mark.parametrize("voltage, passes", [(1.89, True), (1.91, False), (-0.09, True), (-0.11, False)])
+def test_operating_post_rails(tmp_path, voltage, passes):
+    write_operating(tmp_path, va=voltage)
+    assert (run_post("operating", tmp_path).returncode == 0) == passes
+
+
+def test_operating_post_needs_its_file(tmp_path):
+    assert_fails(run_post("operating", tmp_path))

@@ -1,0 +1,3 @@
+from wrdata import check_operating_point
+
+check_operating_point()
