@@ -7,8 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import wrdata
+
 AMPLIFIER_DEVICES = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 GROUNDS = {"0", "gnd", "vss"}
+
+# the two ac runs must linearise one point, to this many volts on every probed net
+SAME_POINT = 10e-6
+
 NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                            r"no such vector|unable to open|could not find a valid modelname")
 
@@ -165,8 +171,15 @@ def split_netlist(text, cell, net):
     return body + "\n", top.ports, moved
 
 
-def deck(header, netlist, cell, ports, supply, ground):
+def deck(header, netlist, cell, ports, supply, ground, output):
     nodes = ["0" if port.lower() in GROUNDS or port.lower() == ground.lower() else port for port in ports]
+    if output not in ports:
+        raise BenchError(f"{cell} has no port {output}")
+    probes = f"v({output}) v(probe_load) v(probe_amp) v({supply})"
+
+    # Each ac starts from a reset circuit, because an ac that follows another
+    # analysis can re-solve onto a false point. keepopinfo saves the point that
+    # each ac linearised, and that point is the one checked.
     return f"""* loop gain of {cell} by Tian's method
 .include "{header}"
 .include "{netlist}"
@@ -177,16 +190,21 @@ iprobe 0 probe_amp dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-op
-wrdata operating_point.txt v(probe_load) v({supply})
+option keepopinfo
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 1m 10g
 wrdata voltage_run.txt v(probe_load) v(probe_amp) i(vprobe)
+setplot op1
+wrdata voltage_point.txt {probes}
+reset
+option keepopinfo
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1m 10g
 wrdata current_run.txt v(probe_load) v(probe_amp) i(vprobe)
+setplot op2
+wrdata current_point.txt {probes}
 .endc
 .end
 """
@@ -261,12 +279,39 @@ def check_bias(bias, supply):
         raise BenchError(f"the amplifier output sits at {bias:g} V with a supply of {supply:g} V")
 
 
-def run(netlist_path, header_path, folder, cell, net, supply, ground):
+def check_points(voltage_point, current_point, design):
+    """The bias of the amplifier output, after checking the points that the two ac runs linearised."""
+    names = ("vref", "amplifier output", "amplifier side", "supply")
+    for run_name, point in (("voltage", voltage_point), ("current", current_point)):
+        vref, load, _, supply = point
+        check_bias(load, supply)
+        refused = wrdata.off_design([vref], design)
+        if refused:
+            raise BenchError(f"at the point of the {run_name} run, {refused.removesuffix(' (row 1)')}")
+    for name, first, second in zip(names, voltage_point, current_point):
+        if abs(first - second) > SAME_POINT:
+            raise BenchError(f"the two ac runs linearised different points: {name} at {first:.6g} and {second:.6g} V")
+    return voltage_point[1]
+
+
+def operating_point(path, output, supply):
+    """(vref, amplifier output, amplifier side, supply) from a wrdata file of an op plot."""
+    rows = read_table(path, 5)
+    names = path.read_text().split("\n", 1)[0].split()[1:]
+    if names != [f"v({output})", "v(probe_load)", "v(probe_amp)", f"v({supply})"]:
+        raise BenchError(f"{path.name} holds {' '.join(names)}")
+    if len(rows) != 1:
+        raise BenchError(f"{path.name} holds {len(rows)} points, not one")
+    return rows[0][1:]
+
+
+def run(netlist_path, header_path, folder, cell, net, supply, ground, output, design):
     folder.mkdir(parents=True, exist_ok=True)
     netlist, ports, moved = split_netlist(Path(netlist_path).read_text(), cell, net)
     (folder / "loop_cells.spice").write_text(netlist)
-    (folder / "loop.spice").write_text(deck(Path(header_path).resolve(), "loop_cells.spice", cell, ports, supply, ground))
-    for name in ("operating_point.txt", "voltage_run.txt", "current_run.txt"):
+    (folder / "loop.spice").write_text(deck(Path(header_path).resolve(), "loop_cells.spice", cell, ports, supply, ground,
+                                            output))
+    for name in ("voltage_point.txt", "current_point.txt", "voltage_run.txt", "current_run.txt"):
         (folder / name).unlink(missing_ok=True)
 
     with open(folder / "loop.log", "w") as log:
@@ -277,11 +322,11 @@ def run(netlist_path, header_path, folder, cell, net, supply, ground):
         cause = bad.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed ({cause}); see {folder / 'loop.log'}")
 
-    operating = read_table(folder / "operating_point.txt", 3)
-    check_bias(operating[0][1], operating[0][2])
+    bias = check_points(operating_point(folder / "voltage_point.txt", output, supply),
+                        operating_point(folder / "current_point.txt", output, supply), design)
     points = loop_gain(read_table(folder / "voltage_run.txt", 7), read_table(folder / "current_run.txt", 7))
     margin, frequency, dc_db = margins(points)
-    return moved, operating[0][1], margin, frequency, dc_db
+    return moved, bias, margin, frequency, dc_db
 
 
 def main(arguments=None):
@@ -293,14 +338,17 @@ def main(arguments=None):
     parser.add_argument("--net", default="vg")
     parser.add_argument("--supply", default="vdd")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--output", default="vref")
+    parser.add_argument("--design", default=os.environ.get("KAYGAP_SIZING", "design/bandgap_hand.json"))
     options = parser.parse_args(arguments)
     if not (options.netlist and options.header and options.dir):
         print("loop bench: netlist, header and run folder must be given (or SIGNOFF_NETLIST, _HEADER, _DIR)", file=sys.stderr)
         return 2
 
     try:
+        design = wrdata.read_design(options.design)
         moved, bias, margin, frequency, dc_db = run(options.netlist, options.header, Path(options.dir), options.cell,
-                                                    options.net, options.supply, options.ground)
+                                                    options.net, options.supply, options.ground, options.output, design)
     except (BenchError, OSError, ValueError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)
         return 1

@@ -25,7 +25,11 @@ xbody_r4a xdut.vtop vref body_noise rbody={2*xhigh_body(unit_length)}
 xbody_r4b vref 0 body_noise rbody={5*xhigh_body(unit_length)}
 
 .control
-op
+* keepopinfo keeps the operating point that .noise solved for itself, and
+* that point is checked. Nothing runs before it, so nothing seeds another point.
+option keepopinfo
+noise v(vref) vsup dec 20 10 1meg
+setplot op1
 let point = 0
 let va = v(xdut.va)
 let vb = v(xdut.vb)
@@ -36,7 +40,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata operating.txt vref vdd va vb ve2 vtop
 
-noise v(vref) vsup dec 20 10 1meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc

@@ -1,13 +1,13 @@
 import argparse
-import json
 import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from wrdata import DESIGN_BAND, read_design
+
 SETTLE_BAND = 0.01
-DESIGN_BAND = 0.05
 
 # vref must stay inside its band for the last quarter of the time after the ramp
 HOLD_SHARE = 0.25
@@ -88,16 +88,6 @@ def judge(name, times, vdd, vref, design):
     return Ramp(name, end, target, settled, max(0.0, entered - end), settled and near_design)
 
 
-def design_vref(path):
-    try:
-        value = float(json.loads(Path(path).read_text())["vref_design"])
-    except (OSError, ValueError, KeyError, TypeError) as problem:
-        raise StartupError(f"no vref_design in {path}: {problem}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise StartupError(f"vref_design in {path} is {value}")
-    return value
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("waveforms", nargs="+", help="wrdata files of time, v(vdd), v(vref), one per ramp")
@@ -106,9 +96,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        design = design_vref(options.design)
+        design = read_design(options.design)
         ramps = [judge(Path(file).stem, *read_waveform(Path(options.dir, file)), design) for file in options.waveforms]
-    except StartupError as problem:
+    except (StartupError, ValueError) as problem:
         print(f"startup post failed: {problem}", file=sys.stderr)
         return 1
 

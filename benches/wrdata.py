@@ -1,6 +1,10 @@
+import json
 import math
 import os
 import sys
+
+# a vref this far from its designed value is a core that never started
+DESIGN_BAND = 0.05
 
 
 def fail(message):
@@ -64,7 +68,41 @@ def check_rails(supplies, nets):
                 fail(f"{name} is {values[row]:g} V with a supply of {supply:g} V (row {row + 1})")
 
 
-def check_operating_point():
-    _, vref, vdd, va, vb, ve2, vtop = read_table(
-        "operating.txt", ["point", "vref", "vdd", "va", "vb", "ve2", "vtop"])
+def read_design(path):
+    """vref_design of a sizing file; ValueError when it has none or a bad one."""
+    try:
+        with open(path) as handle:
+            value = float(json.load(handle)["vref_design"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"no vref_design in {path}: {error}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"vref_design in {path} is {value:g}")
+    return value
+
+
+def design_vref():
+    try:
+        return read_design(os.environ.get("KAYGAP_SIZING", "design/bandgap_hand.json"))
+    except ValueError as error:
+        fail(str(error))
+
+
+def off_design(vref, design=None):
+    """Why vref is refused, or an empty string."""
+    design = design_vref() if design is None else design
+    for row, value in enumerate(vref):
+        if abs(value - design) > DESIGN_BAND * design:
+            return f"vref is {value:g} V, more than {DESIGN_BAND:.0%} from the designed {design:g} V (row {row + 1})"
+    return ""
+
+
+def check_design(vref):
+    refused = off_design(vref)
+    if refused:
+        fail(refused)
+
+
+def check_operating_point(name="operating.txt"):
+    _, vref, vdd, va, vb, ve2, vtop = read_table(name, ["point", "vref", "vdd", "va", "vb", "ve2", "vtop"])
     check_rails(vdd, {"vref": vref, "va": va, "vb": vb, "ve2": ve2, "vtop": vtop})
+    check_design(vref)

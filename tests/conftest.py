@@ -36,3 +36,30 @@ def library():
     if not path.is_file():
         pytest.fail(f"no combined model library at {path}")
     return path
+
+
+def corner_header(process, res="typical", cap="typical", temp=27, vdd=1.8):
+    """Model includes of the combined library at one corner, the solver options of signoff/bandgap.toml."""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    sheets = {"typical": "nom", "low": "low", "high": "high"}
+    rescap = f"res_{res}__cap_{cap}"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{sheets[res]}.spice",
+             f"continuous/parameters_cap_{sheets[cap]}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice", f"rescap/{rescap}.spice",
+              f"rescap/{rescap}__lin.spice"]
+    for name in files:
+        if not (combined / name).is_file():
+            pytest.fail(f"no {name} in the combined model library")
+    switches = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                                                               ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    return "\n".join([f"* {process} res {res} cap {cap} temp={temp} vdd={vdd}", *switches,
+                      *(f".include {combined / name}" for name in files),
+                      ".option noopiter gminsteps=0", f".temp {temp}", f".param vdd={vdd}"]) + "\n"
+
+
+def block_cells():
+    """The bandgap with its arrays, as one netlist."""
+    return "".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pnp_array", "res_array", "bandgap"))

@@ -43,30 +43,32 @@ def test_line_deck(tmp_path):
     assert printed(run_post("line", tmp_path).stdout, "line_sens") == pytest.approx(250.0, rel=1e-4)
 
 
+# dividers that put vref at the designed 0.483 V from 1.8 V
 def test_psrr_deck(tmp_path):
-    capacitance = 10e-9
-    run_bench(tmp_path, "psrr", divider("99k", "1k", f"cbottom vref vss {capacitance}\n"))
+    capacitance = 100e-9
+    run_bench(tmp_path, "psrr", divider("2.7267k", "1k", f"cbottom vref vss {capacitance}\n"))
     psrr_1k = printed(run_post("psrr", tmp_path).stdout, "psrr_1k")
 
     bottom = 1 / (1 / 1e3 + 2j * math.pi * 1e3 * capacitance)
-    assert psrr_1k == pytest.approx(-20 * math.log10(abs(bottom / (99e3 + bottom))), abs=0.01)
+    assert psrr_1k == pytest.approx(-20 * math.log10(abs(bottom / (2.7267e3 + bottom))), abs=0.01)
 
 
 def test_supply_deck(tmp_path):
-    log = run_bench(tmp_path, "supply", divider("60k", "30k"))
+    log = run_bench(tmp_path, "supply", divider("65.85k", "24.15k"))
     assert printed(log, "idd") == pytest.approx(20.0, rel=1e-6)
     assert run_post("operating", tmp_path).returncode == 0
 
 
 def test_mc_deck(tmp_path):
-    log = run_bench(tmp_path, "mc", divider("3k", "1k"))
-    assert printed(log, "vref") == pytest.approx(0.45, rel=1e-6)
+    log = run_bench(tmp_path, "mc", divider("2.7267k", "1k"))
+    assert printed(log, "vref") == pytest.approx(1.8 / 3.7267, rel=1e-6)
     assert run_post("operating", tmp_path).returncode == 0
 
 
 def test_noise_deck(tmp_path, library):
-    # the injectors of r4a and r4b drive vref, whose only load is a 100 kohm resistor
-    cell = f".subckt bandgap vdd vss vref\nroutput vref vss 100k\n{INNER}.ends\n"
+    # the injectors of r4a and r4b drive vref, whose only load is a 100 kohm resistor biased
+    # to 0.483 V by a noiseless current source
+    cell = f".subckt bandgap vdd vss vref\nroutput vref vss 100k\nibias vss vref 4.83u\n{INNER}.ends\n"
     run_bench(tmp_path, "noise", cell, f".lib {library} tt\n")
     vn_10k = printed(run_post("noise", tmp_path).stdout, "vn_10k")
 

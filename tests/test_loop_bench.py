@@ -44,7 +44,7 @@ def test_two_pole_margin(tmp_path, capsys, case):
     (("gsecond vss vin vg vss 1m", "gsecond vss vin vg vss 0.1u"), "never crosses"),
     (("gsecond vss vin vg vss 1m", "gsecond vin vss vg vss 1m"), "not negative"),
     (("xamp vg vin", "xamp vx vin"), "no amplifier output device"),
-    (("ebuffer vref vss vin vss 1", "xbad vref vss nosuchcell"), "ngspice failed"),
+    (("ebuffer vref vlevel vin vss 1", "xbad vref vss nosuchcell"), "ngspice failed"),
 ])
 def test_broken_loop_fails(tmp_path, capsys, change, reason):
     netlist = tmp_path / "case.spice"

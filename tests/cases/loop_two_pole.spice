@@ -7,5 +7,6 @@ ccomp vg vss 32n
 gsecond vss vin vg vss 1m
 rsecond vin vss 20k
 csecond vin vss 80p
-ebuffer vref vss vin vss 1
+ebuffer vref vlevel vin vss 1
+vlevel vlevel vss dc 0.483
 .ends bandgap
