@@ -6,14 +6,14 @@ vsup vdd 0 {vdd} ac 1
 * The kit models the res_xhigh_po body as a behavioural resistor, which ngspice
 * makes a noiseless B source. Each string gets the thermal noise of its body
 * back from a plain resistor held at 0 V, whose current is copied across the
-* string, so no DC current is added. The injector keeps the kit's body tempco,
-* which ngspice drops from the behavioural body itself.
+* string, so no DC current is added. The injector is flat over temperature, as
+* ngspice drops the card's tempco from the body it stands in for. The card view
+* of the resistors is simulated by benches/card.py.
 .param xhigh_width = 2.85 unit_length = 28 trim_length = 19.5
 .func xhigh_body(length) {sw_sky130_fd_pr__res_xhigh_po_rs*(length-0.0592)/(xhigh_width-0.056+2*sw_polycd)}
-.model xhigh_body_noise r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25
 
 .subckt body_noise a b rbody=1
-rbody tap 0 xhigh_body_noise r={rbody}
+rbody tap 0 r={rbody}
 vsense tap 0 0
 fcopy a b vsense 1
 .ends body_noise

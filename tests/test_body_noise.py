@@ -9,15 +9,13 @@ from conftest import ROOT, run_ngspice
 BOLTZMANN = 1.380649e-23
 DECK = ROOT / "benches/noise.sp"
 
-# kit body of one 2.85 um res_xhigh_po segment at tt (models_resistors.spice)
+# kit body of one 2.85 um res_xhigh_po segment at tt (models_resistors.spice), without
+# the card's tempco, which ngspice drops from the behavioural body
 SHEET = 2000.0
-TC1 = -1.47e-3 - 5e-7 * SHEET
-TC2 = 2.7e-6
 
 
-def body(length, width=2.85, temperature=25.0):
-    delta = temperature - 25.0
-    return SHEET * (length - 0.0592) / (width - 0.056) * (1 + TC1 * delta + TC2 * delta ** 2)
+def body(length, width=2.85):
+    return SHEET * (length - 0.0592) / (width - 0.056)
 
 
 def injector():
@@ -72,13 +70,13 @@ print noise4.onoise_spectrum
     assert injected / (4 * BOLTZMANN * 300.15 * resistance) == pytest.approx(1, rel=0.03)
     assert spectra[1] ** 2 < 0.05 * injected
 
-    # The injected current follows the kit's body tempco. ngspice drops that tempco from the
-    # behavioural body itself, so the segment stays near 20 kohm at 125 C and only the current
-    # can be held to the kit there.
-    for spectrum_a, spectrum_b, kelvin, celsius, volts in [
-            (spectra[0], spectra[1], 300.15, 27, vb), (spectra[2], spectra[3], 398.15, 125, vb_hot)]:
+    # The injected current follows the body as ngspice simulates it, flat over temperature, so
+    # the noise bench stays in one view. The card's tc1 would put the body 22 % lower at 125 C.
+    assert vb_hot == pytest.approx(vb, rel=2e-3)
+    for spectrum_a, spectrum_b, kelvin, volts in [
+            (spectra[0], spectra[1], 300.15, vb), (spectra[2], spectra[3], 398.15, vb_hot)]:
         current_density = (spectrum_a ** 2 - spectrum_b ** 2) / (volts / 1e-6) ** 2
-        expected = 4 * BOLTZMANN * kelvin / body(28, temperature=celsius)
+        expected = 4 * BOLTZMANN * kelvin / body(28)
         assert current_density / expected == pytest.approx(1, rel=0.01)
 
 
