@@ -1,36 +1,51 @@
 SIZING ?= design/bandgap_hand.json
 CELLS := pnp_array res_array
-BENCHES := temp noise supply line psrr loop startup mc
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout figures hand test pytest signoff pending clean
+# the venv is made by the first python3 on PATH outside the venv, so that a shell
+# with the venv activated can still rebuild it
+VENV := build/venv
+BASE_PYTHON := $(shell PATH='$(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))'; command -v python3)
+INSTALLED := $(VENV)/requirements.txt
+
+# recipes, signoff's post scripts and design/runs/hand.py all run the venv's python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv layout figures hand test pytest signoff pending clean
 
 all: layout figures
+
+# the venv is made afresh when requirements.txt changes, and its copy is written last,
+# so that an install that failed halfway is redone
+venv: $(INSTALLED)
+
+$(INSTALLED): requirements.txt
+	@[ -n "$(BASE_PYTHON)" ] && $(BASE_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || \
+	  { echo "make: python3 cannot make a venv; install the Debian package python3-venv" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/sizing.tcl layout/magic.sh $(SIZING)
 	layout/magic.sh $* $(SIZING)
 
-# figures of the schematic at tt, one bench at a time
-figures: layout
-	@mkdir -p build/figures
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/bandgap.toml $$bench --corner tt --schematic > build/figures/$$bench.txt 2>&1 \
-	    || { tail -20 build/figures/$$bench.txt; echo "make: bench $$bench failed"; exit 1; }; \
-	  echo "== $$bench"; grep -E '^[A-Za-z_0-9.]+ *= *[-+0-9.eE]+' build/figures/$$bench.txt; \
-	done
+# every figure of every bench, on the schematic at tt
+figures: layout $(INSTALLED)
+	python3 benches/figures.py signoff/bandgap.toml
 
 # hand-sizing runs of design/runs, two ngspice runs at a time
-hand:
+hand: $(INSTALLED)
 	python3 design/runs/hand.py --jobs 2
 
-pytest:
+pytest: $(INSTALLED)
 	python3 -m pytest -q tests
 
 # pending is printed whatever the verdict, then the verdict decides
-signoff: layout
+signoff: layout $(INSTALLED)
 	@status=0; signoff run signoff/bandgap.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

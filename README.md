@@ -8,10 +8,12 @@ This revision holds the block's schematic, sized from the hand calculation, the 
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and LEF from source and prints the bandgap's figures at tt from each testbench |
+| `make` | builds every layout and LEF from source, runs each testbench of signoff/bandgap.toml on the schematic at tt, and prints every figure with its unit and the limit of its row |
 | `make test` | runs the unit tests, runs `signoff run signoff/bandgap.toml` whole, and prints signoff/pending |
 
-CI runs `bash .ci/run`, which installs what it uses and runs `make test`.
+Both commands first make a Python virtual environment in build/venv from requirements.txt, and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read.
+
+CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the tools, runs `make` and then `make test`, and reports the wall and CPU time of the whole run.
 
 ## Sign-off
 
@@ -32,4 +34,4 @@ CI runs `bash .ci/run`, which installs what it uses and runs `make test`.
 
 ## Tools
 
-ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and the sky130A PDK under PDK_ROOT are used as installed on the machine. Python 3.11 with pytest and NumPy runs the post scripts and tests.
+ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and the sky130A PDK under PDK_ROOT are used as installed on the machine. Python 3.11 or later runs the post scripts and tests, with pytest and NumPy installed into the venv by pip. The python3 on PATH must be able to make a venv, which on Debian takes the package python3-venv.
