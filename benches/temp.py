@@ -1,4 +1,4 @@
-from wrdata import check_rails, check_sweep, design_vref, off_design, read_table
+from wrdata import check_rails, check_settled, check_sweep, design_vref, off_design, read_table
 
 temperatures, vref, vdd, va, vb, ve2, vtop = read_table(
     "temp.txt", ["temperature", "vref", "vdd", "va", "vb", "ve2", "vtop"])
@@ -16,6 +16,9 @@ refused = off_design(vref)
 if refused:
     print(f"temp.py: {refused}; the designed value is taken in as one more point")
     points.append(design_vref())
+else:
+    # a core off its value is refused whether or not it settled, as the dead core never does
+    check_settled("temp_settling.txt", "temperature", temperatures, "C")
 
 mean = sum(points) / len(points)
 tc_ppm = (max(points) - min(points)) / mean / 165.0 * 1e6

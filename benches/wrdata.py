@@ -6,6 +6,9 @@ import sys
 # a vref this far from its designed value is a core that never started
 DESIGN_BAND = 0.05
 
+# a point whose vref spans more than this over the last 10 us of its hold has not settled
+SETTLED = 1e-6
+
 
 def fail(message):
     sys.exit(f"{os.path.basename(sys.argv[0])}: {message}")
@@ -100,6 +103,15 @@ def check_design(vref):
     refused = off_design(vref)
     if refused:
         fail(refused)
+
+
+def check_settled(name, column, sweep, unit):
+    held, drift = read_table(name, [column, "drift"])
+    if held != sweep:
+        fail(f"{name} does not hold the points of the sweep")
+    for point, span in zip(held, drift):
+        if not 0 <= span <= SETTLED:
+            fail(f"vref spans {span:g} V over the end of the hold at {point:g} {unit}, so the point has not settled")
 
 
 def check_operating_point(name="operating.txt"):

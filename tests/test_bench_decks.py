@@ -28,19 +28,23 @@ def divider(top, bottom, extra=""):
 
 
 def test_temp_deck(tmp_path):
-    run_bench(tmp_path, "temp", divider("1k tc1=1e-3", "1k"))
+    run_bench(tmp_path, "temp", divider("2.7267k tc1=2e-4", "1k"))
     tc_ppm = printed(run_post("temp", tmp_path).stdout, "tc_ppm")
 
-    # vref = 1.8 / (2 + a (T - 27)), its mean taken as the integral over -40 to 125 C
-    a = 1e-3
-    high, low = 1.8 / (2 - 67 * a), 1.8 / (2 + 98 * a)
-    mean = 1.8 / (165 * a) * math.log((2 + 98 * a) / (2 - 67 * a))
+    # vref = 1.8 / (1 + k (1 + a (T - 27))), about 0.483 V at 27 C, its mean taken as the
+    # integral over -40 to 125 C
+    k, a = 2.7267, 2e-4
+    high, low = 1.8 / (1 + k * (1 - 67 * a)), 1.8 / (1 + k * (1 + 98 * a))
+    mean = 1.8 / (165 * k * a) * math.log((1 + k * (1 + 98 * a)) / (1 + k * (1 - 67 * a)))
     assert tc_ppm == pytest.approx((high - low) / mean / 165 * 1e6, rel=2e-3)
 
 
 def test_line_deck(tmp_path):
-    run_bench(tmp_path, "line", divider("3k", "1k"))
-    assert printed(run_post("line", tmp_path).stdout, "line_sens") == pytest.approx(250.0, rel=1e-4)
+    # vref = 0.47 + (vdd - 0.47) / 100, about 0.483 V at 1.8 V
+    cell = (".subckt bandgap vdd vss vref\nvfloor floor vss 0.47\nrtop vdd vref 99k\nrbottom vref floor 1k\n"
+            f"{INNER}.ends\n")
+    run_bench(tmp_path, "line", cell)
+    assert printed(run_post("line", tmp_path).stdout, "line_sens") == pytest.approx(10.0, rel=1e-6)
 
 
 # dividers that put vref at the designed 0.483 V from 1.8 V

@@ -35,11 +35,25 @@ def grid(start, stop, step):
 TEMP_HEADER = ["temperature", "vref", "vdd", "va", "vb", "ve2", "vtop"]
 LINE_HEADER = ["supply", "vref", "vdd", "va", "vb", "ve2", "vtop"]
 OPERATING_HEADER = ["point", "vref", "vdd", "va", "vb", "ve2", "vtop"]
+SETTLING_HEADERS = {"temp": ["temperature", "drift"], "line": ["supply", "drift"]}
+
+# the designed vref of design/bandgap_hand.json
+DESIGN = 0.483
 
 
 def nets(sweep, vref, vdd=1.8):
     # inner nets at their tt, 27 C values
     return [(point, reference, vdd, 0.70, 0.70, 0.62, 0.67) for point, reference in zip(sweep, vref)]
+
+
+def write_settling(folder, bench, sweep, drift=0.0):
+    write_table(folder, f"{bench}_settling.txt", SETTLING_HEADERS[bench], [(point, drift) for point in sweep])
+
+
+def write_sweep(folder, bench, sweep, vref):
+    header = {"temp": TEMP_HEADER, "line": LINE_HEADER}[bench]
+    write_table(folder, f"{bench}.txt", header, nets(sweep, vref))
+    write_settling(folder, bench, sweep)
 
 
 def write_operating(folder, **changes):
@@ -49,19 +63,19 @@ def write_operating(folder, **changes):
 
 def test_temp_box_tempco_by_hand(tmp_path):
     temperatures = grid(-40, 125, 5)
-    vref = [0.5 + 1e-4 * (t + 40) for t in temperatures]
-    write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, vref))
+    vref = [0.47 + 1e-4 * (t + 40) for t in temperatures]
+    write_sweep(tmp_path, "temp", temperatures, vref)
 
-    # 16.5 mV over 165 C about a mean of 508.25 mV
-    assert figure(run_post("temp", tmp_path), "tc_ppm") == pytest.approx(196.754, rel=1e-5)
+    # 16.5 mV over 165 C about a mean of 478.25 mV
+    assert figure(run_post("temp", tmp_path), "tc_ppm") == pytest.approx(209.0957, rel=1e-5)
 
 
 def test_temp_extremes_in_either_order(tmp_path):
     temperatures = grid(-40, 125, 5)
-    bowed = [0.44 + 2e-7 * (t - 20) ** 2 for t in temperatures]
+    bowed = [0.48 + 2e-7 * (t - 20) ** 2 for t in temperatures]
     results = []
     for vref in (bowed, bowed[::-1]):
-        write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, vref))
+        write_sweep(tmp_path, "temp", temperatures, vref)
         results.append(figure(run_post("temp", tmp_path), "tc_ppm"))
 
     spread = 2e-7 * (105 ** 2 - 0)
@@ -77,16 +91,34 @@ def test_temp_extremes_in_either_order(tmp_path):
 ], ids=["starts_late", "stops_early", "wide_step"])
 def test_temp_sweep_just_short(tmp_path, temperatures):
     temperatures = sorted(set(temperatures))
-    write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, [0.44] * len(temperatures)))
+    write_sweep(tmp_path, "temp", temperatures, [DESIGN] * len(temperatures))
     assert_fails(run_post("temp", tmp_path))
 
 
-def test_temp_rejects_dead_reference(tmp_path):
+# 34 points at the designed value, one of them dead, and the designed value as the 35th
+def test_temp_dead_point_fails_the_row(tmp_path):
     temperatures = grid(-40, 125, 5)
-    vref = [0.44] * len(temperatures)
+    vref = [DESIGN] * len(temperatures)
     vref[10] = 0.0
-    write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, vref))
-    assert_fails(run_post("temp", tmp_path))
+    write_sweep(tmp_path, "temp", temperatures, vref)
+    result = run_post("temp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "more than 5%" in result.stdout
+    tc_ppm = float(re.search(r"^tc_ppm = (\S+)$", result.stdout, re.M).group(1))
+    assert tc_ppm == pytest.approx(35 / 34 / 165 * 1e6, rel=1e-6)
+
+
+# a core off its designed value is refused with its figure whether or not it settled
+@pytest.mark.parametrize("settling", ["unsettled", "missing"])
+def test_temp_refusal_before_settling(tmp_path, settling):
+    temperatures = grid(-40, 125, 5)
+    write_table(tmp_path, "temp.txt", TEMP_HEADER, nets(temperatures, [0.44] * 34))
+    if settling == "unsettled":
+        write_settling(tmp_path, "temp", temperatures, 1e-3)
+    result = run_post("temp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "more than 5%" in result.stdout
+    assert float(re.search(r"^tc_ppm = (\S+)$", result.stdout, re.M).group(1)) > 280
 
 
 # line
@@ -94,8 +126,8 @@ def test_temp_rejects_dead_reference(tmp_path):
 @pytest.mark.parametrize("slope", [2e-3, -2e-3], ids=["rising", "falling"])
 def test_line_sensitivity_by_hand(tmp_path, slope):
     supplies = grid(1.62, 1.98, 0.01)
-    vref = [0.44 + slope * (v - 1.62) for v in supplies]
-    write_table(tmp_path, "line.txt", LINE_HEADER, nets(supplies, vref))
+    vref = [DESIGN + slope * (v - 1.62) for v in supplies]
+    write_sweep(tmp_path, "line", supplies, vref)
     assert figure(run_post("line", tmp_path), "line_sens") == pytest.approx(2.0, rel=1e-5)
 
 
@@ -105,8 +137,56 @@ def test_line_sensitivity_by_hand(tmp_path, slope):
     [1.62, 1.66, 1.701] + grid(1.74, 1.98, 0.04),
 ], ids=["starts_late", "stops_early", "wide_step"])
 def test_line_sweep_just_short(tmp_path, supplies):
-    write_table(tmp_path, "line.txt", LINE_HEADER, nets(supplies, [0.44] * len(supplies)))
+    write_sweep(tmp_path, "line", supplies, [DESIGN] * len(supplies))
     assert_fails(run_post("line", tmp_path))
+
+
+# settling: the span of vref over the last 10 us of each point's hold
+
+SWEEPS = {"temp": grid(-40, 125, 5), "line": grid(1.62, 1.98, 0.04)}
+
+
+@pytest.mark.parametrize("bench", ["temp", "line"])
+@pytest.mark.parametrize("row", [0, -1], ids=["first", "last"])
+@pytest.mark.parametrize("drift, passes", [(0.99e-6, True), (1.01e-6, False)])
+def test_settling_limit(tmp_path, bench, row, drift, passes):
+    sweep = SWEEPS[bench]
+    write_sweep(tmp_path, bench, sweep, [DESIGN] * len(sweep))
+    drifts = [0.5e-6] * len(sweep)
+    drifts[row] = drift
+    write_table(tmp_path, f"{bench}_settling.txt", SETTLING_HEADERS[bench], list(zip(sweep, drifts)))
+    result = run_post(bench, tmp_path)
+    if passes:
+        assert figure(result, {"temp": "tc_ppm", "line": "line_sens"}[bench]) == 0.0
+    else:
+        assert_fails(result)
+        assert "has not settled" in result.stderr
+
+
+@pytest.mark.parametrize("bench", ["temp", "line"])
+@pytest.mark.parametrize("damage", ["missing", "negative", "other_points", "short", "header", "nan"])
+def test_settling_file_must_hold_every_point(tmp_path, bench, damage):
+    sweep = SWEEPS[bench]
+    write_sweep(tmp_path, bench, sweep, [DESIGN] * len(sweep))
+    path = tmp_path / f"{bench}_settling.txt"
+    rows = [(point, 0.0) for point in sweep]
+    if damage == "missing":
+        path.unlink()
+    else:
+        if damage == "negative":
+            rows[3] = (rows[3][0], -1.0)
+        elif damage == "other_points":
+            rows[3] = (rows[3][0] + 0.01, 0.0)
+        elif damage == "short":
+            rows = rows[:-1]
+        write_table(tmp_path, path.name, SETTLING_HEADERS[bench], rows)
+        lines = path.read_text().splitlines()
+        if damage == "header":
+            lines[0] = lines[0].replace("drift", "span")
+        elif damage == "nan":
+            lines[2] = lines[2].split()[0] + " nan"
+        path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_post(bench, tmp_path))
 
 
 # psrr
@@ -175,8 +255,8 @@ def test_noise_rejects_zero_density(tmp_path):
 # broken input, for every script
 
 BENCHES = {
-    "temp": ("temp.txt", TEMP_HEADER, nets(grid(-40, 125, 5), [0.44] * 34)),
-    "line": ("line.txt", LINE_HEADER, nets(grid(1.62, 1.98, 0.01), [0.44] * 37)),
+    "temp": ("temp.txt", TEMP_HEADER, nets(grid(-40, 125, 5), [DESIGN] * 34)),
+    "line": ("line.txt", LINE_HEADER, nets(grid(1.62, 1.98, 0.01), [DESIGN] * 37)),
     "psrr": ("psrr.txt", PSRR_HEADER, [(1e3, 0.01, 0.0, 1.0, 0.0)]),
     "noise": ("noise.txt", NOISE_HEADER, [(1e4, 2.5e-8)]),
 }
@@ -185,6 +265,8 @@ BENCHES = {
 @pytest.mark.parametrize("bench", BENCHES)
 def test_missing_file(tmp_path, bench):
     write_operating(tmp_path)
+    if bench in SETTLING_HEADERS:
+        write_settling(tmp_path, bench, [row[0] for row in BENCHES[bench][2]])
     assert_fails(run_post(bench, tmp_path))
 
 
@@ -201,6 +283,8 @@ def test_garbled_file(tmp_path, bench, damage):
     name, header, rows = BENCHES[bench]
     write_operating(tmp_path)
     write_table(tmp_path, name, header, rows)
+    if bench in SETTLING_HEADERS:
+        write_settling(tmp_path, bench, [row[0] for row in rows])
     lines = (tmp_path / name).read_text().splitlines()
     if damage == "header":
         lines[0] = "x" + lines[0].lstrip()
@@ -221,9 +305,11 @@ def test_garbled_file(tmp_path, bench, damage):
 
 @pytest.mark.parametrize("voltage, passes", [(1.89, True), (1.91, False), (-0.09, True), (-0.11, False)])
 def test_temp_rails(tmp_path, voltage, passes):
-    rows = nets(grid(-40, 125, 5), [0.44] * 34)
+    temperatures = grid(-40, 125, 5)
+    rows = nets(temperatures, [DESIGN] * 34)
     rows[20] = rows[20][:4] + (voltage,) + rows[20][5:]
     write_table(tmp_path, "temp.txt", TEMP_HEADER, rows)
+    write_settling(tmp_path, "temp", temperatures)
     result = run_post("temp", tmp_path)
     if passes:
         assert figure(result, "tc_ppm") == 0.0
@@ -234,10 +320,12 @@ def test_temp_rails(tmp_path, voltage, passes):
 @pytest.mark.parametrize("voltage, passes", [(1.71, True), (1.73, False)])
 def test_line_rails_follow_the_supply(tmp_path, voltage, passes):
     # the supply is 1.62 V in the first row
-    rows = nets(grid(1.62, 1.98, 0.01), [0.44] * 37)
+    supplies = grid(1.62, 1.98, 0.01)
+    rows = nets(supplies, [DESIGN] * 37)
     rows = [(supply, vref, supply, *rest) for supply, vref, _, *rest in rows]
     rows[0] = rows[0][:6] + (voltage,)
     write_table(tmp_path, "line.txt", LINE_HEADER, rows)
+    write_settling(tmp_path, "line", supplies)
     result = run_post("line", tmp_path)
     if passes:
         assert figure(result, "line_sens") == 0.0

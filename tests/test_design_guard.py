@@ -58,6 +58,7 @@ def test_temp_inside_the_band_is_the_plain_box(tmp_path):
     temperatures = grid(-40, 125, 5)
     rows = [(t, DESIGN * (1.04 if t > 40 else 0.96), 1.8, 0.70, 0.70, 0.62, 0.67) for t in temperatures]
     write_table(tmp_path, "temp.txt", TEMP_HEADER, rows)
+    write_table(tmp_path, "temp_settling.txt", ["temperature", "drift"], [(t, 0.0) for t in temperatures])
     result = run_post("temp", tmp_path)
     mean = sum(row[1] for row in rows) / len(rows)
     assert "more than 5%" not in result.stdout
