@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are those of the Design review of the architecture that held, and the cases of the second reading of the plan (S1 and S2). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -102,5 +102,35 @@ The findings below are those of the Design review of the architecture that held,
      - blocks the supply monitor
      - The monitor takes a reference-valid signal from the bandgap's start-up comparator and stays asserted until it is high.
      - not built yet. The rule is in the supply monitor page, and the early bench stands on signoff/pending (kaygap:supmon).
+   * - R17
+     - The combined library's res_xhigh_po body is a behavioural element, and ngspice drops the tc1 and tc2 of its model card, so a 28 µm segment reads 20.088, 20.090 and 20.075 kΩ at −40, 27 and 125 °C in every signed-off bench. The noise injector carried the card's tempco on top of that flat body, so the noise bench mixed the two views.
+     - blocks an honest tempco row
+     - The card bench (benches/card.py) rewrites every res_xhigh_po body of the netlist it is given as a plain resistor with the card's tc1 and tc2, fails on any form it cannot rewrite, and runs the temp, supply and noise decks for the rows tempco_card, supply_current_card and noise_card of signoff/bandgap.toml. The injector of the signed-off noise bench is flat, like the body it stands for. signoff's own tempco row stays on signoff/pending as a 'tool:' row (kaygap:res_tempco).
+     - rows tempco_card, supply_current_card and noise_card at every locked corner, tests/test_card_bench.py (every rewritten form, a segment against the card formula at −40, 27 and 125 °C and against the kit at 25 °C, the failing forms), tests/test_body_noise.py (the injector against 4kT/R of the flat body at 27 and 125 °C).
+   * - R18
+     - The loop bench ran op and then ac without a reset, and the ac re-solved onto a false point (an M1 unit at 902 µA against 0.52 µA), so the loop at ff_rhigh, −40 °C, 1.98 V and at fs, 27 °C, 1.98 V gave no margin. The noise bench had the same structure and read 439 nV/√Hz at fs with res and cap low, 125 °C, 1.98 V, against 210 at 1.99 V, while its rail check read the first op, which had converged.
+     - wrong measurement
+     - No bench runs an op before its ac or noise analysis. Every such analysis runs with keepopinfo, and the post reads the operating point that the analysis solved for itself. The loop bench resets the circuit before its second ac, and both ac runs must have linearised one point within 10 µV.
+     - tests/test_analysis_points.py (the loop at both 1.98 V points, the noise at fs, res low, 125 °C against 1.99 V, PSRR at the same point), tests/test_design_guard.py (two ac runs on different points, in both orders).
+   * - R19
+     - With the kick device's gate tied to vss the block rests in its dead state (vref 0.011 to 1.64 mV), and the supply, mc, noise, PSRR, temp and line posts passed it, reporting lower current and noise and higher PSRR.
+     - weakens every row
+     - Every post refuses a vref more than 5 % from the designed value of the sizing file. The supply, mc, noise, PSRR, line and loop benches exit with an error. The temp post instead takes the designed value in as one more point of its box, which puts the figure above 280 ppm/°C, because signoff counts a post without a figure as an error and not as a failure, and the pnp_ratio_one fault must fail tempco.
+     - tests/test_dead_core.py (the dead copy through every post, the loop and start-up benches), tests/test_design_guard.py (a vref just inside and just outside the band on both sides, a missing or garbled sizing file).
+   * - R20
+     - The temperature bench read each point at the end of a 100 µs power-up transient, 0 to +239 µV above separate operating points at tt (35.37 against 34.47 ppm/°C, and not monotonic near 0 °C), and the line bench left up to 0.2 mV/V. A lone source-stepping operating point is no cure. It failed at fs, 120 °C, landed outside the rails (vb at −1221 V at ff_rhigh, −40 °C, 1.86 V) and stopped 0.48 mV short at tt, −40 °C, 1.62 V.
+     - degrades the tempco and line figures and their prediction bounds
+     - Every point is powered up afresh after a reset, held for 20 µs and read at the end of the hold. The posts refuse a vref that spans more than 1 µV over the last 10 µs, and a point that cannot be held ends the run. The tt figures are now 34.47 ppm/°C and 0.009 mV/V at 27 °C.
+     - tests/test_settled_sweeps.py (all 34 temperatures and the 10 supplies at tt against separate operating points within 10 µV, and the line at −40 °C against held points), tests/test_bench_posts.py (a span just inside and just outside 1 µV).
+   * - U1
+     - On a machine where python3 is the system interpreter, with an empty HOME, .ci/run stopped at once, because the system python3 refuses pip.
+     - blocks CI on a new machine
+     - The Makefile makes a venv in build/venv from requirements.txt and puts it first on PATH for every recipe, so the post scripts that signoff starts run in it too. .ci/run installs python3-venv where it is missing.
+     - .ci/run, run with PATH=/usr/local/bin:/usr/bin:/bin and with the pyenv PATH, each with an empty HOME.
+   * - U2
+     - make ran the benches at tt and printed no figure, then failed, because its grep looked for a form of line that signoff sim does not print.
+     - breaks the main command
+     - benches/figures.py runs each bench of signoff/bandgap.toml through signoff sim at tt and prints every figure with its unit and the limit of its row. It fails when a bench does not run, prints no figure or prints a line it cannot read.
+     - tests/test_figures.py, and .ci/run, which runs make before make test.
 
 Declined: a native 3.3 V NMOS input pair for headroom, because the specification sizes the block for the 1.8 V devices.

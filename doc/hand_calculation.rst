@@ -324,11 +324,16 @@ Neither optimum suits both views. At 26.5 µm the card view gives 61.0 ppm/°C,
 and at 16 µm the ngspice view already gives 45.1 ppm/°C. The trim is set at
 19.5 µm, close to where the two views give the same tempco at tt, so that
 both stay under the 50 ppm/°C limit of ``signoff/bandgap.limits.toml``. At
-the seven corners of that file, 19.5 µm gives 32 to 36 ppm/°C with the kit as
-ngspice simulates it and 21 to 45 ppm/°C in the card view (scratch runs, not
-kept). Every signoff bench simulates the resistors as ngspice does, so no
-signed-off bench checks the card view. The gap stands in ``signoff/pending`` as
-kaygap:res_tempco.
+the seven corners of that file, 19.5 µm gives 32.3 to 36.7 ppm/°C with the
+kit as ngspice simulates it (temp bench) and 31.0 to 36.9 ppm/°C in the card
+view (card_temp bench), both from ``signoff run signoff/bandgap.toml`` on the
+schematic with the benches of this revision. The card bench
+(``benches/card.py``) rewrites every res_xhigh_po body of the netlist that
+signoff hands it as a plain resistor with the card's tc1 and tc2, as
+``bandgap_card.sp`` does, and the rows tempco_card, supply_current_card and
+noise_card of ``signoff/bandgap.toml`` hold the card view to the limits of the
+tempco, supply_current and noise rows. signoff's own tempco row sees the
+flat body only, which stands in ``signoff/pending`` as kaygap:res_tempco.
 
 Hand figures against the runs
 -----------------------------
@@ -602,8 +607,13 @@ but keeps the options of the other closed-loop decks, so the two views differ
 in the resistors alone.
 
 The project benches go further. In signoff's runs a .dc sweep can step onto
-such points, so the temperature and line benches take each point as the end
-of a power-up transient (``optran`` in their control sections, 100 µs and
-200 µs). That transient leaves source currents and noise unreliable, so every
-other bench keeps source stepping, as the hand decks do, and relies on the
-rail checks of its post script.
+such points, and over the locked corners source stepping alone fails at about
+one point in 200, can land on them, and stops up to 0.5 mV short at −40 °C and
+1.62 V. The temperature and line benches therefore power every point up afresh
+after ``reset`` (a 50 µs ``optran`` transient), hold it for 20 µs and read it
+at the end of the hold. Their posts refuse a point whose vref spans more than
+1 µV over the last 10 µs. Every other bench keeps source stepping. The noise,
+PSRR and loop benches run no operating point of their own before the analysis
+and read the one that the analysis solved (``keepopinfo``). Every post refuses
+a point outside the rails and a vref more than 5 % from ``vref_design``, the
+temperature post with a figure that fails its row.
