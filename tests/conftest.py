@@ -11,13 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
-def run_ngspice(folder, deck):
+def ngspice(folder, deck, timeout=300):
+    """(exit code, log) of one batch run of the deck in the folder."""
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
+                            text=True, timeout=timeout)
+    return result.returncode, result.stdout + result.stderr
+
+
+def run_ngspice(folder, deck):
+    code, log = ngspice(folder, deck)
+    assert code == 0, log
     assert "error" not in log.lower(), log
     return log
 

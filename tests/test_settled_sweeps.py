@@ -1,9 +1,8 @@
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT, SPICEINIT, block_cells, corner_header, run_post
+from conftest import ROOT, block_cells, corner_header, ngspice, run_post
 
 TEMPERATURES = [-40.0 + 5 * index for index in range(34)]
 SUPPLIES = [1.62 + 0.04 * index for index in range(10)]
@@ -18,12 +17,8 @@ STAND_IN_HEADER = ".option noopiter gminsteps=0\n.temp 27\n.param vdd=1.8\n"
 
 
 def simulate(folder, deck):
-    # the temperature deck runs for about a minute on the block, longer than conftest allows
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=900)
-    return result.returncode, result.stdout + result.stderr
+    # the temperature deck of the block takes about a minute on a slow machine
+    return ngspice(folder, deck, timeout=900)
 
 
 def run_sweep(folder, bench, header, cells):
