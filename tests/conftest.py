@@ -65,6 +65,13 @@ def corner_header(process, res="typical", cap="typical", temp=27, vdd=1.8):
                       ".option noopiter gminsteps=0", f".temp {temp}", f".param vdd={vdd}"]) + "\n"
 
 
+def bench_deck(folder, bench, header, cells):
+    """A deck of benches/ behind its title, the header and the cells, which go to cells.spice in the folder."""
+    title, body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
+    (folder / "cells.spice").write_text(cells)
+    return f"{title}\n{header}.include cells.spice\n{body}"
+
+
 def block_cells():
     """The bandgap with its arrays, as one netlist."""
     return "".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pnp_array", "res_array", "bandgap"))

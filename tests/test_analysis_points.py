@@ -3,16 +3,14 @@ import sys
 
 import pytest
 
-from conftest import ROOT, SPICEINIT, block_cells, corner_header, run_ngspice, run_post
+from conftest import ROOT, SPICEINIT, bench_deck, block_cells, corner_header, run_ngspice, run_post
 
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 
 
 def run_deck(folder, bench, header):
-    title, body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
-    (folder / "cells.spice").write_text(block_cells())
-    return run_ngspice(folder, f"{title}\n{header}.include cells.spice\n{body}")
+    return run_ngspice(folder, bench_deck(folder, bench, header, block_cells()))
 
 
 def printed(result, name):

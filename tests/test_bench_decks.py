@@ -3,15 +3,13 @@ import re
 
 import pytest
 
-from conftest import ROOT, run_ngspice, run_post
+from conftest import bench_deck, run_ngspice, run_post
 
 BOLTZMANN = 1.380649e-23
 
 
 def run_bench(folder, bench, cell, header=""):
-    title, body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
-    (folder / "cells.spice").write_text(cell)
-    return run_ngspice(folder, f"{title}\n{header}.temp 27\n.param vdd=1.8\n.include cells.spice\n{body}")
+    return run_ngspice(folder, bench_deck(folder, bench, f"{header}.temp 27\n.param vdd=1.8\n", cell))
 
 
 def printed(text, name):

@@ -3,27 +3,28 @@ import sys
 
 import pytest
 
-from conftest import ROOT, SPICEINIT, block_cells, corner_header, run_ngspice, run_post
+from conftest import ROOT, SPICEINIT, bench_deck, block_cells, corner_header, run_ngspice, run_post
 
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
-import startup  # noqa: E402
+from test_startup_sim import ramp, started  # noqa: E402
 
 REFUSAL = "more than 5% from the designed 0.483 V"
 
 
-def dead_cells():
-    """The block with the start-up's kick device held off, so the core rests in its dead state."""
-    text = block_cells()
+def held_off(text):
+    """The netlist with the start-up's kick device held off, so the core rests in its dead state."""
     dead = text.replace("xmk vg su vss vss ", "xmk vg vss vss vss ")
     assert dead != text
     return dead
 
 
+def dead_cells():
+    return held_off(block_cells())
+
+
 def run_deck(folder, bench):
-    title, body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
-    (folder / "cells.spice").write_text(dead_cells())
-    return run_ngspice(folder, f"{title}\n{corner_header('tt')}.include cells.spice\n{body}")
+    return run_ngspice(folder, bench_deck(folder, bench, corner_header("tt"), dead_cells()))
 
 
 @pytest.mark.parametrize("bench, post", [("supply", "operating"), ("mc", "operating"), ("noise", "noise"),
@@ -57,23 +58,6 @@ def test_loop_refuses_the_dead_core(tmp_path, capsys):
     assert REFUSAL in err
 
 
-def test_startup_refuses_the_dead_core(tmp_path, capsys):
-    deck = f"""* start-up of the dead core after a 1 us ramp
-{corner_header('tt')}.include cells.spice
-vsupply vdd 0 pwl(0 0 1u 1.8)
-xdut vdd 0 vref bandgap
-cload vref 0 2p
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10n 60u 0 50n
-wrdata ramp_1us.txt v(vdd) v(vref)
-.endc
-.end
-"""
-    (tmp_path / "cells.spice").write_text(dead_cells())
-    run_ngspice(tmp_path, deck)
-    code = startup.main(["ramp_1us.txt", "--dir", str(tmp_path), "--design", str(ROOT / "design/bandgap_hand.json")])
-    out = capsys.readouterr().out
-    assert code == 0, out
-    assert re.search(r"^started = 0$", out, re.M)
+def test_startup_refuses_the_dead_core(tmp_path, library, capsys):
+    ramp(tmp_path, library, held_off((ROOT / "cells/bandgap.spice").read_text()))
+    assert started(tmp_path, capsys) == 0

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, block_cells, corner_header, ngspice, run_post
+from conftest import bench_deck, block_cells, corner_header, ngspice, run_post
 
 TEMPERATURES = [-40.0 + 5 * index for index in range(34)]
 SUPPLIES = [1.62 + 0.04 * index for index in range(10)]
@@ -22,9 +22,7 @@ def simulate(folder, deck):
 
 
 def run_sweep(folder, bench, header, cells):
-    title, body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
-    (folder / "cells.spice").write_text(cells)
-    return simulate(folder, f"{title}\n{header}.include cells.spice\n{body}")
+    return simulate(folder, bench_deck(folder, bench, header, cells))
 
 
 def read_table(path, columns):
