@@ -8,30 +8,46 @@ GDS := $(CELLS:%=build/gds/%.gds)
 VENV := build/venv
 BASE_PYTHON := $(shell PATH='$(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))'; command -v python3)
 INSTALLED := $(VENV)/requirements.txt
+WHEELS := /usr/share/python-wheels
+JOBS ?= $(shell nproc)
+TABLES := build/tables/manifest.json
 
 # recipes, signoff's post scripts and design/runs/hand.py all run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout figures hand test pytest signoff pending clean
+.PHONY: all venv layout tables figures hand test pytest signoff pending clean
 
-all: layout figures
+all: layout tables figures
 
-# the venv is made afresh when requirements.txt changes, and its copy is written last,
-# so that an install that failed halfway is redone
+# the venv is made afresh when requirements.txt or pyproject.toml changes, and its copy of
+# requirements.txt is written last, so that an install that failed halfway is redone
 venv: $(INSTALLED)
 
-$(INSTALLED): requirements.txt
+# kaygap is installed editable; its build backend comes from the Debian wheel of setuptools,
+# so that no registry is asked for a package that the project does not import
+$(INSTALLED): requirements.txt pyproject.toml
 	@[ -n "$(BASE_PYTHON)" ] && $(BASE_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || \
 	  { echo "make: python3 cannot make a venv; install the Debian package python3-venv" >&2; exit 1; }
+	@ls $(WHEELS)/setuptools-*.whl >/dev/null 2>&1 || \
+	  { echo "make: no setuptools wheel in $(WHEELS); install the Debian package python3-setuptools-whl" >&2; exit 1; }
 	rm -rf $(VENV)
 	$(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-index --find-links $(WHEELS) 'setuptools>=70.1'
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-index --no-build-isolation --no-deps -e .
 	cp requirements.txt $@
 
 layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/sizing.tcl layout/magic.sh $(SIZING)
 	layout/magic.sh $* $(SIZING)
+
+# device tables, rebuilt whole whenever the package changes
+tables: $(TABLES)
+
+$(TABLES): $(INSTALLED) $(wildcard kaygap/*.py)
+	rm -rf build/tables
+	kaygap tables --jobs $(JOBS)
 
 # every figure of every bench, on the schematic at tt
 figures: layout $(INSTALLED)
@@ -41,7 +57,7 @@ figures: layout $(INSTALLED)
 hand: $(INSTALLED)
 	python3 design/runs/hand.py --jobs 2
 
-pytest: $(INSTALLED)
+pytest: $(INSTALLED) $(TABLES)
 	python3 -m pytest -q tests
 
 # pending is printed whatever the verdict, then the verdict decides

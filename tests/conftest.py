@@ -75,3 +75,12 @@ def bench_deck(folder, bench, header, cells):
 def block_cells():
     """The bandgap with its arrays, as one netlist."""
     return "".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pnp_array", "res_array", "bandgap"))
+
+
+@pytest.fixture(scope="session")
+def tables():
+    """The folder of the tables that kaygap tables built, which make test builds first."""
+    folder = ROOT / "build" / "tables"
+    if not (folder / "manifest.json").is_file():
+        pytest.fail(f"no tables in {folder}; run make tables")
+    return folder

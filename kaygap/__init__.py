@@ -1,0 +1,3 @@
+"""kaygap: gm/ID tables and bandgap sizing on the SKY130 1.8 V devices."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,3 @@
+from kaygap.cli import main
+
+raise SystemExit(main())

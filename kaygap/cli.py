@@ -1,0 +1,29 @@
+import argparse
+import sys
+
+from kaygap.kit import KitError
+from kaygap.runner import RunError
+from kaygap.store import TableError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kaygap", description="bandgap sizing on SKY130 from extracted tables")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    tables = commands.add_parser("tables", help="extract the device tables by batch ngspice")
+    tables.add_argument("--out", default="build/tables", help="table folder (default: build/tables)")
+    tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
+    tables.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: $PDK or sky130A)")
+    tables.add_argument("--only", nargs="+", choices=["mos", "pnp", "res", "mismatch"], help="stages to build")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "tables":
+            from kaygap.tables import build
+            if arguments.jobs is not None and arguments.jobs < 1:
+                parser.error("--jobs must be at least 1")
+            build(arguments.out, arguments.only, arguments.jobs, arguments.kit)
+    except (KitError, RunError, TableError) as error:
+        print(f"kaygap: {error}", file=sys.stderr)
+        return 1
+    return 0
