@@ -1,0 +1,163 @@
+import numpy as np
+
+from kaygap.kit import PROCESSES, header
+from kaygap.raw import RawError, read_raw
+from kaygap.runner import Deck
+from kaygap.store import TableError, save
+
+WIDTH = 10.0
+SHORT = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 6.0, 10.0, 20.0)
+DEVICES = {
+    "nfet_01v8": ("n", SHORT),
+    "nfet_01v8_lvt": ("n", SHORT),
+    "pfet_01v8": ("p", SHORT),
+    "pfet_01v8_lvt": ("p", (0.35, 0.5, 0.7, 1.0, 2.0, 4.0, 6.0, 10.0, 20.0)),
+}
+TEMPS = (-40.0, 27.0, 125.0)
+VSB = (0.0, 0.2, 0.4)
+VGS = np.round(np.arange(73) * 0.025, 3)
+VDS = np.round(np.arange(19) * 0.1, 3)
+NOISE_VGS = np.round(0.05 + np.arange(36) * 0.05, 3)
+NOISE_VDS = np.array([0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8])
+FREQUENCIES = (1e3, 1e4)
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
+NOISE = ("thermal_1k", "thermal_10k", "flicker_1k", "flicker_10k")
+
+# ngspice names of the BSIM4 operating-point quantities; ngspice gives id, vth and the
+# conductances of a p device as magnitudes already, while cgs and cgd are the
+# transcapacitances -dQg/dVs and -dQg/dVd and so change sign
+SAVED = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "vth": "vth"}
+SIGN = {"cgs": -1.0, "cgd": -1.0}
+
+
+def instance(device, index):
+    return f"m.xm{index}.msky130_fd_pr__{device}"
+
+
+def devices_of(device):
+    """(index, length, vsb) of every transistor in a deck, in deck order."""
+    _, lengths = DEVICES[device]
+    return [(index, length, vsb) for index, (length, vsb) in
+            enumerate(((length, vsb) for length in lengths for vsb in VSB), start=1)]
+
+
+def values(numbers, sign):
+    return " ".join(f"{sign * number:.4g}" for number in numbers)
+
+
+def deck(library, device, process):
+    polarity, _ = DEVICES[device]
+    sign = 1 if polarity == "n" else -1
+    lines = [f"gm/ID table of {device} at {process}", header(library, process).rstrip(),
+             "vg g 0 dc 0 ac 1", "vd d 0 0", "hsense out 0 vd 1"]
+    for index, length, vsb in devices_of(device):
+        lines.append(f"vb{index} b{index} 0 {-sign * vsb:g}")
+        lines.append(f"xm{index} d g 0 b{index} sky130_fd_pr__{device} w={WIDTH:g} l={length:g}")
+
+    # noise first, since the save list of the sweeps would also thin the noise plots
+    lines += [".control", "set filetype=binary", "set appendwrite"]
+    generators = " ".join(f"onoise.{instance(device, index)}.{kind}" for index, _, _ in devices_of(device)
+                          for kind in ("id", "1overf"))
+    for number, temp in enumerate(TEMPS):
+        lines += [f"option temp={temp:g}",
+                  f"foreach vds {values(NOISE_VDS, sign)}", "alter vd dc=$vds",
+                  f"foreach vgs {values(NOISE_VGS, sign)}", "alter vg dc=$vgs",
+                  "noise v(out) vg dec 1 1k 10k 1", "setplot noise1", f"write noise{number}.raw {generators}", "destroy all",
+                  "end", "end"]
+    lines += ["alter vg dc=0", "alter vd dc=0"]
+    saved = ["v(g)", "v(d)"] + [f"@{instance(device, index)}[{SAVED[name]}]" for index, _, _ in devices_of(device)
+                                for name in QUANTITIES]
+    lines.append("save " + " ".join(saved))
+    for number, temp in enumerate(TEMPS):
+        sweep = f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.025:g} vd 0 {sign * VDS[-1]:g} {sign * 0.1:g}"
+        lines += [f"option temp={temp:g}", sweep, f"write sweep{number}.raw"]
+    lines += [".endc", ".end"]
+    outputs = [f"sweep{number}.raw" for number in range(len(TEMPS))]
+    outputs += [f"noise{number}.raw" for number in range(len(TEMPS))]
+    return Deck(f"mos_{device}_{process}", "\n".join(lines) + "\n", tuple(outputs))
+
+
+def decks(library):
+    return [deck(library, device, process) for device in DEVICES for process in PROCESSES]
+
+
+def check_grid(name, found, expected, folder):
+    if found.shape != expected.shape or not np.allclose(found, expected, atol=1e-6):
+        raise TableError(f"{folder}: {name} does not hold the grid of the table")
+
+
+def read_sweeps(folder, device, sign):
+    """Quantities of one deck as arrays of temp x length x vsb x vds x vgs."""
+    _, lengths = DEVICES[device]
+    shape = (len(TEMPS), len(lengths), len(VSB), len(VDS), len(VGS))
+    tables = {name: np.empty(shape) for name in QUANTITIES}
+    grid_vgs = np.tile(VGS, len(VDS)) * sign
+    grid_vds = np.repeat(VDS, len(VGS)) * sign
+    for number in range(len(TEMPS)):
+        path = folder / f"sweep{number}.raw"
+        plots = read_raw(path)
+        if len(plots) != 1:
+            raise TableError(f"{path}: {len(plots)} plots, expected one sweep")
+        plot = plots[0]
+        check_grid("v(g)", plot["v(g)"], grid_vgs, path)
+        check_grid("v(d)", plot["v(d)"], grid_vds, path)
+        for index, length, vsb in devices_of(device):
+            where = (number, lengths.index(length), VSB.index(vsb))
+            for name in QUANTITIES:
+                column = plot[f"@{instance(device, index)}[{SAVED[name]}]"]
+                column = column * SIGN.get(name, 1.0)
+                tables[name][where] = column.reshape(len(VDS), len(VGS))
+    return tables
+
+
+def read_noise(folder, device):
+    """Drain noise current densities of one deck, in A^2/Hz, as temp x length x vsb x vds x vgs."""
+    _, lengths = DEVICES[device]
+    shape = (len(TEMPS), len(lengths), len(VSB), len(NOISE_VDS), len(NOISE_VGS))
+    tables = {name: np.empty(shape) for name in NOISE}
+    for number in range(len(TEMPS)):
+        path = folder / f"noise{number}.raw"
+        plots = read_raw(path)
+        if len(plots) != len(NOISE_VDS) * len(NOISE_VGS):
+            raise TableError(f"{path}: {len(plots)} noise plots, expected {len(NOISE_VDS) * len(NOISE_VGS)}")
+        for point, plot in enumerate(plots):
+            check_grid("frequency", plot["frequency"].real, np.array(FREQUENCIES), path)
+            drain, gate = divmod(point, len(NOISE_VGS))
+            for index, length, vsb in devices_of(device):
+                where = (number, lengths.index(length), VSB.index(vsb), drain, gate)
+                thermal = plot[f"onoise.{instance(device, index)}.id"].real ** 2
+                flicker = plot[f"onoise.{instance(device, index)}.1overf"].real ** 2
+                tables["thermal_1k"][where], tables["thermal_10k"][where] = thermal
+                tables["flicker_1k"][where], tables["flicker_10k"][where] = flicker
+    return tables
+
+
+def assemble(folders, out, library):
+    written = []
+    for device, (polarity, lengths) in DEVICES.items():
+        sign = 1 if polarity == "n" else -1
+        arrays = {name: [] for name in QUANTITIES + NOISE}
+        for process in PROCESSES:
+            folder = folders[f"mos_{device}_{process}"]
+            try:
+                sweeps = read_sweeps(folder, device, sign)
+                noise = read_noise(folder, device)
+            except RawError as error:
+                raise TableError(str(error)) from None
+            for name in QUANTITIES:
+                arrays[name].append(sweeps[name])
+            for name in NOISE:
+                arrays[name].append(noise[name])
+        arrays = {name: np.stack(stack) for name, stack in arrays.items()}
+        arrays.update(corner=np.array(PROCESSES), temp=np.array(TEMPS), length=np.array(lengths),
+                      vsb=np.array(VSB), vds=VDS, vgs=VGS, noise_vds=NOISE_VDS, noise_vgs=NOISE_VGS)
+        meta = {
+            "kind": "mos", "device": device, "model": f"sky130_fd_pr__{device}", "polarity": polarity,
+            "width": WIDTH, "library": str(library),
+            "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "vth": "V",
+                      "noise": "A^2/Hz", "length": "um", "temp": "C"},
+            "note": "voltages, currents and vth of p devices are magnitudes (VSG, VSD, VBS)",
+        }
+        written.append(save(out / "mos" / f"{device}.npz", arrays, meta))
+    return written
