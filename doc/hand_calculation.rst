@@ -454,9 +454,12 @@ The unit run (``mismatch_units.sp``, the same seeds) places 24 mirror units
 and 12 pair units at their bias in the block. The relative σ of one unit's
 current is 0.520 % for the mirror unit and 1.248 % for the pair unit, which
 gives coefficients of 8.12 mV·µm for pfet_01v8_lvt at W4 L20 and
-5.53 mV·µm for nfet_01v8_lvt at W20 L6. The nfet value agrees with the listed
-5.46. The listed 10.89 for pfet_01v8_lvt is 34 % above what the kit shows at
-this geometry. With the coefficients of the unit run, (7) gives 0.338 mV
+5.53 mV·µm for nfet_01v8_lvt at W20 L6, when the current spread is divided by
+gm/ID. The nfet value agrees with the listed 5.46. The threshold itself, read
+from the operating point of 200 instances by ``kaygap tables``, gives 10.32
+mV·µm for pfet_01v8_lvt at W4 L20 (5 % sampling error, Device tables, section
+Mismatch coefficients), so the mirror unit's current spreads 21 % less than gm/ID
+times its threshold spread. The cause of that difference has not been traced. With the coefficients of the unit run, (7) gives 0.338 mV
 (7 % above the block's 0.315 mV) and (8) gives 0.260 % for two branches of
 8 units (7 % above the 0.242 % of the same run). M3 against M1 shows 0.244 %.
 
