@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaygap.store import TableError, load
+from kaygap.store import TableError, check_axis, check_labels, check_shapes, load
 
 AXES = ("corner", "temp", "length", "vsb", "vds", "vgs")
 NOISE_AXES = ("corner", "temp", "length", "vsb", "noise_vds", "noise_vgs")
@@ -113,30 +113,14 @@ class MosTable:
         if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0 or math.isinf(width):
             raise TableError(f"{path} gives width {width!r}, not a positive number of um")
 
-        corners = arrays["corner"]
-        if corners.ndim != 1 or corners.dtype.kind != "U" or len(corners) == 0:
-            raise TableError(f"{path}: corner is not a list of labels")
-        if len(set(corners.tolist())) != len(corners):
-            raise TableError(f"{path}: corner repeats a label")
+        check_labels(path, arrays, "corner")
         for name in axis_names:
-            if name == "corner":
-                continue
-            axis = arrays[name]
-            if axis.ndim != 1 or axis.dtype.kind not in "iuf" or len(axis) == 0:
-                raise TableError(f"{path}: axis {name} is not a 1-D list of numbers")
-            if np.any(np.diff(axis) <= 0):
-                raise TableError(f"{path}: axis {name} is not strictly ascending")
+            if name != "corner":
+                check_axis(path, arrays, name)
         if arrays["length"][0] <= 0:
             raise TableError(f"{path}: axis length starts at {arrays['length'][0]:g}, not above zero")
-
-        for names, axes in ((QUANTITIES, AXES), (NOISE, NOISE_AXES)):
-            shape = tuple(len(arrays[axis]) for axis in axes)
-            for name in names:
-                if arrays[name].shape != shape:
-                    raise TableError(f"{path}: {name} has shape {arrays[name].shape}, "
-                                     f"its axes {' x '.join(axes)} give {shape}")
-                if arrays[name].dtype.kind not in "iuf":
-                    raise TableError(f"{path}: {name} does not hold numbers")
+        check_shapes(path, arrays, QUANTITIES, AXES)
+        check_shapes(path, arrays, NOISE, NOISE_AXES)
         return cls(path, arrays, meta)
 
     def lookup(self, out, length, vds, vsb=0.0, temp=27.0, corner="tt", vgs=None, gm_id=None):

@@ -3,10 +3,10 @@ from pathlib import Path
 import numpy as np
 
 from kaygap.kit import PROCESSES, header
-from kaygap.lookup import TOLERANCE, interpolate
+from kaygap.lookup import interpolate
 from kaygap.raw import RawError, read_raw
 from kaygap.runner import Deck
-from kaygap.store import TableError, load as load_table, save
+from kaygap.store import TableError, check_axis, check_labels, check_shapes, load as load_table, save
 
 DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 UNITS = (1, 8, 24)
@@ -220,14 +220,6 @@ class PnpTable:
         if not current > 0:
             raise TableError(f"current {current:g} A is not above zero")
 
-        # the current limits are checked here in log units, because the shared check takes its slack in amperes
-        # and so lets through a current 1e-5 below the low end
-        grid = self.axes["current"]
-        slack = TOLERANCE * np.log(grid[-1] / grid[0])
-        if np.log(current / grid[0]) < -slack or np.log(current / grid[-1]) > slack:
-            raise TableError(f"current {current:g} A is outside the table, {grid[0]:g} to {grid[-1]:g} A")
-        current = min(max(current, grid[0]), grid[-1])
-
         values = self.arrays[quantity][self.corners.index(corner), self.units.index(units)]
         axes = self.noise_axes if quantity in NOISE else self.axes
         point = {"current": current, "temp": temp}
@@ -240,33 +232,18 @@ def load(path="build/tables/pnp.npz"):
     """Reads a PNP table file and refuses one whose axes or arrays do not fit together."""
     arrays, meta = load_table(path, "pnp", AXES + ("noise_temp",) + QUANTITIES + NOISE)
 
-    corners = arrays["corner"]
-    if corners.ndim != 1 or corners.dtype.kind != "U" or len(corners) == 0:
-        raise TableError(f"{path}: corner is not a list of labels")
-    if len(set(corners.tolist())) != len(corners):
-        raise TableError(f"{path}: corner repeats a label")
+    check_labels(path, arrays, "corner")
     units = arrays["units"]
     if units.ndim != 1 or units.dtype.kind not in "iu" or len(units) == 0 or np.any(units < 1):
         raise TableError(f"{path}: units is not a list of unit counts")
     if len(set(units.tolist())) != len(units):
         raise TableError(f"{path}: units repeats a count")
     for name in ("current", "temp", "noise_temp"):
-        axis = arrays[name]
-        if axis.ndim != 1 or axis.dtype.kind not in "iuf" or len(axis) < 2:
-            raise TableError(f"{path}: axis {name} is not a 1-D list of at least two numbers")
-        if np.any(np.diff(axis) <= 0):
-            raise TableError(f"{path}: axis {name} is not strictly ascending")
+        check_axis(path, arrays, name, least=2)
     if arrays["current"][0] <= 0:
         raise TableError(f"{path}: axis current starts at {arrays['current'][0]:g}, not above zero")
-
-    for names, axes in ((QUANTITIES, AXES), (NOISE, NOISE_AXES)):
-        shape = tuple(len(arrays[axis]) for axis in axes)
-        for name in names:
-            if arrays[name].shape != shape:
-                raise TableError(f"{path}: {name} has shape {arrays[name].shape}, "
-                                 f"its axes {' x '.join(axes)} give {shape}")
-            if arrays[name].dtype.kind not in "iuf":
-                raise TableError(f"{path}: {name} does not hold numbers")
+    check_shapes(path, arrays, QUANTITIES, AXES)
+    check_shapes(path, arrays, NOISE, NOISE_AXES)
     for name in LOGARITHMIC:
         if np.any(arrays[name] <= 0):
             raise TableError(f"{path}: {name} holds a value that is not above zero")

@@ -45,3 +45,29 @@ def load(path, kind, required=()):
         if values.dtype.kind == "f" and not np.all(np.isfinite(values)):
             raise TableError(f"{path}: {name} holds a value that is not finite")
     return arrays, meta
+
+
+def check_labels(path, arrays, name):
+    labels = arrays[name]
+    if labels.ndim != 1 or labels.dtype.kind != "U" or len(labels) == 0:
+        raise TableError(f"{path}: {name} is not a list of labels")
+    if len(set(labels.tolist())) != len(labels):
+        raise TableError(f"{path}: {name} repeats a label")
+
+
+def check_axis(path, arrays, name, least=1):
+    axis = arrays[name]
+    if axis.ndim != 1 or axis.dtype.kind not in "iuf" or len(axis) < least:
+        raise TableError(f"{path}: axis {name} is not a 1-D list of at least {least} numbers")
+    if np.any(np.diff(axis) <= 0):
+        raise TableError(f"{path}: axis {name} is not strictly ascending")
+
+
+def check_shapes(path, arrays, names, axes):
+    """Refuses an array whose shape is not that of its axes, or that holds no numbers."""
+    shape = tuple(len(arrays[axis]) for axis in axes)
+    for name in names:
+        if arrays[name].shape != shape:
+            raise TableError(f"{path}: {name} has shape {arrays[name].shape}, its axes {' x '.join(axes)} give {shape}")
+        if arrays[name].dtype.kind not in "iuf":
+            raise TableError(f"{path}: {name} does not hold numbers")
