@@ -82,7 +82,7 @@ polarities.
 The quantities are ID, gm, gds, gmb, Cgg, Cgs, Cgd and Vth, read from the
 BSIM4 operating point of each transistor during a nested DC sweep. ID is the
 channel current, so it leaves out the drain junction and its gmin, which
-ngspice adds to the terminal current and which is about 0.4 % of a 0.2 nA
+ngspice adds to the terminal current and which is about 0.5 % of a 0.2 nA
 subthreshold current. ngspice gives Cgs and Cgd as the transcapacitances
 -dQg/dVs and -dQg/dVd, and the table stores their negatives.
 

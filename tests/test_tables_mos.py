@@ -46,7 +46,7 @@ def test_table_grid_is_the_one_asked_for(mos_tables):
 
 # one bias of every type, on the grid, solved again by a plain operating point and a
 # noise run of its own; the table holds the channel current, while i(vd) would add the
-# drain junction and its gmin, which is 0.4 % of a subthreshold current
+# drain junction and its gmin, which is 0.5 % of the 0.2 nA of pfet_01v8 here
 BIAS = {"length": 2.0, "vgs": 0.7, "vds": 0.9, "vsb": 0.2}
 
 
