@@ -194,12 +194,16 @@ class MosTable:
         if not np.any(usable):
             raise TableError(f"no drain current anywhere along vgs ({where}), so gm_id is undefined")
 
-        # the falling side ends where gm/ID first stops falling, so every gm_id on it has one vgs
+        # the falling side runs from the peak to the lowest gm/ID past it; a point that does not
+        # fall below every point before it is left out, because the solver's ripple on a
+        # subthreshold plateau (a part in 1e4) would otherwise end the side there
         peak = int(np.nanargmax(ratio))
-        end = peak
-        while end + 1 < len(grid) and usable[end + 1] and ratio[end + 1] < ratio[end]:
-            end += 1
-        branch = ratio[peak:end + 1]
+        end = peak + int(np.argmin(np.where(usable[peak:], ratio[peak:], np.inf)))
+        kept = [peak]
+        for point in range(peak + 1, end + 1):
+            if usable[point] and ratio[point] < ratio[kept[-1]]:
+                kept.append(point)
+        branch, steps = ratio[kept], grid[kept]
 
         wanted = np.asarray(gm_id, dtype=float)
         if wanted.ndim > 1:
@@ -214,11 +218,10 @@ class MosTable:
             raise TableError(f"gm_id {value:g} is outside {low:g} to {high:g} /V, the falling side of gm/ID ({where})")
         wanted = np.clip(wanted, low, high)
         if len(branch) == 1:
-            vgs = np.full(wanted.shape, grid[peak])
+            vgs = np.full(wanted.shape, steps[0])
             return float(vgs) if vgs.ndim == 0 else vgs
 
         segment = np.clip(np.searchsorted(-branch, -wanted, side="left") - 1, 0, len(branch) - 2)
         fraction = (branch[segment] - wanted) / (branch[segment] - branch[segment + 1])
-        segment += peak
-        vgs = grid[segment] + fraction * (grid[segment + 1] - grid[segment])
+        vgs = steps[segment] + fraction * (steps[segment + 1] - steps[segment])
         return float(vgs) if vgs.ndim == 0 else vgs

@@ -255,6 +255,17 @@ def test_falling_side_ends_where_gm_id_rises(tmp_path):
         tent.lookup("vgs", 1.0, 0.9, gm_id=20.5)
 
 
+def test_ripple_on_the_falling_side_does_not_end_it(tmp_path):
+    # at vgs 0.5 the tent rises by a part in 1e4 over its value at 0.475, as the solver's
+    # ripple does on a subthreshold plateau
+    arrays = tent_arrays((0.3, 0.3))
+    arrays["gm"][..., np.isclose(VGSS, 0.5)] = 1e-6 * 28.25 * 1.0001
+    rippled = MosTable.load(write(tmp_path / "ripple.npz", arrays))
+    assert rippled.lookup("vgs", 1.0, 0.9, gm_id=22.0) == pytest.approx(1.1, abs=1e-9)
+    assert rippled.lookup("vgs", 1.0, 0.9, gm_id=29.0) == pytest.approx(0.4, abs=1e-9)
+    assert rippled.lookup("vgs", 1.0, 0.9, gm_id=28.0) == pytest.approx(0.5, abs=1e-9)
+
+
 def test_ratio_undefined_without_current(tmp_path):
     arrays = ekv_arrays()
     arrays["id"][:, :, :, :, 0, :] = 0.0

@@ -32,6 +32,17 @@ def test_weak_inversion_gm_id_gives_a_slope_factor_of_a_bulk_device(mos_tables, 
     assert all(1.1 <= factor <= 1.7 for factor in factors.values()), factors
 
 
+@pytest.mark.parametrize("device", list(mos.DEVICES))
+def test_gm_id_of_10_is_reached_at_every_corner_temperature_and_length(mos_tables, device):
+    table = mos_tables[device]
+    for corner in table.corners:
+        for temp in table.axes["temp"]:
+            for length in table.axes["length"]:
+                point = {"length": length, "vds": 0.9, "temp": temp, "corner": corner}
+                vgs = table.lookup("vgs", gm_id=10.0, **point)
+                assert table.lookup("gm_id", vgs=vgs, **point) == pytest.approx(10.0, rel=1e-2)
+
+
 def test_table_grid_is_the_one_asked_for(mos_tables):
     for device, table in mos_tables.items():
         lengths = table.axes["length"]
