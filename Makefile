@@ -11,13 +11,14 @@ INSTALLED := $(VENV)/requirements.txt
 WHEELS := /usr/share/python-wheels
 JOBS ?= $(shell nproc)
 TABLES := build/tables/manifest.json
+NETLIST := build/cells/bandgap.spice
 
 # recipes, signoff's post scripts and design/runs/hand.py all run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout tables figures hand test pytest signoff pending clean
+.PHONY: all venv layout tables netlist figures hand test pytest signoff pending clean
 
-all: layout tables figures
+all: layout tables netlist figures
 
 # the venv is made afresh when requirements.txt or pyproject.toml changes, and its copy of
 # requirements.txt is written last, so that an install that failed halfway is redone
@@ -49,8 +50,14 @@ $(TABLES): $(INSTALLED) $(wildcard kaygap/*.py)
 	rm -rf build/tables
 	kaygap tables --jobs $(JOBS)
 
+# the bandgap schematic, written from the sizing file
+netlist: $(NETLIST)
+
+$(NETLIST): $(INSTALLED) $(SIZING) kaygap/netlist.py
+	kaygap netlist --sizing $(SIZING) --out $@
+
 # every figure of every bench, on the schematic at tt
-figures: layout $(INSTALLED)
+figures: layout netlist $(INSTALLED)
 	python3 benches/figures.py signoff/bandgap.toml
 
 # hand-sizing runs of design/runs, two ngspice runs at a time
@@ -61,7 +68,7 @@ pytest: $(INSTALLED) $(TABLES)
 	python3 -m pytest -q tests
 
 # pending is printed whatever the verdict, then the verdict decides
-signoff: layout $(INSTALLED)
+signoff: layout netlist $(INSTALLED)
 	@status=0; signoff run signoff/bandgap.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -80,6 +80,6 @@ xmse_3 vsd ve2 vsc vsc sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 xmsd_1 vsd vsd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 xmso_1 su vsd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 xmst_1 vsc vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2
-xmk vg su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
+xmk_1 vg su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
 
 .ends bandgap

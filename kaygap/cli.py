@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from kaygap.kit import KitError
+from kaygap.netlist import NetlistError
 from kaygap.runner import RunError
 from kaygap.store import TableError
 
@@ -16,6 +17,12 @@ def main(argv=None):
     tables.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: $PDK or sky130A)")
     tables.add_argument("--only", nargs="+", choices=["mos", "pnp", "res", "mismatch"], help="stages to build")
 
+    netlist = commands.add_parser("netlist", help="write the bandgap schematic from a sizing file")
+    netlist.add_argument("--sizing", default="design/bandgap_hand.json",
+                         help="sizing file (default: design/bandgap_hand.json)")
+    netlist.add_argument("--out", default="build/cells/bandgap.spice",
+                         help="schematic to write (default: build/cells/bandgap.spice)")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "tables":
@@ -23,7 +30,10 @@ def main(argv=None):
             if arguments.jobs is not None and arguments.jobs < 1:
                 parser.error("--jobs must be at least 1")
             build(arguments.out, arguments.only, arguments.jobs, arguments.kit)
-    except (KitError, RunError, TableError) as error:
+        elif arguments.command == "netlist":
+            from kaygap.netlist import write
+            write(arguments.sizing, arguments.out)
+    except (KitError, NetlistError, RunError, TableError) as error:
         print(f"kaygap: {error}", file=sys.stderr)
         return 1
     return 0

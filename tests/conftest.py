@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from kaygap.netlist import text as netlist_text
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # the same ngspice settings as the sign-off runs
@@ -72,9 +74,14 @@ def bench_deck(folder, bench, header, cells):
     return f"{title}\n{header}.include cells.spice\n{body}"
 
 
+def bandgap_cell():
+    """The bandgap subcircuit that kaygap netlist writes from the hand sizing, as signoff reads it."""
+    return netlist_text(ROOT / "design" / "bandgap_hand.json")
+
+
 def block_cells():
     """The bandgap with its arrays, as one netlist."""
-    return "".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pnp_array", "res_array", "bandgap"))
+    return "".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pnp_array", "res_array")) + bandgap_cell()
 
 
 @pytest.fixture(scope="session")

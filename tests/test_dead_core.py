@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, SPICEINIT, bench_deck, block_cells, corner_header, run_ngspice, run_post
+from conftest import ROOT, SPICEINIT, bandgap_cell, bench_deck, block_cells, corner_header, run_ngspice, run_post
 
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
@@ -14,7 +14,7 @@ REFUSAL = "more than 5% from the designed 0.483 V"
 
 def held_off(text):
     """The netlist with the start-up's kick device held off, so the core rests in its dead state."""
-    dead = text.replace("xmk vg su vss vss ", "xmk vg vss vss vss ")
+    dead = text.replace("xmk_1 vg su vss vss ", "xmk_1 vg vss vss vss ")
     assert dead != text
     return dead
 
@@ -59,5 +59,5 @@ def test_loop_refuses_the_dead_core(tmp_path, capsys):
 
 
 def test_startup_refuses_the_dead_core(tmp_path, library, capsys):
-    ramp(tmp_path, library, held_off((ROOT / "cells/bandgap.spice").read_text()))
+    ramp(tmp_path, library, held_off(bandgap_cell()))
     assert started(tmp_path, capsys) == 0

@@ -1,7 +1,7 @@
 import re
 import sys
 
-from conftest import ROOT, run_ngspice
+from conftest import ROOT, bandgap_cell, run_ngspice
 
 sys.path.insert(0, str(ROOT / "benches"))
 import startup  # noqa: E402
@@ -39,13 +39,13 @@ def started(folder, capsys):
 
 # the block starts, and the same block with its kick device removed stays at vref = 0
 def test_block_starts(tmp_path, library, capsys):
-    ramp(tmp_path, library, (ROOT / "cells/bandgap.spice").read_text())
+    ramp(tmp_path, library, bandgap_cell())
     assert started(tmp_path, capsys) == 1
 
 
 def test_block_without_kick_does_not_start(tmp_path, library, capsys):
-    text = (ROOT / "cells/bandgap.spice").read_text()
-    stripped = "\n".join(line for line in text.splitlines() if not line.startswith("xmk ")) + "\n"
+    text = bandgap_cell()
+    stripped = "\n".join(line for line in text.splitlines() if not line.startswith("xmk_")) + "\n"
     assert stripped != text
     ramp(tmp_path, library, stripped)
     assert started(tmp_path, capsys) == 0

@@ -15,7 +15,7 @@ xdut vdd 0 vref bandgap
 save all @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm4_1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xmt_1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmst_1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xms_4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmk.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xmk_1.msky130_fd_pr__nfet_01v8[id]
 op
 let idd = -i(vdd)
 let m1 = 8*@m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -23,7 +23,7 @@ let m4 = 4*@m.xdut.xm4_1.msky130_fd_pr__pfet_01v8_lvt[id]
 let tail = 3*@m.xdut.xmt_1.msky130_fd_pr__nfet_01v8[id]
 let startup = @m.xdut.xmst_1.msky130_fd_pr__nfet_01v8[id]
 let pullup = @m.xdut.xms_4.msky130_fd_pr__pfet_01v8[id]
-let kick = @m.xdut.xmk.msky130_fd_pr__nfet_01v8[id]
+let kick = @m.xdut.xmk_1.msky130_fd_pr__nfet_01v8[id]
 echo "hand op vref=$&v(vref) va=$&v(xdut.va) vb=$&v(xdut.vb) ve2=$&v(xdut.ve2) vtop=$&v(xdut.vtop)"
 echo "hand op vg=$&v(xdut.vg) su=$&v(xdut.su) vt=$&v(xdut.vt) vbn=$&v(xdut.vbn) idd=$&idd"
 echo "hand op m1=$&m1 m4=$&m4 tail=$&tail startup=$&startup pullup=$&pullup kick=$&kick"

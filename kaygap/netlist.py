@@ -1,0 +1,195 @@
+import json
+import math
+import re
+from pathlib import Path
+
+PORTS = ("vdd", "vss", "vref")
+TERMINALS = ("drain", "gate", "source", "body")
+PREFIX = "sky130_fd_pr__"
+IDENTIFIER = re.compile(r"[a-z][a-z0-9_]*")
+DEVICE = re.compile(re.escape(PREFIX) + r"\w+")
+NET = re.compile(r"[^\s=]+")
+
+
+class NetlistError(Exception):
+    pass
+
+
+class Sizing:
+    """Checked access to the keys of one sizing file, each refusal naming the file and the key."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise NetlistError(f"no sizing file at {self.path}")
+        try:
+            source = self.path.read_text()
+        except OSError as error:
+            raise NetlistError(f"cannot read {self.path}: {error.strerror}") from None
+        try:
+            self.data = json.loads(source, object_pairs_hook=self.unique)
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise NetlistError(f"{self.path} is not JSON: {error}") from None
+        if not isinstance(self.data, dict):
+            raise NetlistError(f"{self.path} does not hold a JSON object")
+
+    def unique(self, pairs):
+        # json keeps the last of two equal keys, which would drop a group without a word
+        keys = [key for key, _ in pairs]
+        for key in keys:
+            if keys.count(key) > 1:
+                raise NetlistError(f"{self.path}: key {key} is given twice")
+        return dict(pairs)
+
+    def fail(self, key, problem):
+        raise NetlistError(f"{self.path}: {key} {problem}")
+
+    def get(self, table, key, name):
+        if not isinstance(table, dict):
+            self.fail(name.rpartition(".")[0], "is not an object")
+        if key not in table:
+            raise NetlistError(f"{self.path}: no key {name}")
+        return table[key]
+
+    def table(self, table, key, name):
+        value = self.get(table, key, name)
+        if not isinstance(value, dict) or not value:
+            self.fail(name, "is not an object with at least one entry")
+        return value
+
+    def count(self, table, name):
+        value = self.get(table, "count", name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            self.fail(name, f"must be a positive integer, not {value!r}")
+        return value
+
+    def size(self, table, key, name):
+        value = self.get(table, key, name)
+        try:
+            finite = math.isfinite(value)
+        except (TypeError, OverflowError):
+            finite = False
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not finite or value <= 0:
+            self.fail(name, f"must be a positive finite number, not {value!r}")
+        return value
+
+    def device(self, table, key, name):
+        value = self.get(table, key, name)
+        if not isinstance(value, str) or not DEVICE.fullmatch(value):
+            self.fail(name, f"must be a device name starting with {PREFIX}, not {value!r}")
+        return value
+
+    def net(self, value, name):
+        if not isinstance(value, str) or not NET.fullmatch(value):
+            self.fail(name, f"must be a net name without whitespace or =, not {value!r}")
+        return value
+
+    def identifier(self, value, name, what):
+        if not IDENTIFIER.fullmatch(value):
+            self.fail(name, f"must be a lower-case identifier for the {what}, not {value!r}")
+        return value
+
+    def text(self, table, key, name):
+        value = self.get(table, key, name)
+        if not isinstance(value, str) or not value.strip() or "\n" in value:
+            self.fail(name, f"must be one line of text, not {value!r}")
+        return value.strip()
+
+
+def number(value):
+    """A size as the hand schematic writes it (w=4, w=0.5)."""
+    value = float(value)
+    return str(int(value)) if value.is_integer() else repr(value)
+
+
+def cell_lines(sizing):
+    lines = []
+    for key, cell in sizing.table(sizing.data, "cells", "cells").items():
+        name = f"cells.{key}"
+        sizing.identifier(key, name, "instance")
+        model = sizing.get(cell, "cell", f"{name}.cell")
+        if not isinstance(model, str):
+            sizing.fail(f"{name}.cell", f"must be a cell name, not {model!r}")
+        sizing.identifier(model, f"{name}.cell", "cell")
+        nets = sizing.get(cell, "nets", f"{name}.nets")
+        if not isinstance(nets, list) or not nets:
+            sizing.fail(f"{name}.nets", "must be a list of nets in port order")
+        nets = [sizing.net(net, f"{name}.nets[{index}]") for index, net in enumerate(nets)]
+        lines.append(f"x{key} {' '.join(nets)} {model}")
+    return lines
+
+
+def group_lines(sizing, name, group):
+    device = sizing.device(group, "device", f"{name}.device")
+    width = number(sizing.size(group, "w", f"{name}.w"))
+    length = number(sizing.size(group, "l", f"{name}.l"))
+    count = sizing.count(group, f"{name}.count")
+    drain, gate, source, body = (sizing.net(sizing.get(group, terminal, f"{name}.{terminal}"), f"{name}.{terminal}")
+                                 for terminal in TERMINALS)
+    series = group.get("series", False)
+    if not isinstance(series, bool):
+        sizing.fail(f"{name}.series", f"must be true or false, not {series!r}")
+    if series and count < 2:
+        sizing.fail(f"{name}.count", f"must be 2 or more for a series stack, not {count}")
+
+    key = name.partition(".")[2]
+    lines = []
+    for index in range(1, count + 1):
+        if series:
+            low = source if index == 1 else f"{key}{index - 1}"
+            high = drain if index == count else f"{key}{index}"
+        else:
+            low, high = source, drain
+        lines.append(f"x{key}_{index} {high} {gate} {low} {body} {device} w={width} l={length}")
+    return lines
+
+
+def text(path):
+    """The bandgap subcircuit written from the sizing file at path."""
+    sizing = Sizing(path)
+    lines = [f"* generated by kaygap netlist from {path}, edit the sizing file instead", ".subckt bandgap "
+             + " ".join(PORTS), "", "* core", *cell_lines(sizing)]
+    named = set(PORTS)
+    for line in lines[4:]:
+        named.update(line.split()[1:-1])
+
+    section = None
+    inner = []
+    for key, group in sizing.table(sizing.data, "mos", "mos").items():
+        name = f"mos.{key}"
+        sizing.identifier(key, name, "group")
+        heading = sizing.text(group, "section", f"{name}.section")
+        if heading != section:
+            lines += ["", f"* {heading}"]
+            section = heading
+        lines += group_lines(sizing, name, group)
+        named.update(group[terminal] for terminal in TERMINALS)
+        if group.get("series"):
+            inner += [(f"{key}{index}", name) for index in range(1, group["count"])]
+
+    # a stack's inner nets are named after its group, so a net of the same name elsewhere would short to them
+    inner_names = [net for net, _ in inner]
+    for net, name in inner:
+        if net in named or inner_names.count(net) > 1:
+            sizing.fail(name, f"has an inner net {net} whose name is taken by another net of the block")
+
+    instances = [line.split()[0] for line in lines if line.startswith("x")]
+    for instance in instances:
+        if instances.count(instance) > 1:
+            raise NetlistError(f"{path}: instance {instance} is written twice")
+
+    return "\n".join(lines + ["", ".ends bandgap"]) + "\n"
+
+
+def write(sizing, out="build/cells/bandgap.spice"):
+    """Writes the subcircuit of the sizing file to out, and returns out."""
+    netlist = text(sizing)
+    out = Path(out)
+    temporary = out.with_name(out.name + ".part")
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        temporary.write_text(netlist)
+        temporary.replace(out)
+    except OSError as error:
+        raise NetlistError(f"cannot write {out}: {error.strerror}") from None
+    return out
