@@ -11,6 +11,8 @@ INSTALLED := $(VENV)/requirements.txt
 WHEELS := /usr/share/python-wheels
 JOBS ?= $(shell nproc)
 TABLES := build/tables/manifest.json
+# the modules that build the tables; the rest of the package only reads them
+TABLE_SOURCES := $(addprefix kaygap/,kit.py runner.py raw.py store.py lookup.py tables.py mos.py pnp.py resistor.py mismatch.py netlist.py)
 NETLIST := build/cells/bandgap.spice
 
 # recipes, signoff's post scripts and design/runs/hand.py all run the venv's python3
@@ -43,12 +45,13 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.tcl layout/sizing.tcl layout/magic.sh $(SIZING)
 	layout/magic.sh $* $(SIZING)
 
-# device tables, rebuilt whole whenever the package changes
+# device tables and the tables of the sizing's own MOS units, rebuilt whole whenever a module
+# that builds them or the sizing changes
 tables: $(TABLES)
 
-$(TABLES): $(INSTALLED) $(wildcard kaygap/*.py)
+$(TABLES): $(INSTALLED) $(TABLE_SOURCES) $(SIZING)
 	rm -rf build/tables
-	kaygap tables --jobs $(JOBS)
+	kaygap tables --jobs $(JOBS) --sizing $(SIZING)
 
 # the bandgap schematic, written from the sizing file
 netlist: $(NETLIST)

@@ -456,10 +456,14 @@ current is 0.520 % for the mirror unit and 1.248 % for the pair unit, which
 gives coefficients of 8.12 mV·µm for pfet_01v8_lvt at W4 L20 and
 5.53 mV·µm for nfet_01v8_lvt at W20 L6, when the current spread is divided by
 gm/ID. The nfet value agrees with the listed 5.46. The threshold itself, read
-from the operating point of 200 instances by ``kaygap tables``, gives 10.32
-mV·µm for pfet_01v8_lvt at W4 L20 (5 % sampling error, Device tables, section
-Mismatch coefficients), so the mirror unit's current spreads 21 % less than gm/ID
-times its threshold spread. The cause of that difference has not been traced. With the coefficients of the unit run, (7) gives 0.338 mV
+from the operating point of 200 instances by ``kaygap tables``, gave 10.32
+mV·µm for pfet_01v8_lvt at W4 L20 in the draw of that revision (5 % sampling
+error), so the mirror unit's current spreads 21 % less than gm/ID times its
+threshold spread. The tables now also hold the σ of VGS of diode-connected
+units at a fixed drain current, 8.90 mV·µm for pfet_01v8_lvt at W4 L20 and
+0.6 µA, within twice the combined sampling error of the unit run's 8.12. The
+difference to the threshold comes from the mobility term of the card's bin
+(Device tables, section Mismatch coefficients). With the coefficients of the unit run, (7) gives 0.338 mV
 (7 % above the block's 0.315 mV) and (8) gives 0.260 % for two branches of
 8 units (7 % above the 0.242 % of the same run). M3 against M1 shows 0.244 %.
 

@@ -16,6 +16,8 @@ def main(argv=None):
     tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
     tables.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: $PDK or sky130A)")
     tables.add_argument("--only", nargs="+", choices=["mos", "pnp", "res", "mismatch"], help="stages to build")
+    tables.add_argument("--sizing", default=None,
+                        help="sizing file whose MOS units get tables of their own (default: none)")
 
     netlist = commands.add_parser("netlist", help="write the bandgap schematic from a sizing file")
     netlist.add_argument("--sizing", default="design/bandgap_hand.json",
@@ -29,7 +31,7 @@ def main(argv=None):
             from kaygap.tables import build
             if arguments.jobs is not None and arguments.jobs < 1:
                 parser.error("--jobs must be at least 1")
-            build(arguments.out, arguments.only, arguments.jobs, arguments.kit)
+            build(arguments.out, arguments.only, arguments.jobs, arguments.kit, sizing=arguments.sizing)
         elif arguments.command == "netlist":
             from kaygap.netlist import write
             write(arguments.sizing, arguments.out)

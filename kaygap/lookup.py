@@ -83,6 +83,33 @@ def load_mos(device, folder="build/tables"):
     return table
 
 
+def size_name(value):
+    """A size for a file name, with p for the point as the kit names its cells (0.5 gives 0p5)."""
+    value = float(value)
+    return str(int(value)) if value.is_integer() else repr(value).replace(".", "p")
+
+
+def unit_name(device, width, length):
+    """The file name of the table of one unit that a sizing draws (pfet_01v8_lvt_w4_l20.npz)."""
+    return f"{device}_w{size_name(width)}_l{size_name(length)}.npz"
+
+
+def load_unit(device, width, length, folder="build/tables"):
+    """The table of one drawn unit of a MOS device, which kaygap tables --sizing writes."""
+    path = Path(folder) / "units" / unit_name(device, width, length)
+    if not path.is_file():
+        raise TableError(f"no unit table at {path}; run kaygap tables --sizing FILE with a sizing that "
+                         f"draws {device} at W {width:g} L {length:g}")
+    table = MosTable.load(path)
+    if not table.unit:
+        raise TableError(f"{path} is not marked as a unit table")
+    drawn = (table.device, float(table.width), float(table.axes["length"][0]))
+    if drawn != (device, float(width), float(length)):
+        raise TableError(f"{path} holds {drawn[0]} at W {drawn[1]:g} L {drawn[2]:g}, "
+                         f"not {device} at W {width:g} L {length:g}")
+    return table
+
+
 class MosTable:
     """The gm/ID table of one MOS device, held in memory."""
 
@@ -93,6 +120,7 @@ class MosTable:
         self.model = meta.get("model")
         self.polarity = meta["polarity"]
         self.width = meta["width"]
+        self.unit = meta.get("unit_table", False)
         self.corners = tuple(str(corner) for corner in arrays["corner"])
         self.axes = {name: arrays[name].astype(float) for name in AXES[1:]}
         self.noise_axes = {name: arrays[name].astype(float) for name in NOISE_AXES[1:]}
@@ -119,6 +147,13 @@ class MosTable:
                 check_axis(path, arrays, name)
         if arrays["length"][0] <= 0:
             raise TableError(f"{path}: axis length starts at {arrays['length'][0]:g}, not above zero")
+        # a unit table holds its one drawn length with the body at the source
+        unit = meta.get("unit_table", False)
+        if not isinstance(unit, bool):
+            raise TableError(f"{path} gives unit_table {unit!r}, not true or false")
+        if unit and (len(arrays["length"]) != 1 or arrays["vsb"].tolist() != [0.0]):
+            raise TableError(f"{path} is a unit table, so its axes must hold one length and vsb 0 alone, "
+                             f"not length {arrays['length'].tolist()} and vsb {arrays['vsb'].tolist()}")
         check_shapes(path, arrays, QUANTITIES, AXES)
         check_shapes(path, arrays, NOISE, NOISE_AXES)
         return cls(path, arrays, meta)

@@ -18,6 +18,7 @@ TEMPERATURE = 30
 
 GATE = 0.9
 EMITTER = 0.7
+SUPPLY = 1.8
 SEGMENT_CURRENT = 10e-6
 
 # width and length in microns, the hand design's geometry first. The mismatch term of nfet_01v8 sits inside
@@ -28,6 +29,11 @@ MOS = {
     "pfet_01v8": {"hand": (0.5, 20), "other": (2, 1)},
     "pfet_01v8_lvt": {"hand": (4, 20), "other": (2, 1)},
 }
+
+# drain current of one diode unit at the hand geometry, the hand design's bias. The other geometry runs at the same
+# current per square (I*L/W).
+DIODE_CURRENT = {"nfet_01v8": 1.2e-6, "nfet_01v8_lvt": 0.3e-6, "pfet_01v8": 20e-9, "pfet_01v8_lvt": 0.6e-6}
+
 SEGMENTS = {"hand": (2.85, 28), "other": (1.41, 10)}
 PNP_DEVICE = "pnp_05v5_W3p40L3p40"
 PNP_SIZE = (3.4, 3.4)
@@ -37,10 +43,17 @@ HEAD = "res_xhigh_po_head"
 SATURATION = PNP_DEVICE
 EMITTER_SPREAD = PNP_DEVICE + "_emitter"
 
-UNITS = {**{name: "V*um" for name in MOS}, BODY: "relative*um", HEAD: "relative*sqrt(um)",
-         SATURATION: "relative", EMITTER_SPREAD: "relative"}
+
+def vgs_item(kind):
+    return f"{kind}_vgs"
+
+
+UNITS = {**{name: "V*um" for name in MOS}, **{vgs_item(name): "V*um" for name in MOS}, BODY: "relative*um",
+         HEAD: "relative*sqrt(um)", SATURATION: "relative", EMITTER_SPREAD: "relative"}
 DESCRIPTIONS = {
     **{name: "sigma(vth) of one device times sqrt(W*L)" for name in MOS},
+    **{vgs_item(name): "sigma(VGS) of one diode-connected device at a fixed drain current times sqrt(W*L), the offset "
+                       "of a pair or the current mismatch of a mirror over gm/ID at that current" for name in MOS},
     BODY: "sigma(R)/R of the body between the heads times sqrt(w*l)",
     HEAD: "sigma(R)/R of one head times sqrt(w)",
     SATURATION: "sigma(IS)/IS of one unit, from IC at a common VEB",
@@ -51,6 +64,25 @@ DESCRIPTIONS = {
 
 def mos_name(kind, geometry, index):
     return f"x{kind}_{geometry}_{index}"
+
+
+def diode_name(kind, geometry, index):
+    return f"x{kind}_{geometry}_diode_{index}"
+
+
+def diode_node(kind, geometry, index):
+    return f"d_{kind}_{geometry}_{index}"
+
+
+def diode_current(kind, geometry):
+    """Drain current of one diode unit (A), rounded as the deck writes it."""
+    (hand_width, hand_length), (width, length) = MOS[kind]["hand"], MOS[kind][geometry]
+    return float(f"{DIODE_CURRENT[kind] * hand_length / hand_width * width / length:.6g}")
+
+
+def drain_currents():
+    return {vgs_item(kind): {geometry: diode_current(kind, geometry) for geometry in geometries}
+            for kind, geometries in MOS.items()}
 
 
 # device quantities are saved by their bare name, and ngspice writes them as v(...) or i(...)
@@ -67,7 +99,7 @@ def segment_vectors(geometry, index):
 
 
 def netlist():
-    lines = [f"vg g 0 {GATE}", f"vs s 0 {GATE}", f"ve e 0 {EMITTER}"]
+    lines = [f"vg g 0 {GATE}", f"vs s 0 {GATE}", f"ve e 0 {EMITTER}", f"vdd dd 0 {SUPPLY}"]
     saves = []
 
     # vth moves one for one with the instance's delvto. A run of 200 instances of each type that read both gave a
@@ -90,6 +122,23 @@ def netlist():
     for index in range(COUNT):
         lines.append(f"xq_{index} 0 0 e sky130_fd_pr__{PNP_DEVICE}")
         saves += [pnp_quantity(index, "ic"), pnp_quantity(index, "ib")]
+
+    # The drain current of a pfet_01v8_lvt moves by less than gm/ID times its vth shift in this kit, so the offset
+    # of a pair and the spread of a mirror are read from VGS at a fixed current as well. The diode units go last
+    # because the kit's draws follow the order of the netlist, and this keeps the draws of the units above.
+    for kind, geometries in MOS.items():
+        for geometry, (width, length) in geometries.items():
+            current = diode_current(kind, geometry)
+            for index in range(COUNT):
+                node = diode_node(kind, geometry, index)
+                if kind.startswith("n"):
+                    pins, source = f"{node} {node} 0 0", f"0 {node}"
+                else:
+                    pins, source = f"{node} {node} dd dd", f"{node} 0"
+                lines += [f"i_{kind}_{geometry}_{index} {source} {current:g}",
+                          f"{diode_name(kind, geometry, index)} {pins} sky130_fd_pr__{kind} w={width} l={length}"]
+                saves.append(f"v({node})")
+
     return lines, saves
 
 
@@ -172,6 +221,16 @@ def measure(plot, path):
             sigma = spread(vth, f"{path}: {kind} {geometry}")
             rows.append((kind, geometry, width, length, sigma * math.sqrt(width * length), COUNT))
 
+    for kind, geometries in MOS.items():
+        for geometry, (width, length) in geometries.items():
+            gate = column(plot, [f"v({diode_node(kind, geometry, index)})" for index in range(COUNT)], path)
+            for index, voltage in enumerate(gate):
+                if not 0 < voltage < SUPPLY:
+                    raise TableError(f"{path}: {diode_name(kind, geometry, index)} sits at {voltage:g} V, outside "
+                                     f"the rails 0 and {SUPPLY} V, so its current source does not hold its node")
+            sigma = spread(gate, f"{path}: {vgs_item(kind)} {geometry}")
+            rows.append((vgs_item(kind), geometry, width, length, sigma * math.sqrt(width * length), COUNT))
+
     shares = {}
     for geometry, (width, length) in SEGMENTS.items():
         top, inner, outer = (column(plot, [segment_vectors(geometry, index)[part] for index in range(COUNT)], path)
@@ -194,12 +253,15 @@ def measure(plot, path):
     return rows, shares
 
 
-def summarize(rows):
+def summarize(rows, currents=None):
     """Per item: its unit, whether its geometries agree, and the pooled coefficient where they do."""
+    currents = currents or {}
     items = {}
     for item in dict.fromkeys(row[0] for row in rows):
         found = [(row[4], row[5]) for row in rows if row[0] == item]
         entry = {"unit": UNITS.get(item, ""), "description": DESCRIPTIONS.get(item, ""), "geometries": len(found)}
+        if item in currents:
+            entry["current"] = dict(currents[item])
         if len(found) == 1:
             entry.update(agree=None, pooled=found[0][0], pooled_error=sampling_error(found[0][1]))
         elif len(found) == 2:
@@ -216,7 +278,7 @@ def summarize(rows):
     return items
 
 
-def write(path, rows, meta):
+def write(path, rows, meta, currents=None):
     arrays = {
         "item": np.array([row[0] for row in rows], dtype="<U32"),
         "geometry": np.array([row[1] for row in rows], dtype="<U8"),
@@ -226,7 +288,7 @@ def write(path, rows, meta):
         "count": np.array([row[5] for row in rows], dtype=int),
     }
     arrays["error"] = np.array([sampling_error(count) for count in arrays["count"]])
-    meta = dict(meta, kind="mismatch", items=summarize(rows))
+    meta = dict(meta, kind="mismatch", items=summarize(rows, currents))
     return save(path, arrays, meta)
 
 
@@ -241,7 +303,7 @@ def assemble(folders, out, library):
             "head_share": shares,
             "head_note": "The body is read between the inner nodes, apart from the heads. head_share is the heads' "
                          "part of the variance of a whole segment."}
-    return [write(Path(out) / "mismatch.npz", rows, meta)]
+    return [write(Path(out) / "mismatch.npz", rows, meta, drain_currents())]
 
 
 # lookup
@@ -283,6 +345,13 @@ class MismatchTable:
             return float(self.items[item]["pooled_error"])
         return float(self.arrays["error"][rows[np.argmax(self.arrays["coefficient"][rows])]])
 
+    def current(self, item, geometry):
+        """Drain current (A) of the diode units of a VGS item."""
+        self.row(item, geometry)
+        if "current" not in self.items[item]:
+            raise TableError(f"{self.path}: {item} is not read at a fixed drain current")
+        return float(self.items[item]["current"][geometry])
+
     def count(self, item, geometry):
         return int(self.arrays["count"][self.row(item, geometry)])
 
@@ -301,4 +370,13 @@ def load(path):
         raise TableError(f"{path}: the items of the description and the rows differ")
     if np.any(arrays["coefficient"] <= 0) or np.any(arrays["count"] < 2):
         raise TableError(f"{path}: a coefficient is not positive or a count is below two")
+    for item, entry in meta["items"].items():
+        if not item.endswith("_vgs"):
+            continue
+        geometries = set(arrays["geometry"][arrays["item"] == item].tolist())
+        current = entry.get("current") if isinstance(entry, dict) else None
+        if (not isinstance(current, dict) or set(current) != geometries
+                or not all(type(value) in (int, float) and math.isfinite(value) and value > 0
+                           for value in current.values())):
+            raise TableError(f"{path}: {item} does not give a positive drain current for each of its geometries")
     return MismatchTable(arrays, meta, path)

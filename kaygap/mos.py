@@ -1,6 +1,8 @@
 import numpy as np
 
 from kaygap.kit import PROCESSES, header
+from kaygap.lookup import unit_name
+from kaygap.netlist import PREFIX, Sizing, number as spice_size
 from kaygap.raw import RawError, read_raw
 from kaygap.runner import Deck
 from kaygap.store import TableError, save
@@ -36,17 +38,38 @@ def instance(device, index):
 
 
 def devices_of(device):
-    """(index, length, vsb) of every transistor in a deck, in deck order."""
+    """(index, length, vsb) of every transistor of the grid in a deck, in deck order."""
     _, lengths = DEVICES[device]
     return [(index, length, vsb) for index, (length, vsb) in
             enumerate(((length, vsb) for length in lengths for vsb in VSB), start=1)]
+
+
+def units_of(device, units):
+    """(index, width, length) of every drawn unit of the device in a deck, after the grid."""
+    first = len(devices_of(device)) + 1
+    return [(index, width, length) for index, (width, length) in
+            enumerate(((width, length) for name, width, length in units if name == device), start=first)]
+
+
+def read_units(path):
+    """Every distinct (device, width, length) of the MOS groups of a sizing file, in sorted order."""
+    sizing = Sizing(path)
+    units = set()
+    for key, group in sizing.table(sizing.data, "mos", "mos").items():
+        name = f"mos.{key}"
+        device = sizing.device(group, "device", f"{name}.device").removeprefix(PREFIX)
+        if device not in DEVICES:
+            raise TableError(f"{path}: {name} draws {PREFIX}{device}, which has no MOS table "
+                             f"(the tables hold {', '.join(DEVICES)})")
+        units.add((device, float(sizing.size(group, "w", f"{name}.w")), float(sizing.size(group, "l", f"{name}.l"))))
+    return sorted(units)
 
 
 def values(numbers, sign):
     return " ".join(f"{sign * number:.4g}" for number in numbers)
 
 
-def deck(library, device, process):
+def deck(library, device, process, units=()):
     polarity, _ = DEVICES[device]
     sign = 1 if polarity == "n" else -1
     lines = [f"gm/ID table of {device} at {process}", header(library, process).rstrip(),
@@ -54,10 +77,14 @@ def deck(library, device, process):
     for index, length, vsb in devices_of(device):
         lines.append(f"vb{index} b{index} 0 {-sign * vsb:g}")
         lines.append(f"xm{index} d g 0 b{index} sky130_fd_pr__{device} w={WIDTH:g} l={length:g}")
+    drawn = units_of(device, units)
+    for index, width, length in drawn:
+        lines.append(f"xm{index} d g 0 0 sky130_fd_pr__{device} w={spice_size(width)} l={spice_size(length)}")
+    indices = [index for index, _, _ in devices_of(device)] + [index for index, _, _ in drawn]
 
     # noise first, since the save list of the sweeps would also thin the noise plots
     lines += [".control", "set filetype=binary", "set appendwrite"]
-    generators = " ".join(f"onoise.{instance(device, index)}.{kind}" for index, _, _ in devices_of(device)
+    generators = " ".join(f"onoise.{instance(device, index)}.{kind}" for index in indices
                           for kind in ("id", "1overf"))
     for number, temp in enumerate(TEMPS):
         lines += [f"option temp={temp:g}",
@@ -66,7 +93,7 @@ def deck(library, device, process):
                   "noise v(out) vg dec 1 1k 10k 1", "setplot noise1", f"write noise{number}.raw {generators}", "destroy all",
                   "end", "end"]
     lines += ["alter vg dc=0", "alter vd dc=0"]
-    saved = ["v(g)", "v(d)"] + [f"@{instance(device, index)}[{SAVED[name]}]" for index, _, _ in devices_of(device)
+    saved = ["v(g)", "v(d)"] + [f"@{instance(device, index)}[{SAVED[name]}]" for index in indices
                                 for name in QUANTITIES]
     lines.append("save " + " ".join(saved))
     for number, temp in enumerate(TEMPS):
@@ -78,8 +105,8 @@ def deck(library, device, process):
     return Deck(f"mos_{device}_{process}", "\n".join(lines) + "\n", tuple(outputs))
 
 
-def decks(library):
-    return [deck(library, device, process) for device in DEVICES for process in PROCESSES]
+def decks(library, units=()):
+    return [deck(library, device, process, units) for device in DEVICES for process in PROCESSES]
 
 
 def check_grid(name, found, expected, folder):
@@ -87,11 +114,14 @@ def check_grid(name, found, expected, folder):
         raise TableError(f"{folder}: {name} does not hold the grid of the table")
 
 
-def read_sweeps(folder, device, sign):
-    """Quantities of one deck as arrays of temp x length x vsb x vds x vgs."""
+def read_sweeps(folder, device, sign, units=()):
+    """Quantities of one deck as arrays of temp x length x vsb x vds x vgs, for the grid and each unit."""
     _, lengths = DEVICES[device]
     shape = (len(TEMPS), len(lengths), len(VSB), len(VDS), len(VGS))
     tables = {name: np.empty(shape) for name in QUANTITIES}
+    drawn = units_of(device, units)
+    unit_tables = {(width, length): {name: np.empty((len(TEMPS), 1, 1, len(VDS), len(VGS))) for name in QUANTITIES}
+                   for _, width, length in drawn}
     grid_vgs = np.tile(VGS, len(VDS)) * sign
     grid_vds = np.repeat(VDS, len(VGS)) * sign
     for number in range(len(TEMPS)):
@@ -102,20 +132,31 @@ def read_sweeps(folder, device, sign):
         plot = plots[0]
         check_grid("v(g)", plot["v(g)"], grid_vgs, path)
         check_grid("v(d)", plot["v(d)"], grid_vds, path)
-        for index, length, vsb in devices_of(device):
-            where = (number, lengths.index(length), VSB.index(vsb))
+        places = [(tables, index, (number, lengths.index(length), VSB.index(vsb)))
+                  for index, length, vsb in devices_of(device)]
+        places += [(unit_tables[width, length], index, (number, 0, 0)) for index, width, length in drawn]
+
+        # units are found by their place in the deck, so a run made for other units must not be read
+        found = sum(f"[{SAVED['id']}]" in name for name in plot.vectors)
+        if found != len(places):
+            raise TableError(f"{path}: {found} transistors, expected {len(places)}; the run was made for other units")
+        for target, index, where in places:
             for name in QUANTITIES:
                 column = plot[f"@{instance(device, index)}[{SAVED[name]}]"]
                 column = column * SIGN.get(name, 1.0)
-                tables[name][where] = column.reshape(len(VDS), len(VGS))
-    return tables
+                target[name][where] = column.reshape(len(VDS), len(VGS))
+    return tables, unit_tables
 
 
-def read_noise(folder, device):
-    """Drain noise current densities of one deck, in A^2/Hz, as temp x length x vsb x vds x vgs."""
+def read_noise(folder, device, units=()):
+    """Drain noise current densities of one deck, in A^2/Hz, as temp x length x vsb x vds x vgs, for the
+    grid and each unit."""
     _, lengths = DEVICES[device]
     shape = (len(TEMPS), len(lengths), len(VSB), len(NOISE_VDS), len(NOISE_VGS))
     tables = {name: np.empty(shape) for name in NOISE}
+    drawn = units_of(device, units)
+    unit_tables = {(width, length): {name: np.empty((len(TEMPS), 1, 1, len(NOISE_VDS), len(NOISE_VGS)))
+                                     for name in NOISE} for _, width, length in drawn}
     for number in range(len(TEMPS)):
         path = folder / f"noise{number}.raw"
         plots = read_raw(path)
@@ -124,40 +165,60 @@ def read_noise(folder, device):
         for point, plot in enumerate(plots):
             check_grid("frequency", plot["frequency"].real, np.array(FREQUENCIES), path)
             drain, gate = divmod(point, len(NOISE_VGS))
-            for index, length, vsb in devices_of(device):
-                where = (number, lengths.index(length), VSB.index(vsb), drain, gate)
+            places = [(tables, index, (number, lengths.index(length), VSB.index(vsb), drain, gate))
+                      for index, length, vsb in devices_of(device)]
+            places += [(unit_tables[width, length], index, (number, 0, 0, drain, gate))
+                       for index, width, length in drawn]
+            for target, index, where in places:
                 thermal = plot[f"onoise.{instance(device, index)}.id"].real ** 2
                 flicker = plot[f"onoise.{instance(device, index)}.1overf"].real ** 2
-                tables["thermal_1k"][where], tables["thermal_10k"][where] = thermal
-                tables["flicker_1k"][where], tables["flicker_10k"][where] = flicker
-    return tables
+                target["thermal_1k"][where], target["thermal_10k"][where] = thermal
+                target["flicker_1k"][where], target["flicker_10k"][where] = flicker
+    return tables, unit_tables
 
 
-def assemble(folders, out, library):
+def table_file(path, arrays, device, width, lengths, vsb, library, unit=False):
+    polarity, _ = DEVICES[device]
+    arrays = {name: np.stack(stack) for name, stack in arrays.items()}
+    arrays.update(corner=np.array(PROCESSES), temp=np.array(TEMPS), length=np.array(lengths, dtype=float),
+                  vsb=np.array(vsb, dtype=float), vds=VDS, vgs=VGS, noise_vds=NOISE_VDS, noise_vgs=NOISE_VGS)
+    meta = {
+        "kind": "mos", "device": device, "model": f"sky130_fd_pr__{device}", "polarity": polarity,
+        "width": width, "unit_table": unit, "library": str(library),
+        "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "vth": "V",
+                  "noise": "A^2/Hz", "length": "um", "width": "um", "temp": "C"},
+        "note": "voltages, currents and vth of p devices are magnitudes (VSG, VSD, VBS)",
+    }
+    return save(path, arrays, meta)
+
+
+def assemble(folders, out, library, units=()):
     written = []
     for device, (polarity, lengths) in DEVICES.items():
         sign = 1 if polarity == "n" else -1
+        drawn = [(width, length) for _, width, length in units_of(device, units)]
         arrays = {name: [] for name in QUANTITIES + NOISE}
+        unit_arrays = {unit: {name: [] for name in QUANTITIES + NOISE} for unit in drawn}
         for process in PROCESSES:
             folder = folders[f"mos_{device}_{process}"]
             try:
-                sweeps = read_sweeps(folder, device, sign)
-                noise = read_noise(folder, device)
+                sweeps, unit_sweeps = read_sweeps(folder, device, sign, units)
+                noise, unit_noise = read_noise(folder, device, units)
             except RawError as error:
                 raise TableError(str(error)) from None
-            for name in QUANTITIES:
-                arrays[name].append(sweeps[name])
-            for name in NOISE:
-                arrays[name].append(noise[name])
-        arrays = {name: np.stack(stack) for name, stack in arrays.items()}
-        arrays.update(corner=np.array(PROCESSES), temp=np.array(TEMPS), length=np.array(lengths),
-                      vsb=np.array(VSB), vds=VDS, vgs=VGS, noise_vds=NOISE_VDS, noise_vgs=NOISE_VGS)
-        meta = {
-            "kind": "mos", "device": device, "model": f"sky130_fd_pr__{device}", "polarity": polarity,
-            "width": WIDTH, "library": str(library),
-            "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "vth": "V",
-                      "noise": "A^2/Hz", "length": "um", "temp": "C"},
-            "note": "voltages, currents and vth of p devices are magnitudes (VSG, VSD, VBS)",
-        }
-        written.append(save(out / "mos" / f"{device}.npz", arrays, meta))
+            found = [(arrays, sweeps | noise)] + [(unit_arrays[unit], unit_sweeps[unit] | unit_noise[unit])
+                                                  for unit in drawn]
+            for target, tables in found:
+                for name, table in tables.items():
+                    target[name].append(table)
+        written.append(table_file(out / "mos" / f"{device}.npz", arrays, device, WIDTH, lengths, VSB, library))
+        for width, length in drawn:
+            path = out / "units" / unit_name(device, width, length)
+            written.append(table_file(path, unit_arrays[width, length], device, width, [length], [0.0], library,
+                                      unit=True))
+
+    # remove the tables of units that the sizing no longer draws, so that none of them loads
+    for stale in sorted((out / "units").glob("*.npz")):
+        if stale not in written:
+            stale.unlink()
     return written

@@ -2,13 +2,14 @@ from pathlib import Path
 
 import numpy as np
 
-from kaygap.kit import PROCESSES, header
+from kaygap.kit import PROCESSES, SHEETS as SHEET_FILES, header
 from kaygap.lookup import interpolate
 from kaygap.raw import RawError, read_raw
 from kaygap.runner import Deck
 from kaygap.store import TableError, check_axis, check_labels, check_shapes, load as load_table, save
 
 DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+SHEETS = tuple(SHEET_FILES)
 UNITS = (1, 8, 24)
 CURRENTS = np.array([float(f"{value:.6e}") for value in np.logspace(-8, -4, 21)])
 TEMP_START, TEMP_STOP, TEMP_STEP = -40, 125, 5
@@ -16,8 +17,8 @@ TEMPS = np.arange(TEMP_START, TEMP_STOP + TEMP_STEP / 2, TEMP_STEP, dtype=float)
 NOISE_TEMPS = np.array([-40.0, 27.0, 125.0])
 FREQUENCIES = np.array([1e3, 1e4])
 
-AXES = ("corner", "units", "current", "temp")
-NOISE_AXES = ("corner", "units", "current", "noise_temp")
+AXES = ("corner", "sheet", "units", "current", "temp")
+NOISE_AXES = ("corner", "sheet", "units", "current", "noise_temp")
 QUANTITIES = ("veb", "beta", "ic", "ib")
 NOISE = ("noise_1k", "noise_10k", "flicker_1k", "flicker_10k")
 UNIT_NAMES = {"veb": "V", "beta": "IC/IB", "ic": "A", "ib": "A", "noise_1k": "V/sqrt(Hz)",
@@ -74,12 +75,19 @@ def control():
     return lines + ["quit", ".endc"]
 
 
+def run_name(process, sheet):
+    return f"pnp_{process}_{sheet}"
+
+
 def decks(library):
     result = []
     for process in PROCESSES:
-        lines = [f"{DEVICE} diode-connected units at {process}", header(library, process).rstrip()]
-        lines += netlist() + control() + [".end"]
-        result.append(Deck(f"pnp_{process}", "\n".join(lines) + "\n", outputs=("dc.raw", "noise.raw")))
+        # the card's is goes with sw_rdp of the res corner, and the library pairs a res corner with the same cap
+        for sheet in SHEETS:
+            lines = [f"{DEVICE} diode-connected units at {process}, res and cap {sheet}",
+                     header(library, process, res=sheet, cap=sheet).rstrip()]
+            lines += netlist() + control() + [".end"]
+            result.append(Deck(run_name(process, sheet), "\n".join(lines) + "\n", outputs=("dc.raw", "noise.raw")))
     return result
 
 
@@ -165,23 +173,28 @@ def read_noise(path):
 
 
 def assemble(folders, out, library):
-    shape = (len(PROCESSES), len(UNITS), len(CURRENTS))
+    runs = [(process, sheet) for process in PROCESSES for sheet in SHEETS]
+    missing = [run_name(*run) for run in runs if run_name(*run) not in folders]
+    if missing:
+        raise TableError(f"no run folder for {', '.join(missing)}")
+
+    shape = (len(PROCESSES), len(SHEETS), len(UNITS), len(CURRENTS))
     arrays = {name: np.empty(shape + (len(TEMPS),)) for name in ("veb", "ic", "ib")}
     arrays.update({name: np.empty(shape + (len(NOISE_TEMPS),)) for name in NOISE})
-    for index, process in enumerate(PROCESSES):
-        name = f"pnp_{process}"
-        if name not in folders:
-            raise TableError(f"no run folder for {name}")
-        folder = Path(folders[name])
+    for process, sheet in runs:
+        index = (PROCESSES.index(process), SHEETS.index(sheet))
+        folder = Path(folders[run_name(process, sheet)])
         arrays["veb"][index], arrays["ic"][index], arrays["ib"][index] = read_dc(folder / "dc.raw")
         total, flicker = read_noise(folder / "noise.raw")
         arrays["noise_1k"][index], arrays["noise_10k"][index] = total[..., 0], total[..., 1]
         arrays["flicker_1k"][index], arrays["flicker_10k"][index] = flicker[..., 0], flicker[..., 1]
     arrays["beta"] = arrays["ic"] / arrays["ib"]
 
-    arrays.update(corner=np.array(PROCESSES, dtype="<U8"), units=np.array(UNITS), current=CURRENTS.copy(),
-                  temp=TEMPS.copy(), noise_temp=NOISE_TEMPS.copy())
+    arrays.update(corner=np.array(PROCESSES, dtype="<U8"), sheet=np.array(SHEETS, dtype="<U8"),
+                  units=np.array(UNITS), current=CURRENTS.copy(), temp=TEMPS.copy(), noise_temp=NOISE_TEMPS.copy())
     meta = {"kind": "pnp", "device": DEVICE, "library": str(library), "units_of": UNIT_NAMES,
+            "axes": list(AXES), "noise_axes": list(NOISE_AXES),
+            "sheet": "res and cap corner of the combined library, both at the same sheet",
             "connection": "diode, base and collector at ground, emitter fed by the total current"}
     return [save(Path(out) / "pnp.npz", arrays, meta)]
 
@@ -196,17 +209,20 @@ class PnpTable:
         self.arrays = arrays
         self.device = meta.get("device")
         self.corners = tuple(str(corner) for corner in arrays["corner"])
+        self.sheets = tuple(str(sheet) for sheet in arrays["sheet"])
         self.units = tuple(int(count) for count in arrays["units"])
         self.axes = {"current": arrays["current"].astype(float), "temp": arrays["temp"].astype(float)}
         self.noise_axes = {"current": arrays["current"].astype(float),
                            "temp": arrays["noise_temp"].astype(float)}
 
-    def lookup(self, quantity, current, temp, corner="tt", units=1):
+    def lookup(self, quantity, current, temp, corner="tt", units=1, sheet="typical"):
         """One quantity at a total emitter current (A) and temperature (C), never beyond the table."""
         if quantity not in QUANTITIES + NOISE:
             raise TableError(f"no quantity {quantity!r}; the quantities are {', '.join(QUANTITIES + NOISE)}")
         if corner not in self.corners:
             raise TableError(f"{self.path} has no corner {corner!r}, only {', '.join(self.corners)}")
+        if sheet not in self.sheets:
+            raise TableError(f"{self.path} has no sheet {sheet!r}, only {', '.join(self.sheets)}")
         if isinstance(units, bool) or units not in self.units:
             raise TableError(f"{self.path} has no configuration of {units!r} units, only "
                              f"{', '.join(str(count) for count in self.units)}")
@@ -220,7 +236,8 @@ class PnpTable:
         if not current > 0:
             raise TableError(f"current {current:g} A is not above zero")
 
-        values = self.arrays[quantity][self.corners.index(corner), self.units.index(units)]
+        index = (self.corners.index(corner), self.sheets.index(sheet), self.units.index(units))
+        values = self.arrays[quantity][index]
         axes = self.noise_axes if quantity in NOISE else self.axes
         point = {"current": current, "temp": temp}
         if quantity in LOGARITHMIC:
@@ -232,7 +249,15 @@ def load(path="build/tables/pnp.npz"):
     """Reads a PNP table file and refuses one whose axes or arrays do not fit together."""
     arrays, meta = load_table(path, "pnp", AXES + ("noise_temp",) + QUANTITIES + NOISE)
 
-    check_labels(path, arrays, "corner")
+    axes = {"axes": list(AXES), "noise_axes": list(NOISE_AXES)}
+    for name, wanted in axes.items():
+        if meta.get(name) != wanted:
+            raise TableError(f"{path}: the description gives {name} {meta.get(name)!r}, not {', '.join(wanted)}")
+    for name, known in (("corner", PROCESSES), ("sheet", SHEETS)):
+        check_labels(path, arrays, name)
+        strange = [label for label in arrays[name].tolist() if label not in known]
+        if strange:
+            raise TableError(f"{path}: {name} {', '.join(map(repr, strange))} is none of {', '.join(known)}")
     units = arrays["units"]
     if units.ndim != 1 or units.dtype.kind not in "iu" or len(units) == 0 or np.any(units < 1):
         raise TableError(f"{path}: units is not a list of unit counts")

@@ -5,21 +5,33 @@ import time
 from pathlib import Path
 
 from kaygap.kit import combined_library
+from kaygap.lookup import unit_name
+from kaygap.mos import read_units
 from kaygap.runner import run_decks
+from kaygap.store import TableError
 
 # stage name and the module that writes its decks and assembles its table
 STAGES = {"mos": "kaygap.mos", "pnp": "kaygap.pnp", "res": "kaygap.resistor", "mismatch": "kaygap.mismatch"}
 
 
-def build(out, stages=None, jobs=None, kit=None, report=print):
-    """Runs the decks of every stage asked for in one pool, then assembles each table."""
+def build(out, stages=None, jobs=None, kit=None, report=print, sizing=None):
+    """Runs the decks of every stage asked for in one pool, then assembles each table.
+
+    A sizing file adds a table of every MOS unit that it draws to the mos stage.
+    """
     out = Path(out)
-    library = combined_library(kit)
     stages = list(stages or STAGES)
+    units = []
+    if sizing is not None:
+        if "mos" not in stages:
+            raise TableError(f"a sizing file ({sizing}) adds unit tables to the mos stage, which is not built here")
+        units = read_units(sizing)
+    library = combined_library(kit)
     modules = {name: importlib.import_module(STAGES[name]) for name in stages}
+    options = {name: {"units": units} if name == "mos" else {} for name in stages}
     jobs = jobs or os.cpu_count() or 1
 
-    decks = {name: module.decks(library) for name, module in modules.items()}
+    decks = {name: module.decks(library, **options[name]) for name, module in modules.items()}
     every = [deck for stage in decks.values() for deck in stage]
     report(f"tables: {len(every)} ngspice runs, {jobs} at a time")
     start = time.monotonic()
@@ -30,9 +42,14 @@ def build(out, stages=None, jobs=None, kit=None, report=print):
     manifest = json.loads(manifest_path.read_text()) if manifest_path.is_file() else {"stages": {}}
     for name, module in modules.items():
         stage_folders = {deck.name: folders[deck.name] for deck in decks[name]}
-        files = module.assemble(stage_folders, out, library)
+        files = module.assemble(stage_folders, out, library, **options[name])
         manifest["stages"][name] = {"files": [str(Path(file).relative_to(out)) for file in files],
                                     "runs": len(decks[name])}
+        if name == "mos":
+            manifest["stages"][name]["sizing"] = None if sizing is None else str(sizing)
+            manifest["stages"][name]["units"] = [{"device": device, "w": width, "l": length,
+                                                  "file": f"units/{unit_name(device, width, length)}"}
+                                                 for device, width, length in units]
         report(f"tables: {name} written to {', '.join(str(file) for file in files)}")
     manifest.update(library=str(library), cores=os.cpu_count(), jobs=jobs)
     manifest["last"] = {"stages": stages, "runs": len(every), "seconds": round(extraction, 1)}

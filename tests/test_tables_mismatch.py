@@ -18,6 +18,10 @@ PAIR_SEED = 29
 EMITTER_CURRENT = 2.7e-6
 MARGIN = 0.10
 
+# the hand calculation's unit run: current spread of 960 units over gm/ID, at the hand geometry
+UNIT_RUN = {"pfet_01v8_lvt": 8.12e-3, "nfet_01v8_lvt": 5.53e-3}
+UNIT_SAMPLES = 960
+
 
 @pytest.fixture(scope="module")
 def table(tables):
@@ -130,6 +134,36 @@ def test_table_states_counts_errors_and_decisions(table):
             assert ("pooled" in entry) == entry["agree"]
 
 
+# gate voltage at a fixed drain current
+
+def test_every_kind_has_vgs_rows(table):
+    for kind, geometries in mismatch.MOS.items():
+        item = mismatch.vgs_item(kind)
+        hand_width, hand_length = geometries["hand"]
+        assert table.current(item, "hand") == pytest.approx(mismatch.DIODE_CURRENT[kind])
+        for geometry in ("hand", "other"):
+            width, length = table.size(item, geometry)
+            assert (width, length) == geometries[geometry]
+            assert table.coefficient(item, geometry) > 0
+            assert table.count(item, geometry) == 200
+            assert table.current(item, geometry) * length / width == pytest.approx(
+                mismatch.DIODE_CURRENT[kind] * hand_length / hand_width)
+
+
+@pytest.mark.parametrize("kind", list(UNIT_RUN))
+def test_vgs_matches_unit_run(table, kind):
+    item = mismatch.vgs_item(kind)
+    stage, unit = table.coefficient(item, "hand"), UNIT_RUN[kind]
+    error = math.hypot(stage * table.error(item, "hand"), unit * mismatch.sampling_error(UNIT_SAMPLES))
+    assert abs(stage - unit) <= 2 * error, f"{item}: table {stage * 1e3:.3f} mV*um, unit run {unit * 1e3:.2f} mV*um"
+
+
+def test_pfet_lvt_vgs_is_below_its_threshold_spread(table):
+    vgs, vth = (table.coefficient(item, "hand") for item in ("pfet_01v8_lvt_vgs", "pfet_01v8_lvt"))
+    error = math.hypot(vgs * table.error("pfet_01v8_lvt_vgs", "hand"), vth * table.error("pfet_01v8_lvt", "hand"))
+    assert vth - vgs > error, f"vgs {vgs * 1e3:.3f} mV*um, vth {vth * 1e3:.3f} mV*um"
+
+
 # decisions
 
 def threshold(error):
@@ -200,6 +234,71 @@ def test_assemble_refuses_missing_and_garbled_runs(tmp_path):
     (tmp_path / mismatch.RAW).write_bytes(b"Title: cut\n")
     with pytest.raises(TableError, match="header ends before its data"):
         mismatch.assemble({"mismatch_tt": tmp_path}, tmp_path, None)
+
+
+def unit_vectors():
+    """Every vector that assembly reads, drawn about plausible values of one operating point."""
+    draw = np.random.default_rng(3)
+    vectors = {}
+    for kind, geometries in mismatch.MOS.items():
+        gate = 0.6 if kind.startswith("n") else mismatch.SUPPLY - 0.6
+        for geometry in geometries:
+            for index in range(mismatch.COUNT):
+                vectors[f"v({mismatch.vth_quantity(kind, geometry, index)})"] = 0.4 + 1e-3 * draw.standard_normal()
+                vectors[f"v({mismatch.diode_node(kind, geometry, index)})"] = gate + 1e-3 * draw.standard_normal()
+    for geometry in mismatch.SEGMENTS:
+        for index in range(mismatch.COUNT):
+            top, inner, outer = mismatch.segment_vectors(geometry, index)
+            vectors[outer] = 1e-3 * (1 + 0.05 * draw.standard_normal())
+            vectors[inner] = vectors[outer] + 0.2 * (1 + 0.01 * draw.standard_normal())
+            vectors[top] = vectors[inner] + 1e-3 * (1 + 0.05 * draw.standard_normal())
+    for index in range(mismatch.COUNT):
+        vectors[f"i({mismatch.pnp_quantity(index, 'ic')})"] = -1e-5 * (1 + 0.002 * draw.standard_normal())
+        vectors[f"i({mismatch.pnp_quantity(index, 'ib')})"] = -1e-7 * (1 + 0.01 * draw.standard_normal())
+    return vectors
+
+
+def write_op(folder, vectors):
+    lines = ["Title: mismatch units", "Date: none", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(vectors)]
+    data = np.array(list(vectors.values()), dtype="<f8")
+    (folder / mismatch.RAW).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.tobytes())
+
+
+def test_assemble_reads_planted_gate_voltages(tmp_path):
+    vectors = unit_vectors()
+    write_op(tmp_path, vectors)
+    (path,) = mismatch.assemble({"mismatch_tt": tmp_path}, tmp_path, None)
+    table = mismatch.load(path)
+    gate = [vectors[f"v({mismatch.diode_node('pfet_01v8_lvt', 'hand', index)})"] for index in range(mismatch.COUNT)]
+    assert table.coefficient("pfet_01v8_lvt_vgs", "hand") == pytest.approx(np.std(gate, ddof=1) * math.sqrt(80))
+    assert table.current("pfet_01v8_lvt_vgs", "other") == pytest.approx(6e-6)
+
+
+@pytest.mark.parametrize("kind, voltage, fails", [("pfet_01v8_lvt", 0.0, True), ("pfet_01v8_lvt", 1e-3, False),
+                                                  ("nfet_01v8", 1.8, True), ("nfet_01v8", 1.799, False),
+                                                  ("nfet_01v8_lvt", 2.5, True)])
+def test_assemble_refuses_a_node_outside_the_rails(tmp_path, kind, voltage, fails):
+    vectors = unit_vectors()
+    vectors[f"v({mismatch.diode_node(kind, 'hand', 17)})"] = voltage
+    write_op(tmp_path, vectors)
+    if not fails:
+        mismatch.assemble({"mismatch_tt": tmp_path}, tmp_path, None)
+        return
+    with pytest.raises(TableError, match=mismatch.diode_name(kind, "hand", 17)):
+        mismatch.assemble({"mismatch_tt": tmp_path}, tmp_path, None)
+
+
+@pytest.mark.parametrize("current", [None, {"hand": 1e-6}, {"hand": 1e-6, "other": 0.0},
+                                     {"hand": 1e-6, "other": "2u"}])
+def test_load_refuses_a_garbled_drain_current(tmp_path, current):
+    rows = [("y_vgs", geometry, 1.0, 1.0, 1e-3, 200) for geometry in ("hand", "other")]
+    good = mismatch.load(mismatch.write(tmp_path / "good.npz", rows, {}, {"y_vgs": {"hand": 1e-6, "other": 2e-6}}))
+    assert good.current("y_vgs", "other") == 2e-6
+    currents = None if current is None else {"y_vgs": current}
+    with pytest.raises(TableError, match="y_vgs does not give a positive drain current"):
+        mismatch.load(mismatch.write(tmp_path / "garbled.npz", rows, {}, currents))
 
 
 def test_equal_samples_mean_mismatch_is_off():

@@ -42,9 +42,15 @@ def card_value(library, name):
 
 def test_decks_repeat_instances_per_corner(library):
     decks = pnp.decks(library.parent)
-    assert [deck.name for deck in decks] == ["pnp_tt", "pnp_ss", "pnp_ff", "pnp_sf", "pnp_fs"]
-    for deck in decks:
+    runs = [(process, sheet) for process in ("tt", "ss", "ff", "sf", "fs") for sheet in ("typical", "low", "high")]
+    assert [deck.name for deck in decks] == [f"pnp_{process}_{sheet}" for process, sheet in runs]
+    files = {"typical": "nom", "low": "low", "high": "high"}
+    for deck, (process, sheet) in zip(decks, runs):
         lines = deck.text.splitlines()
+        includes = [line.split("/combined/")[1] for line in lines if line.startswith(".include")]
+        assert f"continuous/parameters_fet_{process}.spice" in includes
+        assert f"continuous/parameters_res_{files[sheet]}.spice" in includes
+        assert f"rescap/res_{sheet}__cap_{sheet}.spice" in includes
         for count in pnp.UNITS:
             units = [line for line in lines if line.startswith(f"xu{count}_")]
             assert len(units) == count
@@ -64,6 +70,26 @@ def test_veb_tempco_at_2ua(table):
 def test_veb_step_of_24_units(table):
     step = table.lookup("veb", 2e-6, 27) - table.lookup("veb", 2e-6, 27, units=24)
     assert step == pytest.approx(thermal_voltage(27) * math.log(24), rel=0.015)
+
+
+# single-device op runs at tt, 27 C, 2 uA, seed 1, one per sheet corner
+@pytest.mark.parametrize("sheet, veb", [("low", 0.69329), ("high", 0.70154)])
+def test_veb_at_the_sheet_corners(table, sheet, veb):
+    assert table.lookup("veb", 2e-6, 27, sheet=sheet) == pytest.approx(veb, abs=0.2e-3)
+
+
+# the card divides is by sw_func_rdp of the res corner, which moves VEB by Vt ln of the ratio
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_sheet_shift_goes_as_absolute_temperature(table, temp):
+    def shift(at):
+        return table.lookup("veb", 2e-6, at, sheet="high") - table.lookup("veb", 2e-6, at)
+    assert shift(temp) / shift(27) == pytest.approx((temp + KELVIN) / (27 + KELVIN), rel=0.05)
+
+
+def test_sheet_keeps_the_step_of_24_units(table):
+    steps = [table.lookup("veb", 2e-6, 27, sheet=sheet) - table.lookup("veb", 2e-6, 27, units=24, sheet=sheet)
+             for sheet in ("typical", "low", "high")]
+    assert max(steps) - min(steps) < 0.1e-3
 
 
 def test_flicker_against_card(table, library):
@@ -95,8 +121,8 @@ def test_lookup_outside_raises(table, quantity, current, temp):
 
 @pytest.mark.parametrize("current, temp", [(1e-8, -40.0), (1e-4, 125.0)])
 def test_lookup_at_the_edges(table, current, temp):
-    corner = table.arrays["veb"][0, 0]
-    expected = corner[0, 0] if current == 1e-8 else corner[-1, -1]
+    grid = table.arrays["veb"][table.corners.index("tt"), table.sheets.index("typical"), table.units.index(1)]
+    expected = grid[0, 0] if current == 1e-8 else grid[-1, -1]
     assert table.lookup("veb", current, temp) == pytest.approx(expected, rel=1e-9)
 
 
@@ -104,6 +130,12 @@ def test_lookup_at_the_edges(table, current, temp):
 def test_unknown_label_raises(table, label):
     with pytest.raises(TableError, match="has no"):
         table.lookup("veb", 2e-6, 27, **label)
+
+
+@pytest.mark.parametrize("sheet", ["nokit", "nom", "Typical", "tt", None])
+def test_unknown_sheet_raises(table, sheet):
+    with pytest.raises(TableError, match=f"has no sheet {sheet!r}, only typical, low, high$"):
+        table.lookup("veb", 2e-6, 27, sheet=sheet)
 
 
 def test_unknown_quantity_raises(table):
@@ -127,17 +159,20 @@ def test_truncated_table_raises(tmp_path):
         pnp.load(damaged)
 
 
-def small_arrays():
+def small_arrays(sheets=("typical", "low", "high")):
     rising = np.array([[0.6, 0.8], [0.6, 0.8]])
-    arrays = {"corner": np.array(["tt", "ss"], dtype="<U8"), "units": np.array([1, 8]),
-              "current": np.array([1e-8, 1e-6]), "temp": np.array([0.0, 100.0]), "noise_temp": np.array([0.0, 100.0])}
+    shape = (2, len(sheets), 2, 2, 2)
+    arrays = {"corner": np.array(["tt", "ss"], dtype="<U8"), "sheet": np.array(sheets, dtype="<U8"),
+              "units": np.array([1, 8]), "current": np.array([1e-8, 1e-6]), "temp": np.array([0.0, 100.0]),
+              "noise_temp": np.array([0.0, 100.0])}
     for name in pnp.QUANTITIES + pnp.NOISE:
-        arrays[name] = np.broadcast_to(rising[:, None, None, :] if name == "veb" else 1.0, (2, 2, 2, 2)).copy()
+        arrays[name] = np.broadcast_to(rising[:, None, None, None, :] if name == "veb" else 1.0, shape).copy()
     return arrays
 
 
-def write_small(path, arrays):
-    return save(path, arrays, {"kind": "pnp", "device": pnp.DEVICE})
+def write_small(path, arrays, **meta):
+    description = {"kind": "pnp", "device": pnp.DEVICE, "axes": list(pnp.AXES), "noise_axes": list(pnp.NOISE_AXES)}
+    return save(path, arrays, {**description, **meta})
 
 
 def test_table_without_veb_raises(tmp_path):
@@ -149,8 +184,48 @@ def test_table_without_veb_raises(tmp_path):
 
 def test_table_of_wrong_shape_raises(tmp_path):
     arrays = small_arrays()
-    arrays["flicker_1k"] = arrays["flicker_1k"][:, :, :1]
+    arrays["flicker_1k"] = arrays["flicker_1k"][:, :, :, :1]
     with pytest.raises(TableError, match="flicker_1k has shape"):
+        pnp.load(write_small(tmp_path / "pnp.npz", arrays))
+
+
+def test_table_without_sheet_axis_raises(tmp_path):
+    arrays = small_arrays()
+    del arrays["sheet"]
+    with pytest.raises(TableError, match="lacks sheet"):
+        pnp.load(write_small(tmp_path / "pnp.npz", arrays))
+
+
+def test_table_of_the_layout_without_sheets_raises(tmp_path):
+    arrays = small_arrays()
+    for name in pnp.QUANTITIES + pnp.NOISE:
+        arrays[name] = arrays[name][:, 0]
+    with pytest.raises(TableError, match=r"veb has shape \(2, 2, 2, 2\)"):
+        pnp.load(write_small(tmp_path / "pnp.npz", arrays))
+
+
+@pytest.mark.parametrize("meta, message", [
+    ({"axes": ["corner", "units", "current", "temp"]}, "gives axes"),
+    ({"axes": ["corner", "units", "sheet", "current", "temp"]}, "gives axes"),
+    ({"noise_axes": None}, "gives noise_axes None"),
+])
+def test_table_of_other_axes_raises(tmp_path, meta, message):
+    with pytest.raises(TableError, match=message):
+        pnp.load(write_small(tmp_path / "pnp.npz", small_arrays(), **meta))
+
+
+@pytest.mark.parametrize("name, labels, message", [
+    ("sheet", np.array(["typical", "lw", "high"]), "sheet 'lw' is none of typical, low, high"),
+    ("sheet", np.array(["typical", "nom", "high"]), "sheet 'nom' is none of"),
+    ("sheet", np.array(["typical", "typical", "high"]), "sheet repeats a label"),
+    ("sheet", np.array([0, 1, 2]), "sheet is not a list of labels"),
+    ("sheet", np.array(["typical low high"]), "sheet 'typical low high' is none of"),
+    ("corner", np.array(["tt", "nokit"]), "corner 'nokit' is none of"),
+])
+def test_table_of_garbled_labels_raises(tmp_path, name, labels, message):
+    arrays = small_arrays()
+    arrays[name] = labels
+    with pytest.raises(TableError, match=message):
         pnp.load(write_small(tmp_path / "pnp.npz", arrays))
 
 
@@ -159,12 +234,12 @@ def test_table_of_wrong_shape_raises(tmp_path):
 @pytest.mark.parametrize("low, high", [(0.6, 0.8), (0.8, 0.6)])
 def test_veb_is_linear_in_log_current_and_temp(tmp_path, low, high):
     arrays = small_arrays()
-    arrays["veb"][1, 1] = [[low, low], [high, high]]
-    arrays["veb"][0, 0] = 0.0
+    arrays["veb"][1, 0, 1] = [[low, low], [high, high]]
+    arrays["veb"][0, 0, 0] = 0.0
     table = pnp.load(write_small(tmp_path / "pnp.npz", arrays))
     assert table.lookup("veb", 1e-7 * 10 ** -0.5, 50.0, "ss", 8) == pytest.approx(low + (high - low) / 4)
 
-    arrays["veb"][1, 1] = [[low, high], [low, high]]
+    arrays["veb"][1, 0, 1] = [[low, high], [low, high]]
     table = pnp.load(write_small(tmp_path / "pnp.npz", arrays))
     assert table.lookup("veb", 1e-7, 25.0, "ss", 8) == pytest.approx(low + (high - low) / 4)
 
@@ -172,12 +247,25 @@ def test_veb_is_linear_in_log_current_and_temp(tmp_path, low, high):
 @pytest.mark.parametrize("low, high", [(1e-9, 1e-7), (1e-7, 1e-9)])
 def test_spanning_quantities_interpolate_as_logarithms(tmp_path, low, high):
     arrays = small_arrays()
-    arrays["ib"][0, 1] = [[low, low], [high, high]]
-    arrays["noise_1k"][0, 1] = [[low, high], [low, high]]
+    arrays["ib"][0, 0, 1] = [[low, low], [high, high]]
+    arrays["noise_1k"][0, 0, 1] = [[low, high], [low, high]]
     table = pnp.load(write_small(tmp_path / "pnp.npz", arrays))
     quarter = low * (high / low) ** 0.25
     assert table.lookup("ib", 1e-7 * 10 ** -0.5, 50.0, "tt", 8) == pytest.approx(quarter)
     assert table.lookup("noise_1k", 1e-7, 25.0, "tt", 8) == pytest.approx(quarter)
+
+
+@pytest.mark.parametrize("sheets", [("typical", "low", "high"), ("high", "typical", "low")])
+def test_sheet_is_taken_by_label(tmp_path, sheets):
+    arrays = small_arrays(sheets)
+    levels = {"typical": 0.70, "low": 0.69, "high": 0.71}
+    for index, sheet in enumerate(sheets):
+        arrays["veb"][:, index] = levels[sheet]
+        arrays["noise_10k"][:, index] = levels[sheet] * 1e-7
+    table = pnp.load(write_small(tmp_path / "pnp.npz", arrays))
+    for sheet, level in levels.items():
+        assert table.lookup("veb", 1e-7, 50.0, "ss", 8, sheet) == pytest.approx(level)
+        assert table.lookup("noise_10k", 1e-7, 50.0, "tt", 1, sheet=sheet) == pytest.approx(level * 1e-7)
 
 
 # assembly of raw plots
@@ -266,5 +354,14 @@ def test_noise_plot_missing_a_unit_raises(tmp_path):
 
 
 def test_assembly_without_a_run_raises(tmp_path, library):
-    with pytest.raises(TableError, match="no run folder for pnp_tt"):
+    with pytest.raises(TableError, match="no run folder for pnp_tt_typical, pnp_tt_low, "):
         pnp.assemble({}, tmp_path, library.parent)
+
+
+@pytest.mark.parametrize("absent", ["pnp_tt_typical", "pnp_ss_high", "pnp_fs_low"])
+def test_assembly_without_one_sheet_run_raises(tmp_path, library, absent):
+    folders = {deck.name: tmp_path / deck.name for deck in pnp.decks(library.parent) if deck.name != absent}
+    assert len(folders) == 14
+    with pytest.raises(TableError, match=f"no run folder for {absent}$"):
+        pnp.assemble(folders, tmp_path, library.parent)
+    assert not (tmp_path / "pnp.npz").exists()
