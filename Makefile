@@ -14,13 +14,14 @@ TABLES := build/tables/manifest.json
 # the modules that build the tables; the rest of the package only reads them
 TABLE_SOURCES := $(addprefix kaygap/,kit.py runner.py raw.py store.py lookup.py tables.py mos.py pnp.py resistor.py mismatch.py netlist.py)
 NETLIST := build/cells/bandgap.spice
+PREDICTIONS := build/sizing/predictions.json
 
 # recipes, signoff's post scripts and design/runs/hand.py all run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout tables netlist figures hand test pytest signoff pending clean
+.PHONY: all venv layout tables netlist predict figures hand test pytest signoff pending clean
 
-all: layout tables netlist figures
+all: layout tables netlist predict figures
 
 # the venv is made afresh when requirements.txt or pyproject.toml changes, and its copy of
 # requirements.txt is written last, so that an install that failed halfway is redone
@@ -58,6 +59,12 @@ netlist: $(NETLIST)
 
 $(NETLIST): $(INSTALLED) $(SIZING) kaygap/netlist.py
 	kaygap netlist --sizing $(SIZING) --out $@
+
+# DC and temperature figures of the sizing at every corner of the configuration
+predict: $(PREDICTIONS)
+
+$(PREDICTIONS): $(TABLES) $(SIZING) signoff/bandgap.toml signoff/bandgap.limits.toml $(wildcard kaygap/*.py)
+	kaygap predict --sizing $(SIZING) --out $@
 
 # every figure of every bench, on the schematic at tt
 figures: layout netlist $(INSTALLED)

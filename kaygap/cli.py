@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from kaygap.core import PredictError
 from kaygap.kit import KitError
 from kaygap.netlist import NetlistError
 from kaygap.runner import RunError
@@ -25,6 +26,16 @@ def main(argv=None):
     netlist.add_argument("--out", default="build/cells/bandgap.spice",
                          help="schematic to write (default: build/cells/bandgap.spice)")
 
+    predict = commands.add_parser("predict", help="predict the DC and temperature figures of a sizing")
+    predict.add_argument("--sizing", default="design/bandgap_hand.json",
+                         help="sizing file (default: design/bandgap_hand.json)")
+    predict.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
+    predict.add_argument("--config", default="signoff/bandgap.toml",
+                         help="signoff configuration whose corners and limits apply (default: signoff/bandgap.toml)")
+    predict.add_argument("--out", default="build/sizing/predictions.json",
+                         help="predictions to write (default: build/sizing/predictions.json)")
+    predict.add_argument("--kit", default=None, help="kit whose library built the tables (default: $PDK or sky130A)")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "tables":
@@ -35,7 +46,10 @@ def main(argv=None):
         elif arguments.command == "netlist":
             from kaygap.netlist import write
             write(arguments.sizing, arguments.out)
-    except (KitError, NetlistError, RunError, TableError) as error:
+        elif arguments.command == "predict":
+            from kaygap.predict import run
+            run(arguments.sizing, arguments.tables, arguments.config, arguments.out, kit=arguments.kit)
+    except (KitError, NetlistError, PredictError, RunError, TableError) as error:
         print(f"kaygap: {error}", file=sys.stderr)
         return 1
     return 0

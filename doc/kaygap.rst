@@ -1,0 +1,233 @@
+kaygap
+======
+
+kaygap sizes and predicts the current-mode bandgap of ``cells/`` from the
+device tables of `Device tables <tables.rst>`_. Its stages run in order, and
+each writes its result under build/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Reads
+     - Writes
+   * - ``kaygap tables``
+     - the combined model library of the kit
+     - build/tables/
+   * - ``kaygap netlist --sizing FILE``
+     - a sizing file
+     - build/cells/bandgap.spice
+   * - ``kaygap predict --sizing FILE``
+     - a sizing file, build/tables/, signoff/bandgap.toml and the limits it
+       includes
+     - build/sizing/predictions.json and a table on the terminal
+
+``make netlist`` and ``make predict`` run the last two on the sizing file that
+the Makefile's ``SIZING`` names, design/bandgap_hand.json by default.
+
+Sizing file
+-----------
+
+The sizing file holds every device of the block. The PNP array and the
+resistor strings are drawn as the cells pnp_array and res_array, and every
+MOS device is a group of identical units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - pnp
+     - the PNP device, the ratio N (units of Q2) and the array's rows and
+       columns
+   * - resistor
+     - the res_xhigh_po device, unit width, unit length and trim length, and
+       the strings r2a, r2b, r3, r4a and r4b with their nets, unit count and
+       whether they hold the trim segment
+   * - mos
+     - one entry per group: device, unit w and l (µm), count, the drain,
+       gate, source and body nets, ``series`` for a stack, the section of the
+       schematic it is written under and a description
+   * - cells
+     - the instances of pnp_array and res_array with their nets in port
+       order
+   * - nets, vref_design
+     - the names of the block's nets and the designed vref
+
+The group names (m1, m2, m3, m4, mla, mlb, mia, mib, mt, mb, mc, ms, msa,
+mse, msd, mso, mst, mk) are those of the topology in cells/bandgap.spice, and
+the core equations below refer to them.
+
+Netlist
+-------
+
+``kaygap netlist`` writes the bandgap subcircuit with every unit as an
+instance of its own, named ``xGROUP_INDEX``, and never writes ``m=`` or
+``mult=``. A series group is a stack whose inner nets are ``GROUP1`` up to
+``GROUPn-1``. The first line of the file names the sizing file it was written
+from. The arrays keep their hand-drawn schematics in cells/. signoff reads the
+written schematic. A test holds it equal to the hand schematic
+cells/bandgap.spice instance for instance (nets, model, w and l, order and
+names aside).
+
+A sizing file is refused, with the file and the key named, when it is missing
+or not JSON, gives a key twice, lacks a key, gives a count that is not a
+positive integer, a size that is not a positive finite number, a device
+outside sky130_fd_pr, a net with whitespace, a group name that is not a
+lower-case identifier, or a stack of fewer than two units.
+
+Operating point
+---------------
+
+Each prediction starts from the operating point at one process corner,
+resistor sheet corner and view, supply and temperature. It is solved by
+fixed-point iteration, because VEB depends on the PNP currents and those
+currents depend on VEB, the mirror gate voltage and the amplifier offset.
+One step of the iteration takes, in this order:
+
+.. math::
+
+   V_A = V_{EB1}(I_{q1}), \qquad V_B = V_A - V_{off}
+
+   I_{q2} \leftarrow \frac{V_B - V_{EB2}(I_{q2})}{R_3}, \qquad
+   I_2 = I_{q2} + \frac{V_B}{R_{2b}}
+
+   V_{SG}:\ I_{M2}(V_{SG}, V_{DD} - V_B) = I_2, \qquad
+   I_1 = I_{M1}(V_{SG}, V_{DD} - V_A), \qquad I_{q1} = I_1 - \frac{V_A}{R_{2a}}
+
+   I_3 = I_{M3}(V_{SG}, V_{DD} - V_{top}), \qquad V_{top} = I_3 (R_{4a} + R_{4b}),
+   \qquad V_{ref} = I_3 R_{4b}
+
+then the bias branch (M4 into the diode mb, which sets vbn), the tail mt at
+vbn with its drain at vt, and the amplifier: the diode load mla at the pair
+current Ib, the output load mlb at the mirror VSG as its drain-source voltage,
+and the two sides of the pair at their currents and drain voltages (vg and
+vd). The systematic offset of the amplifier is
+
+.. math::
+
+   V_{off} = V_{GS,a}(I_a, V_g - V_t) - V_{GS,b}(I_b, V_d - V_t),
+   \qquad I_a + I_b = I_{tail}
+
+and the common source is vt = VA − VGS,a. The pair's body is at vt, so its VSB
+is 0. The iteration stops when no voltage moves by more than 0.1 nV and no
+current by more than 1e-16 A, and fails after 200 steps. A PNP emitter current
+that is not positive, a device that cannot carry its current and a tail
+without drain voltage each fail with the point named.
+
+The PNP table gives VEB against the emitter current of diode-connected units
+with base and collector at vss, as in the block, so the base current and its
+beta(T) are inside VEB. It is taken per process and sheet corner, because the
+card scales IS with the sheet corner. Each resistor string is its unit count
+times the unit segment plus the trim segment where it has one, each segment
+two heads and a body from the resistor table, in the simulated view (the body
+without tempco, as signoff's benches see it) or the card view (the card's tc1
+and tc2 on the body). Every MOS group is its unit table times its count: the
+current is interpolated in its logarithm along VGS and by a Catmull-Rom spline
+along VDS, so that gds/ID changes smoothly between the 0.1 V steps of the
+grid, and linearly in temperature between −40, 27 and 125 °C.
+
+The supply current is
+
+.. math::
+
+   I_{DD} = I_1 + I_2 + I_3 + I_4 + I_{tail} + I_{st}
+
+where Ist is the start-up comparator's tail mst at vbn. Half of Ist flows in
+the three units mse on ve2, which sit in saturation, and their VGS sets the
+tail's drain voltage vsc. The pull-up stack (about 21 nA) and the kick
+device are left out.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Method
+   * - vref
+     - at −40, 27 and 125 °C and the corner's supply
+   * - tempco
+     - box method over −40 to 125 °C in 5 K steps (34 points, as the
+       temperature bench), in the simulated and the card view
+   * - zero-TC R2/R3
+     - the ratio K = R2/R3 of least box tempco of the ideal core, with an
+       ideal amplifier and ideal mirrors, from the solution of Iq = (VEB1 −
+       VEB2)/R3 along Iq(T): VA = VEB1(Iq), Vtop = R4 (Iq + VA/(K R3)),
+       scanned in steps of 0.0005
+   * - supply current
+     - IDD above at −40, 27 and 125 °C in both views
+   * - line
+     - largest minus smallest vref over 1.62 to 1.98 V in 0.04 V steps (10
+       points, as the line bench), divided by 0.36 V
+   * - headroom
+     - VDS − 2/(gm/ID) of the tail, of the pair side that drives vg (the
+       amplifier output), and the least of the mirror outputs M1, M2 and M3
+   * - dVref/dVoff
+     - a ±0.5 mV step of the pair's offset through the whole operating point,
+       at the top of R4 and at the tap; equation (5) of `Hand calculation of
+       the bandgap <hand_calculation.rst>`_ is its closed form
+   * - σ(vref)/mean, σ(VA − VB)
+     - every mismatch source below stepped by ±1σ through the whole
+       operating point, the halves of the differences added in power
+
+The mismatch sources, each as one σ:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Source
+     - σ
+   * - pair
+     - √2 A/√(WL) of one side, A the offset coefficient of nfet_01v8_lvt at a
+       fixed drain current (``nfet_01v8_lvt_vgs``), added to VGS of the side
+       on node A
+   * - load
+     - (gm/ID) √2 A/√(WL) of one side, A of ``pfet_01v8_lvt_vgs``, as a
+       relative current of mlb
+   * - M1, M2, M3, M4
+     - (gm/ID) A/√(WL) of the group at its bias, each group on its own
+   * - tail
+     - (gm/ID) A √(1/(WL)mt + 1/(WL)mb), A of ``nfet_01v8_vgs``
+   * - Q1, Q2
+     - σ(IE)/IE of one unit at a common VEB, and that over √N for Q2
+   * - each string
+     - body (σ(R)/R √(wl) of the table) and two heads of every segment,
+       added in power and divided by the string's resistance
+
+The MOS coefficients are taken at the group's geometry where the mismatch
+table has it. They are the σ of VGS at a fixed drain current, not of the
+threshold, because the current of a pfet_01v8_lvt moves by only 0.75 to 0.86 of
+gm/ID times its threshold shift in the kit's model (Device tables, section
+Mismatch coefficients). The coefficient of a fixed-current row holds near its
+own current per square, which for the hand geometries is the hand design's
+bias.
+
+The amplifier offset Voff enters twice. It moves VB against VA, which changes
+the R3 current, and it unbalances the R2 currents, so a tool that drops it
+predicts σ(VA − VB) = 0 and misses the offset term of σ(vref).
+
+Limits
+------
+
+Each figure that a row of the specification bounds is judged at its worst
+corner and temperature: the greatest value against a max, the least against a
+min. The rows are read from signoff/bandgap.toml and the limits file it
+includes. The spread is judged at 27 °C, where the mc row runs. The headroom
+figures must stay above 0 V. A miss is printed and written, and the command
+still exits 0, because a prediction is not a sign-off.
+
+What the predictions leave out
+------------------------------
+
+* noise, PSRR and phase margin, which need the small-signal model;
+* the voltage coefficient of the res_xhigh_po body, since the resistor table
+  is taken at 1 µA a segment;
+* the kick device, the start-up pull-up stack and every gate leakage;
+* the temperature dependence of the MOS tables between −40, 27 and 125 °C,
+  which is linear;
+* the sampling error of the mismatch coefficients, 3.5 to 5 % for 200
+  instances.

@@ -1,0 +1,345 @@
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from kaygap.core import PARAMETERS, STRINGS, Core, Point, PredictError, Tables, load_design, thermal_voltage
+from kaygap.mismatch import BODY, EMITTER_SPREAD, HEAD
+
+TEMPS = (-40.0, 27.0, 125.0)
+SWEEP = tuple(float(temp) for temp in range(-40, 126, 5))
+SUPPLIES = tuple(round(1.62 + 0.04 * step, 2) for step in range(10))
+SPREAD_TEMP = 27.0
+VIEWS = ("simulated", "card")
+
+# figures judged against a row of the specification, and the row that holds its limit
+ROWS = {"tempco": "tempco", "tempco_card": "tempco_card", "supply_current": "supply_current",
+        "supply_current_card": "supply_current_card", "line": "line", "spread": "spread"}
+UNITS = {"vref": "V", "tempco": "ppm/C", "tempco_card": "ppm/C", "supply_current": "uA",
+         "supply_current_card": "uA", "line": "mV/V", "spread": "sigma/mean", "offset": "mV",
+         "offset_gain_top": "V/V", "offset_gain_tap": "V/V", "tail_headroom": "V", "output_headroom": "V",
+         "mirror_headroom": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": ""}
+
+# ideal-amplifier scan of the zero-TC ratio
+RATIO_STEPS = np.arange(3.0, 12.0, 0.0005)
+
+
+def key(temp):
+    return f"{temp:g}"
+
+
+def read_config(path, root="."):
+    """Corners and specification rows of a signoff configuration and the files it includes, whose paths are
+    relative to the project's root."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise PredictError(f"no configuration {path}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PredictError(f"{path} is not TOML: {error}") from None
+    included = config.get("include", [])
+    corners, specs = [], {}
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_specs = read_config(Path(root) / name, root)
+        corners += more_corners
+        specs.update(more_specs)
+    corners += config.get("corner", [])
+    for spec in config.get("spec", []):
+        if "name" not in spec:
+            raise PredictError(f"{path}: a spec row has no name")
+        specs[spec["name"]] = spec
+    return corners, specs
+
+
+def corner_points(corners):
+    """(name, process, sheet, vdd) of every corner, refusing one that the tables cannot place."""
+    points = []
+    for corner in corners:
+        try:
+            name, process = corner["name"], corner["process"]
+        except KeyError as error:
+            raise PredictError(f"a corner gives no {error.args[0]}") from None
+        if corner.get("res", "typical") != corner.get("cap", "typical"):
+            raise PredictError(f"corner {name} moves res and cap apart, which the combined library cannot pair")
+        points.append((name, process, corner.get("res", "typical"), float(corner.get("vdd", 1.8))))
+    if not points:
+        raise PredictError("the configuration gives no corner")
+    return points
+
+
+def box_tempco(temps, values):
+    values = np.asarray(values, dtype=float)
+    return float((values.max() - values.min()) / values.mean() / (max(temps) - min(temps)) * 1e6)
+
+
+class Predictor:
+    def __init__(self, design, tables):
+        self.design = design
+        self.tables = tables
+        self.core = Core(design, tables)
+
+    def solve(self, process, sheet, vdd, temp, view="simulated", mismatch=None):
+        return self.core.solve(Point(process, sheet, vdd, temp, view), mismatch)
+
+    # temperature
+
+    def tempco(self, process, sheet, vdd, view):
+        vref = [self.solve(process, sheet, vdd, temp, view)["vref"] for temp in SWEEP]
+        return box_tempco(SWEEP, vref), vref
+
+    def zero_tc_ratio(self, process, sheet, view):
+        """The R2/R3 of least box tempco with an ideal amplifier and ideal mirrors, along Iq(T)."""
+        core, pnp = self.core, self.tables.pnp
+        rows = []
+        for temp in SWEEP:
+            point = Point(process, sheet, 1.8, temp, view)
+            r3, r4 = core.string("r3", point), core.string("r4a", point) + core.string("r4b", point)
+            current = thermal_voltage(temp) * math.log(core.ratio) / r3
+            for _ in range(100):
+                moved = (pnp.lookup("veb", current, temp, process, 1, sheet)
+                         - pnp.lookup("veb", current, temp, process, core.ratio, sheet)) / r3 - current
+                current += moved
+                if abs(moved) < 1e-16:
+                    break
+            else:
+                raise PredictError(f"the ideal core did not settle at {process}, {temp:g} C")
+            rows.append((current, pnp.lookup("veb", current, temp, process, 1, sheet), r3, r4))
+        current, veb, r3, r4 = (np.array(column)[:, None] for column in zip(*rows))
+        vtop = r4 * (current + veb / (RATIO_STEPS[None, :] * r3))
+        spread = (vtop.max(axis=0) - vtop.min(axis=0)) / vtop.mean(axis=0)
+        best = int(np.argmin(spread))
+        if best in (0, len(RATIO_STEPS) - 1):
+            raise PredictError(f"the zero-TC ratio lies outside {RATIO_STEPS[0]:g} to {RATIO_STEPS[-1]:g}")
+        return float(RATIO_STEPS[best])
+
+    # supply
+
+    def line(self, process, sheet, temp):
+        vref = [self.solve(process, sheet, vdd, temp)["vref"] for vdd in SUPPLIES]
+        return (max(vref) - min(vref)) / (SUPPLIES[-1] - SUPPLIES[0]) * 1e3
+
+    # mismatch
+
+    def sigmas(self, process, sheet, vdd, temp):
+        """One sigma of every mismatch parameter at the operating point."""
+        core, table = self.core, self.tables.mismatch
+        point = Point(process, sheet, vdd, temp)
+        state = core.solve(point)
+        groups = core.groups
+
+        def offset(group):
+            device = group.device.removeprefix("sky130_fd_pr__")
+            return self.coefficient(f"{device}_vgs", group) / math.sqrt(group.area())
+
+        def gm_id(name, vgs, vds):
+            return groups[name].gm_id(vgs, vds, point)
+
+        result = {"pair": math.sqrt(offset(groups["mia"]) ** 2 + offset(groups["mib"]) ** 2)}
+        load = gm_id("mla", state["vsgd"], state["vsgd"])
+        result["load"] = load * math.sqrt(offset(groups["mla"]) ** 2 + offset(groups["mlb"]) ** 2)
+        for name, node in (("m1", "va"), ("m2", "vb"), ("m3", "vtop"), ("m4", "vbn")):
+            result[name] = gm_id(name, state["vsg"], vdd - state[node]) * offset(groups[name])
+        tail = gm_id("mt", state["vbn"], state["vtail"])
+        result["tail"] = tail * math.sqrt(offset(groups["mt"]) ** 2 + offset(groups["mb"]) ** 2)
+
+        emitter = table.coefficient(EMITTER_SPREAD)
+        result["q1"] = emitter
+        result["q2"] = emitter / math.sqrt(core.ratio)
+
+        for name in STRINGS:
+            result[name] = self.string_sigma(name, point)
+        return result
+
+    def coefficient(self, item, group):
+        """The coefficient measured at the group's geometry where the table has it, else its general one."""
+        return self.measured(item, group.width, group.length)
+
+    def measured(self, item, width, length):
+        table = self.tables.mismatch
+        for index in table.rows(item):
+            geometry = str(table.arrays["geometry"][index])
+            if table.size(item, geometry) == (width, length):
+                return table.coefficient(item, geometry)
+        return table.coefficient(item)
+
+    def string_sigma(self, name, point):
+        """sigma(R)/R of a resistor string from the body and head mismatch of each segment."""
+        core, resistor = self.core, self.tables.resistor
+        entry = core.strings[name]
+        width = core.res_width
+        lengths = [core.unit_length] * entry["units"] + ([core.trim_length] if entry["trim"] else [])
+        head = resistor.head(width, point.temp, point.sheet)
+        variance, total = 0.0, 0.0
+        for length in lengths:
+            whole = resistor.resistance(width, length, point.temp, point.sheet, point.view)
+            body = whole - 2 * head
+            variance += (body * self.measured(BODY, width, length) / math.sqrt(width * length)) ** 2
+            variance += 2 * (head * self.measured(HEAD, width, length) / math.sqrt(width)) ** 2
+            total += whole
+        return math.sqrt(variance) / total
+
+    def spread(self, process, sheet, vdd, temp):
+        """sigma(Vref)/mean, sigma(VA - VB) and each parameter's share, from a one-sigma step either way."""
+        sigmas = self.sigmas(process, sheet, vdd, temp)
+        nominal = self.solve(process, sheet, vdd, temp)
+        terms = {}
+        for name in PARAMETERS:
+            high = self.solve(process, sheet, vdd, temp, mismatch={name: sigmas[name]})
+            low = self.solve(process, sheet, vdd, temp, mismatch={name: -sigmas[name]})
+            terms[name] = {"sigma": sigmas[name], "vref": (high["vref"] - low["vref"]) / 2,
+                           "offset": (high["offset"] - low["offset"]) / 2}
+        vref = math.sqrt(sum(term["vref"] ** 2 for term in terms.values()))
+        offset = math.sqrt(sum(term["offset"] ** 2 for term in terms.values()))
+        return vref / nominal["vref"], offset, terms
+
+    def offset_gain(self, process, sheet, vdd, temp, step=0.5e-3):
+        """dVtop/dVoff and dVref/dVoff of the linearised core, Voff = VA - VB, from a step of the pair offset."""
+        high = self.solve(process, sheet, vdd, temp, mismatch={"pair": step})
+        low = self.solve(process, sheet, vdd, temp, mismatch={"pair": -step})
+        moved = high["offset"] - low["offset"]
+        return (high["vtop"] - low["vtop"]) / moved, (high["vref"] - low["vref"]) / moved
+
+    def headroom(self, process, sheet, vdd, temp):
+        point = Point(process, sheet, vdd, temp)
+        return self.core.headroom(self.core.solve(point), point)
+
+
+def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
+    """Every DC and temperature figure at every corner of the configuration."""
+    design = load_design(sizing)
+    corners, specs = read_config(config, root)
+    points = corner_points(corners)
+    predictor = Predictor(design, Tables(tables_folder, kit))
+
+    figures = {name: {} for name in UNITS}
+    terms = {}
+    for name, process, sheet, vdd in points:
+        for view, suffix in zip(VIEWS, ("", "_card")):
+            figures["tempco" + suffix][name], _ = predictor.tempco(process, sheet, vdd, view)
+            figures["zero_tc_ratio" + suffix][name] = predictor.zero_tc_ratio(process, sheet, view)
+            figures["supply_current" + suffix][name] = {
+                key(temp): predictor.solve(process, sheet, vdd, temp, view)["idd"] * 1e6 for temp in TEMPS}
+        figures["vref"][name] = {key(temp): predictor.solve(process, sheet, vdd, temp)["vref"] for temp in TEMPS}
+        figures["line"][name] = {key(temp): predictor.line(process, sheet, temp) for temp in TEMPS}
+        figures["spread"][name], figures["offset"][name] = {}, {}
+        figures["offset_gain_top"][name], figures["offset_gain_tap"][name] = {}, {}
+        for field in ("tail_headroom", "output_headroom", "mirror_headroom"):
+            figures[field][name] = {}
+        terms[name] = {}
+        for temp in TEMPS:
+            spread, offset, parts = predictor.spread(process, sheet, vdd, temp)
+            figures["spread"][name][key(temp)] = spread
+            figures["offset"][name][key(temp)] = offset * 1e3
+            terms[name][key(temp)] = parts
+            top, tap = predictor.offset_gain(process, sheet, vdd, temp)
+            figures["offset_gain_top"][name][key(temp)] = top
+            figures["offset_gain_tap"][name][key(temp)] = tap
+            headroom = predictor.headroom(process, sheet, vdd, temp)
+            for field in ("tail", "output", "mirror"):
+                figures[f"{field}_headroom"][name][key(temp)] = headroom[field]
+        report(f"predict: {name} done")
+
+    verdicts = {}
+    for figure, row in ROWS.items():
+        if row not in specs:
+            raise PredictError(f"the configuration has no row {row}")
+        temps = (key(SPREAD_TEMP),) if figure == "spread" else None
+        verdicts[figure] = judge(figures[figure], specs[row], temps)
+    for figure in ("tail_headroom", "output_headroom", "mirror_headroom"):
+        verdicts[figure] = judge(figures[figure], {"name": figure, "min": 0.0})
+
+    return {"sizing": str(sizing), "tables": str(tables_folder), "config": str(config),
+            "corners": {name: {"process": process, "res": sheet, "vdd": vdd} for name, process, sheet, vdd in points},
+            "temps": list(TEMPS), "units": UNITS, "figures": figures, "verdicts": verdicts,
+            "spread_terms": terms}
+
+
+def values_of(figure, temps=None):
+    """(value, corner, temp) of every entry of a figure, temp None for a figure of the whole sweep."""
+    found = []
+    for corner, value in figure.items():
+        if isinstance(value, dict):
+            found += [(entry, corner, temp) for temp, entry in value.items() if temps is None or temp in temps]
+        else:
+            found.append((value, corner, None))
+    if not found:
+        raise PredictError("a figure has no value to judge")
+    for value, corner, temp in found:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PredictError(f"the value at {corner} {temp or ''} is {value!r}, not a finite number")
+    return found
+
+
+def judge(figure, spec, temps=None):
+    """The worst entry against the row's max or min: the greatest for a max, the least for a min."""
+    found = values_of(figure, temps)
+    verdict = {"row": spec["name"]}
+    if "max" in spec:
+        value, corner, temp = max(found, key=lambda entry: entry[0])
+        verdict.update(limit=spec["max"], bound="max", meets=bool(value <= spec["max"]))
+    elif "min" in spec:
+        value, corner, temp = min(found, key=lambda entry: entry[0])
+        verdict.update(limit=spec["min"], bound="min", meets=bool(value >= spec["min"]))
+    else:
+        raise PredictError(f"row {spec['name']} gives neither max nor min")
+    verdict.update(value=value, corner=corner, temp=temp)
+    return verdict
+
+
+def table_text(result):
+    """The predictions as a table with a column per corner."""
+    corners = list(result["corners"])
+    figures = result["figures"]
+    rows = [("vref at 27 C (V)", lambda corner: f"{figures['vref'][corner]['27']:.5f}")]
+    rows.append(("tempco (ppm/C)", lambda corner: f"{figures['tempco'][corner]:.2f}"))
+    rows.append(("tempco, card view (ppm/C)", lambda corner: f"{figures['tempco_card'][corner]:.2f}"))
+    rows.append(("zero-TC R2/R3, ideal core", lambda corner: f"{figures['zero_tc_ratio'][corner]:.3f}"))
+    rows.append(("zero-TC R2/R3, card view", lambda corner: f"{figures['zero_tc_ratio_card'][corner]:.3f}"))
+    for temp in map(key, TEMPS):
+        rows.append((f"supply current at {temp} C (uA)",
+                     lambda corner, temp=temp: f"{figures['supply_current'][corner][temp]:.3f}"))
+    for temp in map(key, TEMPS):
+        rows.append((f"supply current, card, {temp} C (uA)",
+                     lambda corner, temp=temp: f"{figures['supply_current_card'][corner][temp]:.3f}"))
+    for temp in map(key, TEMPS):
+        rows.append((f"line at {temp} C (mV/V)", lambda corner, temp=temp: f"{figures['line'][corner][temp]:.4f}"))
+    rows.append(("sigma(vref)/mean at 27 C (%)", lambda corner: f"{figures['spread'][corner]['27'] * 100:.4f}"))
+    rows.append(("sigma(VA - VB) at 27 C (mV)", lambda corner: f"{figures['offset'][corner]['27']:.4f}"))
+    rows.append(("dVtop/dVoff at 27 C (V/V)", lambda corner: f"{figures['offset_gain_top'][corner]['27']:.3f}"))
+    rows.append(("dVref/dVoff at 27 C (V/V)", lambda corner: f"{figures['offset_gain_tap'][corner]['27']:.3f}"))
+    for field in ("tail", "output", "mirror"):
+        rows.append((f"least {field} headroom (V)",
+                     lambda corner, field=field: f"{min(figures[field + '_headroom'][corner].values()):.3f}"))
+
+    width = max(len(label) for label, _ in rows)
+    lines = ["".join([f"{'figure':{width}}"] + [f"  {corner:>9}" for corner in corners])]
+    for label, cell in rows:
+        lines.append("".join([f"{label:{width}}"] + [f"  {cell(corner):>9}" for corner in corners]))
+    lines.append("")
+    for figure, verdict in result["verdicts"].items():
+        where = verdict["corner"] + (f", {verdict['temp']} C" if verdict["temp"] is not None else "")
+        sign = "<=" if verdict["bound"] == "max" else ">="
+        state = "meets" if verdict["meets"] else "MISS"
+        lines.append(f"{figure:22} worst {verdict['value']:.6g} {UNITS[figure]} at {where}, limit {sign} "
+                     f"{verdict['limit']:g}: {state}")
+    return "\n".join(lines)
+
+
+def write(result, out):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    part = out.with_suffix(out.suffix + ".part")
+    part.write_text(json.dumps(result, indent=1) + "\n")
+    part.replace(out)
+    return out
+
+
+def run(sizing, tables_folder, config, out, report=print, kit=None):
+    result = predict(sizing, tables_folder, config, report, kit=kit)
+    report(table_text(result))
+    write(result, out)
+    report(f"predict: written to {out}")
+    return result

@@ -1,0 +1,288 @@
+import json
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kaygap.core import Core, PredictError, Tables, load_design, thermal_voltage
+from kaygap.kit import KitError
+from kaygap.predict import SUPPLIES, SWEEP, TEMPS, Predictor, box_tempco, judge, predict, read_config
+from kaygap.store import TableError
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design" / "bandgap_hand.json"
+CONFIG = ROOT / "signoff" / "bandgap.toml"
+CORNERS = ("tt", "ss_rhigh", "ss_rlow", "ff_rhigh", "ff_rlow", "sf", "fs")
+
+
+@pytest.fixture(scope="module")
+def predictor(tables):
+    return Predictor(load_design(SIZING), Tables(tables))
+
+
+@pytest.fixture(scope="module")
+def printed(tables, tmp_path_factory):
+    """One run of kaygap predict on the hand sizing, as CI runs it."""
+    out = tmp_path_factory.mktemp("predict") / "predictions.json"
+    result = subprocess.run([sys.executable, "-m", "kaygap", "predict", "--tables", str(tables), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    return result.stdout, json.loads(out.read_text())
+
+
+# hand calculations of doc/hand_calculation.rst
+
+def test_offset_gain_against_equation_5(predictor):
+    # R2 = 12 units + trim, R3 = 2 units, R4 = 7 units, Iq from delta VEB over R3, at tt, 27 C
+    r2, r3, r4, iq = 255.09e3, 40.18e3, 140.63e3, 2.071e-6
+    re = thermal_voltage(27) / iq
+    factor = 1 + re / r2
+    top = -r4 * factor * (factor / r3 + 1 / r2)
+    assert top == pytest.approx(-4.43, abs=0.01)
+    predicted_top, predicted_tap = predictor.offset_gain("tt", "typical", 1.8, 27)
+    assert predicted_top == pytest.approx(top, rel=0.03)
+    assert predicted_tap == pytest.approx(top * 5 / 7, rel=0.03)
+
+
+def test_zero_tc_ratio_against_ideal_amplifier_run(predictor):
+    # the ideal-amplifier ngspice run of the core put the least box tempco at K = 6.41
+    assert predictor.zero_tc_ratio("tt", "typical", "simulated") == pytest.approx(6.41, rel=0.02)
+
+
+def test_vref_at_tt_against_hand_value(predictor):
+    # eq. (1) to (4): Iq = delta VEB / R3, I = Iq + VA / R2, vref = k R4 I
+    iq = 83.21e-3 / 40.18e3
+    branch = iq + 0.6986 / 255.09e3
+    vref = 5 / 7 * 140.63e3 * branch
+    assert vref == pytest.approx(0.4832, abs=2e-4)
+    assert predictor.solve("tt", "typical", 1.8, 27)["vref"] == pytest.approx(vref, rel=0.003)
+
+
+@pytest.mark.parametrize("view", ["simulated", "card"])
+def test_supply_current_at_ff_res_low_hot_against_equation_6(predictor, tables, view):
+    # eq. (6) with the unit resistors and the PNP of the tables at ff, res low, 125 C
+    table = predictor.tables
+    unit = table.resistor.resistance(2.85, 28, 125, "low", view)
+    trim = table.resistor.resistance(2.85, 19.5, 125, "low", view)
+    r2, r3 = 12 * unit + trim, 2 * unit
+    iq = thermal_voltage(125) * math.log(24) / r3
+    for _ in range(20):
+        iq = (table.pnp.lookup("veb", iq, 125, "ff", 1, "low") - table.pnp.lookup("veb", iq, 125, "ff", 24, "low")) / r3
+    branch = iq + table.pnp.lookup("veb", iq, 125, "ff", 1, "low") / r2
+    bias = branch * 4 / 8
+    supply = 3 * branch + bias + 1.5 * bias + 4.5 / 20 * bias
+    predicted = predictor.solve("ff", "low", 1.8, 125, view)["idd"]
+    assert predicted == pytest.approx(supply, rel=0.03)
+
+
+def test_card_view_draws_more_when_hot(predictor):
+    # the card's body tempco is negative, so the card view carries more current at 125 C than at -40 C; the
+    # schematic's card bench drew 26.68 and 17.64 uA at tt
+    cold = predictor.solve("tt", "typical", 1.8, -40, "card")["idd"]
+    hot = predictor.solve("tt", "typical", 1.8, 125, "card")["idd"]
+    assert hot / cold == pytest.approx(26.7 / 17.6, rel=0.05)
+
+
+def test_spread_holds_the_offset(predictor):
+    spread, offset, terms = predictor.spread("tt", "typical", 1.8, 27)
+    assert offset > 0
+    assert terms["pair"]["offset"] ** 2 + terms["load"]["offset"] ** 2 > 0.99 * offset ** 2
+    assert 0 < spread < 0.02
+    # the offset term of vref is its sigma times the offset gain
+    gain = predictor.offset_gain("tt", "typical", 1.8, 27)[1]
+    pair = terms["pair"]
+    assert pair["vref"] == pytest.approx(gain * pair["offset"], rel=0.02)
+
+
+# the printed run
+
+def test_every_figure_at_every_corner(printed):
+    text, result = printed
+    assert tuple(result["corners"]) == CORNERS
+    for figure, values in result["figures"].items():
+        assert set(values) == set(CORNERS), figure
+    header = next(line for line in text.splitlines() if line.startswith("figure")).split()
+    for corner in CORNERS:
+        assert corner in header
+    for temp in ("-40", "27", "125"):
+        assert set(result["figures"]["supply_current_card"]["tt"]) == {"-40", "27", "125"}
+        assert f"line at {temp} C" in text
+
+
+def test_printed_verdicts(printed):
+    text, result = printed
+    for figure in ("tempco", "tempco_card", "supply_current", "supply_current_card", "line", "spread"):
+        assert figure in result["verdicts"]
+        assert any(line.startswith(figure + " ") for line in text.splitlines())
+
+
+# verdicts
+
+LIMITS = [("tempco", {"name": "tempco", "max": 50}, 50.0), ("supply_current", {"name": "supply_current", "max": 40}, 40.0),
+          ("line", {"name": "line", "max": 5}, 5.0), ("spread", {"name": "spread", "max": 0.0066666}, 0.0066666)]
+
+
+@pytest.mark.parametrize("figure, spec, limit", LIMITS)
+def test_just_past_a_limit_is_a_miss(figure, spec, limit):
+    assert not judge({"tt": limit * 1.001, "sf": limit * 0.5}, spec)["meets"]
+    assert judge({"tt": limit * 0.999, "sf": limit * 0.5}, spec)["meets"]
+
+
+def test_just_below_a_floor_is_a_miss():
+    spec = {"name": "tail_headroom", "min": 0.0}
+    assert not judge({"tt": {"27": -0.001}, "sf": {"27": 0.2}}, spec)["meets"]
+    assert judge({"tt": {"27": 0.001}, "sf": {"27": 0.2}}, spec)["meets"]
+
+
+@pytest.mark.parametrize("values, corner", [((30.0, 45.0), "sf"), ((45.0, 30.0), "tt")])
+def test_worst_corner_in_both_orders(values, corner):
+    verdict = judge({"tt": values[0], "sf": values[1]}, {"name": "tempco", "max": 50})
+    assert verdict["corner"] == corner and verdict["value"] == 45.0
+
+
+@pytest.mark.parametrize("values, corner", [((0.1, 0.3), "tt"), ((0.3, 0.1), "sf")])
+def test_least_corner_in_both_orders(values, corner):
+    verdict = judge({"tt": {"27": values[0]}, "sf": {"27": values[1]}}, {"name": "tail_headroom", "min": 0.0})
+    assert verdict["corner"] == corner and verdict["value"] == 0.1
+
+
+def test_worst_temperature_in_both_orders():
+    spec = {"name": "supply_current", "max": 40}
+    assert judge({"tt": {"-40": 20.0, "125": 21.0}}, spec)["temp"] == "125"
+    assert judge({"tt": {"-40": 21.0, "125": 20.0}}, spec)["temp"] == "-40"
+
+
+def test_judged_temperatures_only():
+    spec = {"name": "spread", "max": 0.0066666}
+    verdict = judge({"tt": {"-40": 0.009, "27": 0.005}}, spec, temps=("27",))
+    assert verdict["meets"] and verdict["temp"] == "27"
+
+
+def test_box_tempco_by_hand():
+    # 1 mV of 0.5 V over 165 C is 12.12 ppm/C, whichever end holds the extreme
+    assert box_tempco((-40, 125), (0.5005, 0.4995)) == pytest.approx(12.1212, rel=1e-4)
+    assert box_tempco((-40, 125), (0.4995, 0.5005)) == pytest.approx(12.1212, rel=1e-4)
+
+
+@pytest.mark.parametrize("figure", [{}, {"tt": {}}, {"tt": float("nan")}, {"tt": "12"}, {"tt": {"27": None}}])
+def test_garbled_figure_fails(figure):
+    with pytest.raises(PredictError):
+        judge(figure, {"name": "tempco", "max": 50})
+
+
+def test_row_without_a_bound_fails():
+    with pytest.raises(PredictError, match="neither max nor min"):
+        judge({"tt": 1.0}, {"name": "tempco"})
+
+
+# inputs
+
+def test_missing_design_file(tables, tmp_path):
+    with pytest.raises(PredictError, match="no sizing file"):
+        predict(tmp_path / "missing.json", tables, CONFIG, report=lambda *_: None, root=ROOT)
+
+
+def test_garbled_design_file(tables, tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(SIZING.read_text()[:-40])
+    with pytest.raises(PredictError, match="is not JSON"):
+        predict(path, tables, CONFIG, report=lambda *_: None, root=ROOT)
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda design: design["resistor"]["strings"].pop("r3"), "resistor.strings.r3"),
+    (lambda design: design["mos"].pop("mt"), "mt"),
+    (lambda design: design["pnp"].update(ratio=1), "pnp.ratio"),
+    (lambda design: design["resistor"]["strings"]["r2a"].update(units=0), "r2a.units"),
+    (lambda design: design["resistor"].update(trim_length=-1), "trim_length"),
+])
+def test_design_file_missing_a_key(tmp_path, edit, key):
+    design = json.loads(SIZING.read_text())
+    edit(design)
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(PredictError, match=key.replace(".", r"\.")):
+        load_design(path)
+
+
+def test_ratio_without_a_pnp_table(tables, tmp_path):
+    design = json.loads(SIZING.read_text())
+    design["pnp"]["ratio"] = 13
+    with pytest.raises(PredictError, match="not the ratio 13"):
+        Core(design, Tables(tables))
+
+
+def test_missing_table(tables, tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(tables, folder, ignore=shutil.ignore_patterns("runs"))
+    (folder / "pnp.npz").unlink()
+    with pytest.raises(TableError, match="pnp.npz"):
+        Tables(folder)
+
+
+def test_missing_manifest(tmp_path):
+    with pytest.raises(TableError, match="no manifest"):
+        Tables(tmp_path)
+
+
+def test_tables_of_another_library(tables, tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(tables, folder, ignore=shutil.ignore_patterns("runs"))
+    manifest = json.loads((folder / "manifest.json").read_text())
+    (folder / "manifest.json").write_text(json.dumps(dict(manifest, library="/elsewhere/libs.tech/combined")))
+    with pytest.raises(TableError, match="/elsewhere"):
+        Tables(folder)
+
+
+def test_kit_nokit(tables):
+    with pytest.raises(KitError, match="nokit"):
+        Tables(tables, kit="nokit")
+
+
+def test_kit_nokit_on_the_command_line(tables, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "kaygap", "predict", "--kit", "nokit", "--tables", str(tables),
+                             "--out", str(tmp_path / "out.json")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("kaygap:") and "nokit" in result.stderr
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_configuration_without_corners(tmp_path, tables):
+    path = tmp_path / "empty.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(PredictError, match="no corner"):
+        predict(SIZING, tables, path, report=lambda *_: None, root=ROOT)
+
+
+def test_garbled_configuration(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(PredictError, match="not TOML"):
+        read_config(path)
+
+
+def test_configuration_reads_the_locked_limits():
+    corners, specs = read_config(CONFIG, ROOT)
+    assert [corner["name"] for corner in corners] == list(CORNERS)
+    assert specs["tempco"]["max"] == 50 and specs["tempco_card"]["max"] == 50
+    assert specs["spread"]["max"] == pytest.approx(0.0066666)
+
+
+def test_point_outside_the_tables(predictor):
+    with pytest.raises(TableError):
+        predictor.solve("tt", "typical", 1.8, 150)
+
+
+def test_unknown_mismatch_parameter(predictor):
+    with pytest.raises(PredictError, match="unknown mismatch"):
+        predictor.solve("tt", "typical", 1.8, 27, mismatch={"r5": 0.01})
+
+
+def test_sweeps_match_the_benches():
+    # the temp bench steps 5 C from -40 to 125 C, the line bench 0.04 V from 1.62 to 1.98 V
+    assert SWEEP[0] == -40 and SWEEP[-1] == 125 and len(SWEEP) == 34
+    assert SUPPLIES[0] == 1.62 and SUPPLIES[-1] == 1.98 and len(SUPPLIES) == 10
+    assert TEMPS == (-40.0, 27.0, 125.0)

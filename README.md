@@ -2,20 +2,22 @@
 
 kaygap is a sizing tool for a current-mode bandgap reference on the SKY130 1.8 V devices, and the reference block that proves it. The tool extracts gm/ID, PNP, resistor and mismatch tables from sky130_fd_pr by batch ngspice, sizes the bandgap with the bandgap equations, carries the amplifier offset through the PTAT term, and predicts tempco, noise and spread before the block is simulated. The block is a Banba core with N = 24 (pnp_05v5_W3p40L3p40, res_xhigh_po), laid out in Magic and signed off with `signoff`.
 
-This revision holds the block's schematic, sized from the hand calculation, the PNP and resistor arrays laid out, every testbench of the specification, and the first stage of the tool, `kaygap tables`. The later stages of the tool and the layout of the whole block follow in later issues; what is missing is listed in signoff/pending.
+This revision holds the block's sizing, sized from the hand calculation, its schematic written from that sizing, the PNP and resistor arrays laid out, every testbench of the specification, and three stages of the tool: `kaygap tables`, `kaygap netlist` and `kaygap predict` for the DC and temperature figures. Sizing by the tool, the small-signal predictions, the comparison with ngspice and the layout of the whole block follow in later issues; what is missing is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and LEF from source, extracts the device tables (`kaygap tables`), runs each testbench of signoff/bandgap.toml on the schematic at tt, and prints every figure with its unit and the limit of its row |
+| `make` | builds every layout and LEF from source, extracts the device tables (`kaygap tables`), writes the schematic from the sizing (`kaygap netlist`), predicts the DC and temperature figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml on the schematic at tt, and prints every figure with its unit and the limit of its row |
 | `make test` | runs the unit tests, runs `signoff run signoff/bandgap.toml` whole, and prints signoff/pending |
 
 Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read.
 
 ## kaygap
 
-`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, a PNP table of pnp_05v5_W3p40L3p40, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them whenever the package changes. The extraction is 29 ngspice runs; on this machine it took 30 s of wall time and 3.1 CPU minutes with 8 cores (`--jobs 8`), and 97 s of wall time held to two cores (`taskset -c 0,1`, `--jobs 2`).
+`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the sizing file SIZING (design/bandgap_hand.json by default) whenever a module that builds them or the sizing changes. The extraction is 39 ngspice runs; on this machine it took 33.7 s of wall time and 2.9 CPU minutes with 8 cores (`--jobs 8`).
+
+`kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice from a sizing file, one instance a unit, and signoff reads that file. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco and supply current in both resistor views, line sensitivity, spread, offset gain and headroom with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the tools, runs `make` and then `make test`, and reports the wall and CPU time of the whole run.
 
@@ -27,14 +29,14 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the 
 
 | Path | Contents |
 |---|---|
-| cells/ | schematics: bandgap, pnp_array, res_array |
-| design/ | hand sizing (bandgap_hand.json), read by the layout generators, and the ngspice runs behind the hand calculation (design/runs/, run by `make hand`) |
+| cells/ | schematics: pnp_array, res_array, and the hand-drawn bandgap that the written one is held equal to |
+| design/ | hand sizing (bandgap_hand.json), read by kaygap and the layout generators, and the ngspice runs behind the hand calculation (design/runs/, run by `make hand`) |
 | layout/ | Magic Tcl generators and their batch runner |
 | lef/ | LEF abstracts written by Magic through `make layout`; signoff's rebuilt check compares them with fresh ones |
-| kaygap/ | the Python package: table extraction and lookup |
+| kaygap/ | the Python package: table extraction and lookup, the netlist writer and the predictions |
 | benches/ | ngspice testbenches and their post scripts |
 | signoff/ | signoff configuration, locked limits and bounds, pending list |
-| doc/ | hand calculation, device tables and design review |
+| doc/ | hand calculation, device tables, the tool's method and design review |
 | tests/ | pytest; tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted patches |
 
 ## Tools
