@@ -286,3 +286,44 @@ def test_sweeps_match_the_benches():
     assert SWEEP[0] == -40 and SWEEP[-1] == 125 and len(SWEEP) == 34
     assert SUPPLIES[0] == 1.62 and SUPPLIES[-1] == 1.98 and len(SUPPLIES) == 10
     assert TEMPS == (-40.0, 27.0, 125.0)
+
+
+# second simulations: signoff run signoff/bandgap.toml on the schematic (temp, card_temp, line and mc benches),
+# and the hand calculation's closed-loop runs of design/runs
+
+def test_tempco_at_tt_against_the_temperature_bench(predictor):
+    assert predictor.tempco("tt", "typical", 1.8, "simulated")[0] == pytest.approx(34.47, rel=0.10)
+
+
+def test_card_tempco_at_ff_res_high_against_the_card_bench(predictor):
+    assert predictor.tempco("ff", "high", 1.8, "card")[0] == pytest.approx(36.92, rel=0.10)
+
+
+def test_line_at_cold_and_hot_against_the_line_bench(predictor):
+    # 0.2787 and 0.3853 mV/V at tt; 0.0091 at 27 C, where the floor of the bound applies
+    assert predictor.line("tt", "typical", -40) == pytest.approx(0.2787, rel=0.20)
+    assert predictor.line("tt", "typical", 125) == pytest.approx(0.3853, rel=0.20)
+    assert predictor.line("tt", "typical", 27) == pytest.approx(0.0091, abs=0.02)
+
+
+def test_spread_against_the_mismatch_bench(predictor):
+    # 40 samples at tt gave sigma/mean 0.489 %, and sigma(VA - VB) 0.315 mV in bandgap_mc.sp
+    spread, offset, _ = predictor.spread("tt", "typical", 1.8, 27)
+    assert spread == pytest.approx(0.004886, rel=0.25)
+    assert offset == pytest.approx(0.315e-3, rel=0.25)
+
+
+def test_card_view_moves_the_zero_tc_ratio_by_equation_9(predictor):
+    # eq. (9): the card's body tempco calls for 0.26 less K
+    simulated = predictor.zero_tc_ratio("tt", "typical", "simulated")
+    card = predictor.zero_tc_ratio("tt", "typical", "card")
+    assert simulated - card == pytest.approx(0.26, rel=0.2)
+
+
+def test_headroom_against_the_operating_point(predictor):
+    # bandgap_op.sp: the tail's drain at 0.320 V, VA at 0.6987 V; 2/(gm/ID) of the mirror unit at 5.73 /V
+    state = predictor.solve("tt", "typical", 1.8, 27)
+    assert state["vtail"] == pytest.approx(0.320, abs=0.005)
+    headroom = predictor.headroom("tt", "typical", 1.8, 27)
+    assert headroom["mirror"] == pytest.approx(1.8 - 0.6987 - 2 / 5.73, abs=0.02)
+    assert 0 < headroom["tail"] < headroom["tail_vds"] == state["vtail"]
