@@ -220,6 +220,174 @@ includes. The spread is judged at 27 °C, where the mc row runs. The headroom
 figures must stay above 0 V. A miss is printed and written, and the command
 still exits 0, because a prediction is not a sign-off.
 
+Predictions against the schematic
+---------------------------------
+
+The predictions below were made by ``kaygap predict`` at commit 7dc16fe on the
+tables of ``kaygap tables --sizing design/bandgap_hand.json`` of the same
+code, and the schematic figures by
+``signoff run signoff/bandgap.toml`` at commit 789369e, whose schematic and
+benches are those of 7dc16fe. The schematic figures are those of
+build/signoff/bandgap/spec/values.csv. Every figure lies inside its bound of
+signoff/prediction.bounds.toml.
+
+Tempco, box method over −40 to 125 °C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kaygap (ppm/°C)
+     - temp bench (ppm/°C)
+     - ratio
+     - kaygap, card (ppm/°C)
+     - card_temp bench (ppm/°C)
+     - ratio
+   * - tt
+     - 34.10
+     - 34.47
+     - 0.989
+     - 34.04
+     - 33.68
+     - 1.011
+   * - ss_rhigh
+     - 36.38
+     - 36.69
+     - 0.992
+     - 34.17
+     - 33.94
+     - 1.007
+   * - ss_rlow
+     - 33.13
+     - 33.75
+     - 0.982
+     - 31.27
+     - 30.96
+     - 1.010
+   * - ff_rhigh
+     - 34.57
+     - 34.91
+     - 0.990
+     - 37.41
+     - 36.92
+     - 1.013
+   * - ff_rlow
+     - 31.47
+     - 32.28
+     - 0.975
+     - 33.68
+     - 33.52
+     - 1.005
+   * - sf
+     - 32.69
+     - 33.07
+     - 0.988
+     - 36.03
+     - 35.78
+     - 1.007
+   * - fs
+     - 34.86
+     - 35.14
+     - 0.992
+     - 33.49
+     - 32.94
+     - 1.017
+
+Supply current, kaygap / supply or card bench. Over all 42 points of both
+views the ratio lies between 0.999 and 1.002, so the 27 °C column is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - simulated, −40 °C (µA)
+     - simulated, 125 °C (µA)
+     - card, −40 °C (µA)
+     - card, 125 °C (µA)
+   * - tt
+     - 20.71 / 20.72
+     - 20.71 / 20.69
+     - 17.64 / 17.64
+     - 26.71 / 26.68
+   * - ss_rhigh
+     - 18.00 / 18.00
+     - 17.98 / 17.98
+     - 15.20 / 15.20
+     - 23.65 / 23.65
+   * - ss_rlow
+     - 24.33 / 24.33
+     - 24.27 / 24.28
+     - 20.89 / 20.89
+     - 30.70 / 30.70
+   * - ff_rhigh
+     - 18.04 / 18.05
+     - 18.05 / 18.03
+     - 15.24 / 15.24
+     - 23.75 / 23.72
+   * - ff_rlow
+     - 24.38 / 24.39
+     - 24.39 / 24.36
+     - 20.94 / 20.94
+     - 30.85 / 30.81
+   * - sf
+     - 20.72 / 20.72
+     - 20.73 / 20.71
+     - 17.65 / 17.65
+     - 26.74 / 26.70
+   * - fs
+     - 20.68 / 20.68
+     - 20.64 / 20.65
+     - 17.61 / 17.61
+     - 26.62 / 26.63
+
+Line sensitivity, kaygap / line bench. At 27 °C every figure lies below the
+floor of 0.02 mV/V of its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C (mV/V)
+     - 27 °C (mV/V)
+     - 125 °C (mV/V)
+   * - tt
+     - 0.282 / 0.279
+     - 0.009 / 0.009
+     - 0.381 / 0.385
+   * - ss_rhigh
+     - 0.230 / 0.232
+     - 0.012 / 0.013
+     - 0.337 / 0.339
+   * - ss_rlow
+     - 0.298 / 0.266
+     - 0.012 / 0.012
+     - 0.394 / 0.412
+   * - ff_rhigh
+     - 0.288 / 0.282
+     - 0.011 / 0.011
+     - 0.365 / 0.380
+   * - ff_rlow
+     - 0.347 / 0.341
+     - 0.017 / 0.016
+     - 0.451 / 0.460
+   * - sf
+     - 0.175 / 0.200
+     - 0.011 / 0.017
+     - 0.341 / 0.351
+   * - fs
+     - 0.341 / 0.338
+     - 0.015 / 0.014
+     - 0.429 / 0.446
+
+At tt and 27 °C kaygap predicts σ(vref)/mean = 0.523 %, against 0.489 % from
+the 40 samples of the mc bench (ratio 1.07, about 11 % standard error on the
+bench figure), and σ(VA − VB) = 0.328 mV, against 0.315 mV from the 40
+samples of ``bandgap_mc.sp`` (Hand calculation of the bandgap, section Offset
+and mismatch). The offset gain is −4.420 V/V at the top of R4 and −3.157 V/V
+at the tap, against −4.42 and −3.16 V/V from the ±1 mV step of
+``bandgap_offset.sp``. vref at tt and 27 °C is 0.48316 V, against 0.48323 V of
+``bandgap_op.sp``.
+
 What the predictions leave out
 ------------------------------
 
