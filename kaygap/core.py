@@ -234,7 +234,7 @@ class Core:
 
         iq1 = iq2 = vt * math.log(self.ratio) / r["r3"]
         offset = 0.0
-        vsg = vbn = vtail = None
+        vbn = vtail = None
         state = None
         for _ in range(ITERATIONS):
             va = self.emitter_voltage(iq1, 1, mismatch["q1"], point)
