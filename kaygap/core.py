@@ -49,14 +49,9 @@ def load_design(path):
         strings = sizing.table(resistor, "strings", "resistor.strings")
         for name in STRINGS:
             entry = sizing.table(strings, name, f"resistor.strings.{name}")
-            units = sizing.get(entry, "units", f"resistor.strings.{name}.units")
-            if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-                sizing.fail(f"resistor.strings.{name}.units", f"must be a positive integer, not {units!r}")
-            if not isinstance(sizing.get(entry, "trim", f"resistor.strings.{name}.trim"), bool):
-                sizing.fail(f"resistor.strings.{name}.trim", "must be true or false")
-        ratio = sizing.get(sizing.table(data, "pnp", "pnp"), "ratio", "pnp.ratio")
-        if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
-            sizing.fail("pnp.ratio", f"must be an integer of 2 or more, not {ratio!r}")
+            sizing.integer(entry, "units", f"resistor.strings.{name}.units")
+            sizing.flag(entry, "trim", f"resistor.strings.{name}.trim")
+        sizing.integer(sizing.table(data, "pnp", "pnp"), "ratio", "pnp.ratio", least=2)
         groups = sizing.table(data, "mos", "mos")
         for name in MIRRORS + AMPLIFIER + STARTUP:
             sizing.table(groups, name, f"mos.{name}")

@@ -352,6 +352,14 @@ class MismatchTable:
             raise TableError(f"{self.path}: {item} is not read at a fixed drain current")
         return float(self.items[item]["current"][geometry])
 
+    def coefficient_at(self, item, width, length):
+        """The coefficient measured at a width and length where the table has one, else coefficient(item)."""
+        for index in self.rows(item):
+            geometry = str(self.arrays["geometry"][index])
+            if self.size(item, geometry) == (width, length):
+                return self.coefficient(item, geometry)
+        return self.coefficient(item)
+
     def count(self, item, geometry):
         return int(self.arrays["count"][self.row(item, geometry)])
 

@@ -58,9 +58,19 @@ class Sizing:
         return value
 
     def count(self, table, name):
-        value = self.get(table, "count", name)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            self.fail(name, f"must be a positive integer, not {value!r}")
+        return self.integer(table, "count", name)
+
+    def integer(self, table, key, name, least=1):
+        value = self.get(table, key, name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            wanted = "a positive integer" if least == 1 else f"an integer of {least} or more"
+            self.fail(name, f"must be {wanted}, not {value!r}")
+        return value
+
+    def flag(self, table, key, name, default=None):
+        value = table.get(key, default) if default is not None else self.get(table, key, name)
+        if not isinstance(value, bool):
+            self.fail(name, f"must be true or false, not {value!r}")
         return value
 
     def size(self, table, key, name):
@@ -126,9 +136,7 @@ def group_lines(sizing, name, group):
     count = sizing.count(group, f"{name}.count")
     drain, gate, source, body = (sizing.net(sizing.get(group, terminal, f"{name}.{terminal}"), f"{name}.{terminal}")
                                  for terminal in TERMINALS)
-    series = group.get("series", False)
-    if not isinstance(series, bool):
-        sizing.fail(f"{name}.series", f"must be true or false, not {series!r}")
+    series = sizing.flag(group, "series", f"{name}.series", default=False)
     if series and count < 2:
         sizing.fail(f"{name}.count", f"must be 2 or more for a series stack, not {count}")
 

@@ -132,7 +132,7 @@ class Predictor:
 
         def offset(group):
             device = group.device.removeprefix("sky130_fd_pr__")
-            return self.coefficient(f"{device}_vgs", group) / math.sqrt(group.area())
+            return table.coefficient_at(f"{device}_vgs", group.width, group.length) / math.sqrt(group.area())
 
         def gm_id(name, vgs, vds):
             return groups[name].gm_id(vgs, vds, point)
@@ -153,18 +153,6 @@ class Predictor:
             result[name] = self.string_sigma(name, point)
         return result
 
-    def coefficient(self, item, group):
-        """The coefficient measured at the group's geometry where the table has it, else its general one."""
-        return self.measured(item, group.width, group.length)
-
-    def measured(self, item, width, length):
-        table = self.tables.mismatch
-        for index in table.rows(item):
-            geometry = str(table.arrays["geometry"][index])
-            if table.size(item, geometry) == (width, length):
-                return table.coefficient(item, geometry)
-        return table.coefficient(item)
-
     def string_sigma(self, name, point):
         """sigma(R)/R of a resistor string from the body and head mismatch of each segment."""
         core, resistor = self.core, self.tables.resistor
@@ -176,8 +164,8 @@ class Predictor:
         for length in lengths:
             whole = resistor.resistance(width, length, point.temp, point.sheet, point.view)
             body = whole - 2 * head
-            variance += (body * self.measured(BODY, width, length) / math.sqrt(width * length)) ** 2
-            variance += 2 * (head * self.measured(HEAD, width, length) / math.sqrt(width)) ** 2
+            variance += (body * self.tables.mismatch.coefficient_at(BODY, width, length) / math.sqrt(width * length)) ** 2
+            variance += 2 * (head * self.tables.mismatch.coefficient_at(HEAD, width, length) / math.sqrt(width)) ** 2
             total += whole
         return math.sqrt(variance) / total
 

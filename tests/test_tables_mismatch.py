@@ -304,3 +304,12 @@ def test_load_refuses_a_garbled_drain_current(tmp_path, current):
 def test_equal_samples_mean_mismatch_is_off():
     with pytest.raises(TableError, match="not switched on"):
         mismatch.spread(np.full(200, 0.4), "nfet_01v8 hand")
+
+
+def test_coefficient_at_a_drawn_size(table):
+    # the hand segment and mirror unit have rows of their own; a trim segment falls back to the general figure
+    assert table.coefficient_at(mismatch.BODY, 2.85, 28) == table.coefficient(mismatch.BODY, "hand")
+    assert table.coefficient_at(mismatch.BODY, 2.85, 19.5) == table.coefficient(mismatch.BODY)
+    assert table.coefficient_at("pfet_01v8_lvt_vgs", 4, 20) == table.coefficient("pfet_01v8_lvt_vgs", "hand")
+    with pytest.raises(TableError):
+        table.coefficient_at("nokit_vgs", 4, 20)
