@@ -29,7 +29,7 @@ Runs and sizes
    * - MOS gm/ID
      - mos/DEVICE.npz
      - 20 (4 types × 5 corners)
-     - 561 735 per quantity and type
+     - 827 820 per quantity and type
    * - MOS drain noise
      - in mos/DEVICE.npz
      - in the same runs
@@ -37,7 +37,7 @@ Runs and sizes
    * - MOS units of a sizing
      - units/DEVICE_wW_lL.npz
      - in the same runs
-     - 20 805 per quantity and 3 780 noise points per unit
+     - 30 660 per quantity and 3 780 noise points per unit
    * - PNP
      - pnp.npz
      - 15 (5 process × 3 sheet corners)
@@ -90,12 +90,17 @@ polarities.
    * - VSB
      - 0, 0.2, 0.4 V
    * - VDS
-     - 0 to 1.8 V in 0.1 V steps
+     - 0 to 0.3 V in 25 mV steps, 0.4 to 1.8 V in 0.1 V steps
    * - VGS
      - 0 to 1.8 V in 25 mV steps
 
 The quantities are ID, gm, gds, gmb, Cgg, Cgs, Cgd and Vth, read from the
-BSIM4 operating point of each transistor during a nested DC sweep. ID is the
+BSIM4 operating point of each transistor during a nested DC sweep, one sweep
+for each of the two drain steps. The fine steps cover the triode edge, where the
+input pair's output side sits at low supply (0.18 V at 1.62 V, sf, −40 °C). On
+a grid of 0.1 V steps the spline of the operating point overshot the knee
+between 0.1 and 0.2 V and gave a false offset of 0.18 mV (finding R23 of the
+design review). ID is the
 channel current, so it leaves out the drain junction and its gmin, which
 ngspice adds to the terminal current and which is about 0.5 % of a 0.2 nA
 subthreshold current. ngspice gives Cgs and Cgd as the transcapacitances

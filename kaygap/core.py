@@ -135,7 +135,8 @@ class Group:
         """The table's current over vds and vgs at the group's length and the point's temperature, as a
         function of vds.
 
-        The current is a Catmull-Rom spline along vds, so that gds changes smoothly between the grid points.
+        The current is a cubic Hermite spline along vds, with the slope at each grid point taken across its
+        two neighbours (Catmull-Rom on the uneven grid), so that gds changes smoothly between the grid points.
         Line sensitivity comes from how gds/ID of the mirrors moves with their drain voltages, which a
         linear interpolation would hold constant within each step of the grid.
         """
@@ -149,16 +150,18 @@ class Group:
                                  {"temp": point.temp, "length": self.length, "vsb": 0.0, "vds": axes["vds"],
                                   "vgs": axes["vgs"]}, log=("length",))
             drains = axes["vds"]
+            secants = np.diff(values, axis=0) / np.diff(drains)[:, None]
+            slopes = np.concatenate((secants[:1], (values[2:] - values[:-2]) / (drains[2:] - drains[:-2])[:, None],
+                                     secants[-1:]))
 
             def along(vds):
                 vds = float(clamp("vds", drains, vds))
                 index = min(int(np.searchsorted(drains, vds, side="right")) - 1, len(drains) - 2)
-                step = (vds - drains[index]) / (drains[index + 1] - drains[index])
-                before = values[index - 1] if index > 0 else 2 * values[0] - values[1]
-                after = values[index + 2] if index + 2 < len(drains) else 2 * values[-1] - values[-2]
-                start, end = values[index], values[index + 1]
-                return start + 0.5 * step * (end - before + step * (2 * before - 5 * start + 4 * end - after
-                                                                   + step * (3 * (start - end) + after - before)))
+                width = drains[index + 1] - drains[index]
+                step = (vds - drains[index]) / width
+                square, cube = step * step, step * step * step
+                return ((2 * cube - 3 * square + 1) * values[index] + (cube - 2 * square + step) * width * slopes[index]
+                        + (-2 * cube + 3 * square) * values[index + 1] + (cube - square) * width * slopes[index + 1])
             self.planes[key] = along
         return self.planes[key]
 

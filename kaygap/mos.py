@@ -18,7 +18,11 @@ DEVICES = {
 TEMPS = (-40.0, 27.0, 125.0)
 VSB = (0.0, 0.2, 0.4)
 VGS = np.round(np.arange(73) * 0.025, 3)
-VDS = np.round(np.arange(19) * 0.1, 3)
+# drain sweeps (start, stop, step): 25 mV steps across the triode edge, where a 0.1 V grid put a false
+# offset into the amplifier pair at low supply, and 0.1 V steps above it
+DRAIN_SWEEPS = ((0.0, 0.3, 0.025), (0.4, 1.8, 0.1))
+VDS = np.concatenate([np.round(np.arange(round((stop - start) / step) + 1) * step + start, 3)
+                      for start, stop, step in DRAIN_SWEEPS])
 NOISE_VGS = np.round(0.05 + np.arange(36) * 0.05, 3)
 NOISE_VDS = np.array([0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8])
 FREQUENCIES = (1e3, 1e4)
@@ -69,6 +73,15 @@ def values(numbers, sign):
     return " ".join(f"{sign * number:.4g}" for number in numbers)
 
 
+def sweep_name(number, part):
+    return f"sweep{number}_{part}.raw"
+
+
+def drains(part):
+    start, stop, step = DRAIN_SWEEPS[part]
+    return VDS[(VDS >= start - 1e-9) & (VDS <= stop + 1e-9)]
+
+
 def deck(library, device, process, units=()):
     polarity, _ = DEVICES[device]
     sign = 1 if polarity == "n" else -1
@@ -97,10 +110,12 @@ def deck(library, device, process, units=()):
                                 for name in QUANTITIES]
     lines.append("save " + " ".join(saved))
     for number, temp in enumerate(TEMPS):
-        sweep = f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.025:g} vd 0 {sign * VDS[-1]:g} {sign * 0.1:g}"
-        lines += [f"option temp={temp:g}", sweep, f"write sweep{number}.raw"]
+        lines.append(f"option temp={temp:g}")
+        for part, (start, stop, step) in enumerate(DRAIN_SWEEPS):
+            lines += [f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.025:g} vd {sign * start:g} {sign * stop:g} {sign * step:g}",
+                      f"write {sweep_name(number, part)}", "destroy all"]
     lines += [".endc", ".end"]
-    outputs = [f"sweep{number}.raw" for number in range(len(TEMPS))]
+    outputs = [sweep_name(number, part) for number in range(len(TEMPS)) for part in range(len(DRAIN_SWEEPS))]
     outputs += [f"noise{number}.raw" for number in range(len(TEMPS))]
     return Deck(f"mos_{device}_{process}", "\n".join(lines) + "\n", tuple(outputs))
 
@@ -122,29 +137,33 @@ def read_sweeps(folder, device, sign, units=()):
     drawn = units_of(device, units)
     unit_tables = {(width, length): {name: np.empty((len(TEMPS), 1, 1, len(VDS), len(VGS))) for name in QUANTITIES}
                    for _, width, length in drawn}
-    grid_vgs = np.tile(VGS, len(VDS)) * sign
-    grid_vds = np.repeat(VDS, len(VGS)) * sign
     for number in range(len(TEMPS)):
-        path = folder / f"sweep{number}.raw"
-        plots = read_raw(path)
-        if len(plots) != 1:
-            raise TableError(f"{path}: {len(plots)} plots, expected one sweep")
-        plot = plots[0]
-        check_grid("v(g)", plot["v(g)"], grid_vgs, path)
-        check_grid("v(d)", plot["v(d)"], grid_vds, path)
         places = [(tables, index, (number, lengths.index(length), VSB.index(vsb)))
                   for index, length, vsb in devices_of(device)]
         places += [(unit_tables[width, length], index, (number, 0, 0)) for index, width, length in drawn]
+        first = 0
+        for part in range(len(DRAIN_SWEEPS)):
+            path = folder / sweep_name(number, part)
+            plots = read_raw(path)
+            if len(plots) != 1:
+                raise TableError(f"{path}: {len(plots)} plots, expected one sweep")
+            plot = plots[0]
+            part_vds = drains(part)
+            check_grid("v(g)", plot["v(g)"], np.tile(VGS, len(part_vds)) * sign, path)
+            check_grid("v(d)", plot["v(d)"], np.repeat(part_vds, len(VGS)) * sign, path)
 
-        # units are found by their place in the deck, so a run made for other units must not be read
-        found = sum(f"[{SAVED['id']}]" in name for name in plot.vectors)
-        if found != len(places):
-            raise TableError(f"{path}: {found} transistors, expected {len(places)}; the run was made for other units")
-        for target, index, where in places:
-            for name in QUANTITIES:
-                column = plot[f"@{instance(device, index)}[{SAVED[name]}]"]
-                column = column * SIGN.get(name, 1.0)
-                target[name][where] = column.reshape(len(VDS), len(VGS))
+            # units are found by their place in the deck, so a run made for other units must not be read
+            found = sum(f"[{SAVED['id']}]" in name for name in plot.vectors)
+            if found != len(places):
+                raise TableError(f"{path}: {found} transistors, expected {len(places)}; the run was made for "
+                                 f"other units")
+            drain = slice(first, first + len(part_vds))
+            for target, index, where in places:
+                for name in QUANTITIES:
+                    column = plot[f"@{instance(device, index)}[{SAVED[name]}]"]
+                    column = column * SIGN.get(name, 1.0)
+                    target[name][where + (drain,)] = column.reshape(len(part_vds), len(VGS))
+            first += len(part_vds)
     return tables, unit_tables
 
 
