@@ -34,12 +34,12 @@ rbody t1 t2 card_body r={{rbody}}
 .ends {CARD_CELL}
 """
 
-# deck, post, figure, whether ngspice or the post prints it, and the deck lines that the card view drops
+# deck, post, figures, whether ngspice or the post prints them, and the deck lines that the card view drops
 PARTS = {
-    "temp": ("temp.sp", "temp.py", "tc_ppm", "post", None),
-    "supply": ("supply.sp", "operating.py", "idd", "ngspice", None),
+    "temp": ("temp.sp", "temp.py", ("tc_ppm", "vref_swing"), "post", None),
+    "supply": ("supply.sp", "operating.py", ("idd",), "ngspice", None),
     # the plain body has its own thermal noise, so the injectors would count it twice
-    "noise": ("noise.sp", "noise.py", "vn_10k", "post", re.compile(r"xbody_", re.IGNORECASE)),
+    "noise": ("noise.sp", "noise.py", ("vn_10k",), "post", re.compile(r"xbody_", re.IGNORECASE)),
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -127,7 +127,7 @@ def deck_body(name, dropped, cells):
 
 
 def simulate(folder, part, header, cells_path, cells, vdd):
-    deck, post, figure, printer, dropped = PARTS[part]
+    deck, post, names, printer, dropped = PARTS[part]
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -158,17 +158,20 @@ def simulate(folder, part, header, cells_path, cells, vdd):
         raise BenchError(f"{post} refused the card view of {deck}: {printed.strip()}")
 
     source = log if printer == "ngspice" else checked.stdout
-    values = [value for name, value in FIGURE.findall(source) if name == figure]
-    if len(values) != 1:
-        raise BenchError(f"{len(values)} values of {figure} from the card view of {deck}, expected one")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise BenchError(f"{figure} = {values[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{figure} = {values[0]} is not finite")
+    figures = []
+    for figure in names:
+        values = [value for name, value in FIGURE.findall(source) if name == figure]
+        if len(values) != 1:
+            raise BenchError(f"{len(values)} values of {figure} from the card view of {deck}, expected one")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise BenchError(f"{figure} = {values[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{figure} = {values[0]} is not finite")
+        figures.append((figure, value))
     notes = [line for line in checked.stdout.splitlines() if line.strip() and not FIGURE.fullmatch(line)]
-    return figure, value, notes
+    return figures, notes
 
 
 def run(parts, netlist_path, header_path, folder, vdd):
@@ -208,10 +211,11 @@ def main(arguments=None):
         return 1
 
     print(f"card view: {count} res_xhigh_po bodies as plain resistors with the tc1 and tc2 of the kit's resbody card")
-    for figure, value, notes in results:
+    for figures, notes in results:
         for note in notes:
             print(note)
-        print(f"{figure} = {value:.8g}")
+        for figure, value in figures:
+            print(f"{figure} = {value:.8g}")
     return 0
 
 

@@ -23,3 +23,7 @@ else:
 mean = sum(points) / len(points)
 tc_ppm = (max(points) - min(points)) / mean / 165.0 * 1e6
 print(f"tc_ppm = {tc_ppm:.8g}")
+
+# the box figure is the same for a curve and its mirror image, so the signed swing goes beside it
+vref_swing = (vref[-1] - vref[0]) * 1e3
+print(f"vref_swing = {vref_swing:.8g}")

@@ -27,7 +27,8 @@ def divider(top, bottom, extra=""):
 
 def test_temp_deck(tmp_path):
     run_bench(tmp_path, "temp", divider("2.7267k tc1=2e-4", "1k"))
-    tc_ppm = printed(run_post("temp", tmp_path).stdout, "tc_ppm")
+    printout = run_post("temp", tmp_path).stdout
+    tc_ppm = printed(printout, "tc_ppm")
 
     # vref = 1.8 / (1 + k (1 + a (T - 27))), about 0.483 V at 27 C, its mean taken as the
     # integral over -40 to 125 C
@@ -35,6 +36,9 @@ def test_temp_deck(tmp_path):
     high, low = 1.8 / (1 + k * (1 - 67 * a)), 1.8 / (1 + k * (1 + 98 * a))
     mean = 1.8 / (165 * k * a) * math.log((1 + k * (1 + 98 * a)) / (1 + k * (1 - 67 * a)))
     assert tc_ppm == pytest.approx((high - low) / mean / 165 * 1e6, rel=2e-3)
+
+    # the top resistor rises with temperature, so vref falls
+    assert printed(printout, "vref_swing") == pytest.approx((low - high) * 1e3, rel=2e-3)
 
 
 def test_line_deck(tmp_path):

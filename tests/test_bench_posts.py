@@ -14,10 +14,13 @@ def write_table(folder, name, header, rows):
 
 
 def figure(result, name):
+    """The one value of name, from a post that printed nothing but figures."""
     assert result.returncode == 0, result.stderr
-    match = re.fullmatch(rf"{name} = (\S+)\n", result.stdout)
-    assert match, result.stdout
-    return float(match.group(1))
+    lines = result.stdout.splitlines()
+    assert lines and all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
+    values = [float(line.split(" = ")[1]) for line in lines if line.startswith(f"{name} = ")]
+    assert len(values) == 1, result.stdout
+    return values[0]
 
 
 def assert_fails(result):
@@ -68,6 +71,17 @@ def test_temp_box_tempco_by_hand(tmp_path):
 
     # 16.5 mV over 165 C about a mean of 478.25 mV
     assert figure(run_post("temp", tmp_path), "tc_ppm") == pytest.approx(209.0957, rel=1e-5)
+
+
+@pytest.mark.parametrize("slope, swing", [(1e-4, 16.5), (-1e-4, -16.5)], ids=["rising", "falling"])
+def test_temp_swing_keeps_its_sign(tmp_path, slope, swing):
+    # the box tempco of a ramp and of its mirror image is the same; the swing is not
+    temperatures = grid(-40, 125, 5)
+    vref = [DESIGN + slope * (t - 42.5) for t in temperatures]
+    write_sweep(tmp_path, "temp", temperatures, vref)
+    result = run_post("temp", tmp_path)
+    assert figure(result, "vref_swing") == pytest.approx(swing, rel=1e-6)
+    assert figure(result, "tc_ppm") == pytest.approx(16.5e-3 / DESIGN / 165 * 1e6, rel=1e-6)
 
 
 def test_temp_extremes_in_either_order(tmp_path):

@@ -165,7 +165,11 @@ def test_divider_tempco(tmp_path, library, monkeypatch, capsys):
     assert code == 0, out
     vref = [1.8 * bottom / (top + bottom) for top, bottom in map(divider, range(-40, 130, 5))]
     expected = (max(vref) - min(vref)) / (sum(vref) / len(vref)) / 165 * 1e6
-    assert figures == {"tc_ppm": pytest.approx(expected, rel=5e-3)}
+
+    # the card body falls with temperature in the top resistor, so vref rises
+    swing = (vref[-1] - vref[0]) * 1e3
+    assert swing > 0
+    assert figures == {"tc_ppm": pytest.approx(expected, rel=5e-3), "vref_swing": pytest.approx(swing, rel=5e-3)}
 
 
 def test_divider_current_and_noise(tmp_path, library, monkeypatch, capsys):

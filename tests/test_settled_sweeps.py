@@ -45,7 +45,7 @@ def drifts(folder, bench):
 def figure(folder, bench):
     result = run_post(bench, folder)
     assert result.returncode == 0, result.stderr
-    match = re.fullmatch(rf"{FIGURES[bench]} = (\S+)\n", result.stdout)
+    match = re.search(rf"^{FIGURES[bench]} = (\S+)$", result.stdout, re.MULTILINE)
     assert match, result.stdout
     return float(match.group(1))
 
