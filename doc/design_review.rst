@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), and the cases found on the landed tables, predictions and main command (R21 to R25). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The findings below are those of the Design review of the architecture that held,
    * - R8
      - Line and PSRR bounds passed a prediction off by 2, and phase margin had no bound.
      - degrades the checks
-     - Bounds are those of signoff/prediction.bounds.toml.
-     - the compare tests just past each bound are not built yet (kaygap:compare).
+     - Bounds are those of signoff/prediction.bounds.toml, read by kaygap/bounds.py.
+     - tests/test_bounds.py (every bound just inside and just past, a factor of 2 and a wrong sign). The compare command is not built yet (kaygap:compare).
    * - R9
      - The tail of an NMOS pair keeps only 0.13 V at ss, 125 °C with the body at vss.
      - degrades margin
@@ -132,5 +132,30 @@ The findings below are those of the Design review of the architecture that held,
      - breaks the main command
      - benches/figures.py runs each bench of signoff/bandgap.toml through signoff sim at tt and prints every figure with its unit and the limit of its row. It fails when a bench does not run, prints no figure or prints a line it cannot read.
      - tests/test_figures.py, and .ci/run, which runs make before make test.
+   * - R21
+     - The box tempco is the same for a curve and its mirror image, and vref was held only to ±1 % (4.8 mV), more than its whole swing over temperature. At tt the simulated view falls by 2.16 mV from −40 to 125 °C and the card view rises by 2.69 mV, and swapping the two views inside the tempco prediction passed both tempco tests (34.04 against 34.47 ppm/°C at tt).
+     - a swapped view or tempco sign goes unseen
+     - kaygap predict gives vref at 125 °C less vref at −40 °C, signed, at every corner in both views (vref_swing, vref_swing_card), and the temp post prints the same figure as vref_swing beside tc_ppm, in the temp and card_temp benches alike.
+     - tests/test_predict.py (the swing at tt against the temp and card_temp benches with the vref_swing bound, the card prediction against the temp bench must miss), tests/test_bench_posts.py (a rising and a falling ramp of equal box tempco), tests/test_bench_decks.py and tests/test_card_bench.py (the printed swing of a divider against its hand value).
+   * - R22
+     - Voff is 16.8 % of the predicted vref variance at tt and 27 °C. Dropping the load's share of it gave σ(VA − VB) = 0.263 mV and dropping the √2 of the pair 0.271 mV, both inside the 25 % of the spread test. One assertion held the pair's vref term against a gain from the same solve.
+     - half of Voff's gain is untested
+     - The pair and load terms of σ(VA − VB) are held apart against eq. (7) of the hand calculation with the tables' own coefficients (0.262 and 0.190 mV), within 5 %. The pair's vref term is held against −3.16 V/V of eq. (5) times the pair's σ.
+     - tests/test_predict.py (both terms, a halved or doubled load term and a pair term without its √2 must miss, the pair's vref term against the hand gain).
+   * - R23
+     - At sf with res and cap low and −40 °C the predicted line was 1.85 mV/V against 0.197 from the line bench. The predicted vref stepped by 0.6 mV between 1.62 and 1.66 V, all of it from a false systematic offset, because the pair's output-side device sat at 0.18 V of drain-source voltage between the table's points at 0.1 and 0.2 V, where the spline overshot the knee. Headroom was judged at 1.8 V only.
+     - a prediction far outside its bound where no test looks
+     - The MOS tables step the drain in 25 mV up to 0.3 V and in 0.1 V above. The spline along the drain takes its slopes on the uneven grid. The prediction there is now 0.204 mV/V. Tail, output and mirror headroom are also given and judged at 1.62 V (0.128 V least output headroom, sf, −40 °C).
+     - tests/test_predict.py (the line at that point against the line bench with its bound, the output headroom at 1.62 V against 1.8 V). Holding every prediction at every point of the full sweep is the corners issue's work (kaygap:corners).
+   * - R24
+     - No code read signoff/prediction.bounds.toml while the tool's document said every figure lies inside its bounds, and the tests used tolerances of their own. The pending reason of drop_voff named a cause that no longer held, the sizing step had no pending row, and the least-mirror-headroom test would have caught a reversed pick only by 2 mV within a 20 mV tolerance.
+     - degrades the checks
+     - kaygap/bounds.py reads the locked bounds, and every test that holds a prediction against a bench or a hand run applies them beside its own tolerance. The pending reasons are true again, and kaygap:size stands until the sizing step lands.
+     - tests/test_bounds.py, the comparisons of tests/test_predict.py, and a pick test of the mirror headroom with drains 0.3 V apart in three orders.
+   * - R25
+     - The main command ran the start-up bench at tt with its 40 mismatch samples, 444 s of about 14 minutes on 2 cores, although it prints the tt figures only.
+     - degrades the main job
+     - make runs each bench once at tt with no mismatch sample, except the mc bench, whose figure is a statistic of its samples. The start-up bench takes steps of at most 200 ns, which cut its run time by 3.5 at the same start-up times within 0.1 µs.
+     - the run times of make and of .ci/run on 2 cores in the closing note of the issue, tests/test_figures.py (which benches keep their samples).
 
 Declined: a native 3.3 V NMOS input pair for headroom, because the specification sizes the block for the 1.8 V devices.

@@ -123,9 +123,11 @@ times the unit segment plus the trim segment where it has one, each segment
 two heads and a body from the resistor table, in the simulated view (the body
 without tempco, as signoff's benches see it) or the card view (the card's tc1
 and tc2 on the body). Every MOS group is its unit table times its count: the
-current is interpolated in its logarithm along VGS and by a Catmull-Rom spline
-along VDS, so that gds/ID changes smoothly between the 0.1 V steps of the
-grid, and linearly in temperature between −40, 27 and 125 °C.
+current is interpolated in its logarithm along VGS and by a cubic Hermite spline
+along VDS, whose slope at each grid point is the secant across its two
+neighbours, so that gds/ID changes smoothly between the steps of the grid (25 mV
+up to 0.3 V, 0.1 V above). It is interpolated linearly in temperature between
+−40, 27 and 125 °C.
 
 The supply current is
 
@@ -152,6 +154,11 @@ Figures
    * - tempco
      - box method over −40 to 125 °C in 5 K steps (34 points, as the
        temperature bench), in the simulated and the card view
+   * - vref swing
+     - vref at 125 °C less vref at −40 °C in mV, signed, in both views. The
+       box tempco of a curve and of its mirror image are equal, so the swing
+       tells a falling vref from a rising one, as the simulated and the card
+       view give
    * - zero-TC R2/R3
      - the ratio K = R2/R3 of least box tempco of the ideal core, with an
        ideal amplifier and ideal mirrors, from the solution of Iq = (VEB1 −
@@ -164,7 +171,8 @@ Figures
        points, as the line bench), divided by 0.36 V
    * - headroom
      - VDS − 2/(gm/ID) of the tail, of the pair side that drives vg (the
-       amplifier output), and the least of the mirror outputs M1, M2 and M3
+       amplifier output), and the least of the mirror outputs M1, M2 and M3,
+       at the corner's supply and at 1.62 V
    * - dVref/dVoff
      - a ±0.5 mV step of the pair's offset through the whole operating point,
        at the top of R4 and at the tap; equation (5) of `Hand calculation of
@@ -217,8 +225,64 @@ Each figure that a row of the specification bounds is judged at its worst
 corner and temperature: the greatest value against a max, the least against a
 min. The rows are read from signoff/bandgap.toml and the limits file it
 includes. The spread is judged at 27 °C, where the mc row runs. The headroom
-figures must stay above 0 V. A miss is printed and written, and the command
+figures must stay above 0 V at the corner's supply and at 1.62 V. A miss is printed and written, and the command
 still exits 0, because a prediction is not a sign-off.
+
+Agreement bounds
+----------------
+
+The bounds within which a prediction must agree with ngspice are those of
+signoff/prediction.bounds.toml, a copy of the locked file. ``kaygap.bounds``
+reads them, and a prediction p agrees with a simulated figure s when
+\|p − s\| is at most the larger of the relative share of \|s\| and the floor, or
+at most the absolute width where the row gives one. A missing or garbled file,
+a row without exactly one of relative and absolute, and a value that is not a
+finite number are refused.
+
+Until ``kaygap compare`` runs its own simulations at every corner, the unit
+tests hold one point of each predicted figure against a bench of signoff or a
+closed-loop run of the hand calculation, each with its bound and with the
+tolerance the test writes beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Figure
+     - Bound
+     - Held at
+   * - vref
+     - ±1.0 %
+     - tt, 27 °C, against ``bandgap_op.sp``
+   * - tempco
+     - ±30 %, 3 ppm/°C
+     - tt against the temp bench, ff_rhigh in the card view against the
+       card_temp bench
+   * - vref swing
+     - ±30 %, 0.25 mV
+     - tt in both views against the temp and card_temp benches. The card
+       prediction held against the temp bench must miss
+   * - supply current
+     - ±10 %
+     - tt at −40, 27 and 125 °C against the supply bench
+   * - line
+     - ±40 %, 0.02 mV/V
+     - tt at −40, 27 and 125 °C, and sf with res and cap low at −40 °C,
+       against the line bench
+   * - σ(vref)/mean, σ(VA − VB)
+     - ±25 % each
+     - tt, 27 °C, against the 40 samples of the mc bench and of
+       ``bandgap_mc.sp``. The bound is written for 200 samples, so this
+       comparison carries about 11 % standard error on the simulated side
+   * - dVref/dVoff
+     - ±10 %
+     - tt, 27 °C, at the top of R4 and at the tap, against
+       ``bandgap_offset.sp``
+
+Noise, PSRR and phase margin are not predicted yet, so their bounds hold
+nothing. The offset terms of σ(VA − VB) are also held apart against
+equation (7) of the hand calculation with the tables' own coefficients, within
+5 %, because each of them alone can move σ(VA − VB) by less than the bound.
 
 Predictions against the schematic
 ---------------------------------
@@ -392,6 +456,8 @@ What the predictions leave out
 ------------------------------
 
 * noise, PSRR and phase margin, which need the small-signal model;
+* a comparison at every corner, and at points off the locked corners, which
+  are the work of ``kaygap compare`` and of the corners stage;
 * the voltage coefficient of the res_xhigh_po body, since the resistor table
   is taken at 1 µA a segment;
 * the kick device, the start-up pull-up stack and every gate leakage;

@@ -11,16 +11,20 @@ from kaygap.mismatch import BODY, EMITTER_SPREAD, HEAD
 TEMPS = (-40.0, 27.0, 125.0)
 SWEEP = tuple(float(temp) for temp in range(-40, 126, 5))
 SUPPLIES = tuple(round(1.62 + 0.04 * step, 2) for step in range(10))
+LOW_SUPPLY = SUPPLIES[0]
+HEADROOMS = ("tail", "output", "mirror")
 SPREAD_TEMP = 27.0
 VIEWS = ("simulated", "card")
 
 # figures judged against a row of the specification, and the row that holds its limit
 ROWS = {"tempco": "tempco", "tempco_card": "tempco_card", "supply_current": "supply_current",
         "supply_current_card": "supply_current_card", "line": "line", "spread": "spread"}
-UNITS = {"vref": "V", "tempco": "ppm/C", "tempco_card": "ppm/C", "supply_current": "uA",
+UNITS = {"vref": "V", "tempco": "ppm/C", "tempco_card": "ppm/C", "vref_swing": "mV", "vref_swing_card": "mV",
+         "supply_current": "uA",
          "supply_current_card": "uA", "line": "mV/V", "spread": "sigma/mean", "offset": "mV",
          "offset_gain_top": "V/V", "offset_gain_tap": "V/V", "tail_headroom": "V", "output_headroom": "V",
-         "mirror_headroom": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": ""}
+         "mirror_headroom": "V", "tail_headroom_low_supply": "V", "output_headroom_low_supply": "V",
+         "mirror_headroom_low_supply": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": ""}
 
 # ideal-amplifier scan of the zero-TC ratio
 RATIO_STEPS = np.arange(3.0, 12.0, 0.0005)
@@ -68,6 +72,12 @@ def corner_points(corners):
     if not points:
         raise PredictError("the configuration gives no corner")
     return points
+
+
+def swing(temps, values):
+    """vref at the hottest point less vref at the coldest, in mV, signed."""
+    temps = list(temps)
+    return float(values[temps.index(max(temps))] - values[temps.index(min(temps))]) * 1e3
 
 
 def box_tempco(temps, values):
@@ -206,7 +216,8 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
     terms = {}
     for name, process, sheet, vdd in points:
         for view, suffix in zip(VIEWS, ("", "_card")):
-            figures["tempco" + suffix][name], _ = predictor.tempco(process, sheet, vdd, view)
+            figures["tempco" + suffix][name], vref = predictor.tempco(process, sheet, vdd, view)
+            figures["vref_swing" + suffix][name] = swing(SWEEP, vref)
             figures["zero_tc_ratio" + suffix][name] = predictor.zero_tc_ratio(process, sheet, view)
             figures["supply_current" + suffix][name] = {
                 key(temp): predictor.solve(process, sheet, vdd, temp, view)["idd"] * 1e6 for temp in TEMPS}
@@ -214,8 +225,8 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
         figures["line"][name] = {key(temp): predictor.line(process, sheet, temp) for temp in TEMPS}
         figures["spread"][name], figures["offset"][name] = {}, {}
         figures["offset_gain_top"][name], figures["offset_gain_tap"][name] = {}, {}
-        for field in ("tail_headroom", "output_headroom", "mirror_headroom"):
-            figures[field][name] = {}
+        for field in HEADROOMS:
+            figures[f"{field}_headroom"][name], figures[f"{field}_headroom_low_supply"][name] = {}, {}
         terms[name] = {}
         for temp in TEMPS:
             spread, offset, parts = predictor.spread(process, sheet, vdd, temp)
@@ -226,8 +237,10 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
             figures["offset_gain_top"][name][key(temp)] = top
             figures["offset_gain_tap"][name][key(temp)] = tap
             headroom = predictor.headroom(process, sheet, vdd, temp)
-            for field in ("tail", "output", "mirror"):
+            low = predictor.headroom(process, sheet, LOW_SUPPLY, temp)
+            for field in HEADROOMS:
                 figures[f"{field}_headroom"][name][key(temp)] = headroom[field]
+                figures[f"{field}_headroom_low_supply"][name][key(temp)] = low[field]
         report(f"predict: {name} done")
 
     verdicts = {}
@@ -236,8 +249,9 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
             raise PredictError(f"the configuration has no row {row}")
         temps = (key(SPREAD_TEMP),) if figure == "spread" else None
         verdicts[figure] = judge(figures[figure], specs[row], temps)
-    for figure in ("tail_headroom", "output_headroom", "mirror_headroom"):
-        verdicts[figure] = judge(figures[figure], {"name": figure, "min": 0.0})
+    for field in HEADROOMS:
+        for figure in (f"{field}_headroom", f"{field}_headroom_low_supply"):
+            verdicts[figure] = judge(figures[figure], {"name": figure, "min": 0.0})
 
     return {"sizing": str(sizing), "tables": str(tables_folder), "config": str(config),
             "corners": {name: {"process": process, "res": sheet, "vdd": vdd} for name, process, sheet, vdd in points},
@@ -284,6 +298,8 @@ def table_text(result):
     rows = [("vref at 27 C (V)", lambda corner: f"{figures['vref'][corner]['27']:.5f}")]
     rows.append(("tempco (ppm/C)", lambda corner: f"{figures['tempco'][corner]:.2f}"))
     rows.append(("tempco, card view (ppm/C)", lambda corner: f"{figures['tempco_card'][corner]:.2f}"))
+    rows.append(("vref 125 C less -40 C (mV)", lambda corner: f"{figures['vref_swing'][corner]:+.3f}"))
+    rows.append(("vref 125 C less -40 C, card (mV)", lambda corner: f"{figures['vref_swing_card'][corner]:+.3f}"))
     rows.append(("zero-TC R2/R3, ideal core", lambda corner: f"{figures['zero_tc_ratio'][corner]:.3f}"))
     rows.append(("zero-TC R2/R3, card view", lambda corner: f"{figures['zero_tc_ratio_card'][corner]:.3f}"))
     for temp in map(key, TEMPS):
@@ -298,9 +314,13 @@ def table_text(result):
     rows.append(("sigma(VA - VB) at 27 C (mV)", lambda corner: f"{figures['offset'][corner]['27']:.4f}"))
     rows.append(("dVtop/dVoff at 27 C (V/V)", lambda corner: f"{figures['offset_gain_top'][corner]['27']:.3f}"))
     rows.append(("dVref/dVoff at 27 C (V/V)", lambda corner: f"{figures['offset_gain_tap'][corner]['27']:.3f}"))
-    for field in ("tail", "output", "mirror"):
+    for field in HEADROOMS:
         rows.append((f"least {field} headroom (V)",
                      lambda corner, field=field: f"{min(figures[field + '_headroom'][corner].values()):.3f}"))
+    for field in HEADROOMS:
+        rows.append((f"least {field} headroom, {LOW_SUPPLY:g} V (V)",
+                     lambda corner, field=field:
+                     f"{min(figures[field + '_headroom_low_supply'][corner].values()):.3f}"))
 
     width = max(len(label) for label, _ in rows)
     lines = ["".join([f"{'figure':{width}}"] + [f"  {corner:>9}" for corner in corners])]
@@ -311,7 +331,7 @@ def table_text(result):
         where = verdict["corner"] + (f", {verdict['temp']} C" if verdict["temp"] is not None else "")
         sign = "<=" if verdict["bound"] == "max" else ">="
         state = "meets" if verdict["meets"] else "MISS"
-        lines.append(f"{figure:22} worst {verdict['value']:.6g} {UNITS[figure]} at {where}, limit {sign} "
+        lines.append(f"{figure:26} worst {verdict['value']:.6g} {UNITS[figure]} at {where}, limit {sign} "
                      f"{verdict['limit']:g}: {state}")
     return "\n".join(lines)
 

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from kaygap.core import Core, PredictError, Tables, load_design, thermal_voltage
+from kaygap import bounds as prediction_bounds
+from kaygap.core import Core, Point, PredictError, Tables, load_design, thermal_voltage
 from kaygap.kit import KitError
-from kaygap.predict import SUPPLIES, SWEEP, TEMPS, Predictor, box_tempco, judge, predict, read_config
+from kaygap.predict import SUPPLIES, SWEEP, TEMPS, Predictor, box_tempco, judge, predict, read_config, swing
 from kaygap.store import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +22,11 @@ CORNERS = ("tt", "ss_rhigh", "ss_rlow", "ff_rhigh", "ff_rlow", "sf", "fs")
 @pytest.fixture(scope="module")
 def predictor(tables):
     return Predictor(load_design(SIZING), Tables(tables))
+
+
+@pytest.fixture(scope="module")
+def bounds():
+    return prediction_bounds.load(ROOT / "signoff" / "prediction.bounds.toml")
 
 
 @pytest.fixture(scope="module")
@@ -91,10 +97,6 @@ def test_spread_holds_the_offset(predictor):
     assert offset > 0
     assert terms["pair"]["offset"] ** 2 + terms["load"]["offset"] ** 2 > 0.99 * offset ** 2
     assert 0 < spread < 0.02
-    # the offset term of vref is its sigma times the offset gain
-    gain = predictor.offset_gain("tt", "typical", 1.8, 27)[1]
-    pair = terms["pair"]
-    assert pair["vref"] == pytest.approx(gain * pair["offset"], rel=0.02)
 
 
 # the printed run
@@ -288,29 +290,96 @@ def test_sweeps_match_the_benches():
     assert TEMPS == (-40.0, 27.0, 125.0)
 
 
-# second simulations: signoff run signoff/bandgap.toml on the schematic (temp, card_temp, line and mc benches),
-# and the hand calculation's closed-loop runs of design/runs
+# second simulations: signoff run signoff/bandgap.toml on the schematic (temp, card_temp, supply, line and mc
+# benches), and the hand calculation's closed-loop runs of design/runs; each is held to the tolerance written
+# here and to its bound in signoff/prediction.bounds.toml
 
-def test_tempco_at_tt_against_the_temperature_bench(predictor):
-    assert predictor.tempco("tt", "typical", 1.8, "simulated")[0] == pytest.approx(34.47, rel=0.10)
+def test_vref_at_tt_against_the_operating_point_run(predictor, bounds):
+    # bandgap_op.sp gave 0.48323 V
+    predicted = predictor.solve("tt", "typical", 1.8, 27)["vref"]
+    assert bounds["vref"].agrees(predicted, 0.48323)
 
 
-def test_card_tempco_at_ff_res_high_against_the_card_bench(predictor):
-    assert predictor.tempco("ff", "high", 1.8, "card")[0] == pytest.approx(36.92, rel=0.10)
+def test_tempco_at_tt_against_the_temperature_bench(predictor, bounds):
+    predicted = predictor.tempco("tt", "typical", 1.8, "simulated")[0]
+    assert predicted == pytest.approx(34.47, rel=0.10)
+    assert bounds["tempco"].agrees(predicted, 34.47)
 
 
-def test_line_at_cold_and_hot_against_the_line_bench(predictor):
+def test_card_tempco_at_ff_res_high_against_the_card_bench(predictor, bounds):
+    predicted = predictor.tempco("ff", "high", 1.8, "card")[0]
+    assert predicted == pytest.approx(36.92, rel=0.10)
+    assert bounds["tempco"].agrees(predicted, 36.92)
+
+
+# vref at 125 C less vref at -40 C at tt: -2.163 mV from the temp bench, +2.686 mV from the card_temp bench
+
+def test_swing_at_tt_against_the_temperature_bench(predictor, bounds):
+    predicted = swing(SWEEP, predictor.tempco("tt", "typical", 1.8, "simulated")[1])
+    assert predicted < 0
+    assert bounds["vref_swing"].agrees(predicted, -2.163)
+
+
+def test_card_swing_at_tt_against_the_card_bench(predictor, bounds):
+    predicted = swing(SWEEP, predictor.tempco("tt", "typical", 1.8, "card")[1])
+    assert predicted > 0
+    assert bounds["vref_swing"].agrees(predicted, 2.686)
+
+
+# the box tempco cannot tell the two views apart, the swing can
+def test_card_swing_misses_the_simulated_bench(predictor, bounds):
+    card = predictor.tempco("tt", "typical", 1.8, "card")
+    simulated = predictor.tempco("tt", "typical", 1.8, "simulated")
+    assert bounds["tempco"].agrees(card[0], 34.47)
+    assert not bounds["vref_swing"].agrees(swing(SWEEP, card[1]), -2.163)
+    assert not bounds["vref_swing"].agrees(swing(SWEEP, simulated[1]), 2.686)
+
+
+def test_swing_by_hand():
+    assert swing((-40, 27, 125), (0.4840, 0.4835, 0.4818)) == pytest.approx(-2.2)
+    assert swing((125, 27, -40), (0.4840, 0.4835, 0.4818)) == pytest.approx(2.2)
+
+
+def test_supply_current_at_tt_against_the_supply_bench(predictor, bounds):
+    # the supply bench at tt gave 20.718, 20.782 and 20.695 uA at -40, 27 and 125 C
+    for temp, simulated in zip(TEMPS, (20.718, 20.782, 20.695)):
+        predicted = predictor.solve("tt", "typical", 1.8, temp)["idd"] * 1e6
+        assert bounds["supply_current"].agrees(predicted, simulated), temp
+
+
+def test_line_at_cold_and_hot_against_the_line_bench(predictor, bounds):
     # 0.2787 and 0.3853 mV/V at tt; 0.0091 at 27 C, where the floor of the bound applies
     assert predictor.line("tt", "typical", -40) == pytest.approx(0.2787, rel=0.20)
     assert predictor.line("tt", "typical", 125) == pytest.approx(0.3853, rel=0.20)
     assert predictor.line("tt", "typical", 27) == pytest.approx(0.0091, abs=0.02)
+    for temp, simulated in ((-40, 0.2787), (125, 0.3853), (27, 0.0091)):
+        assert bounds["line"].agrees(predictor.line("tt", "typical", temp), simulated), temp
 
 
-def test_spread_against_the_mismatch_bench(predictor):
+# The pair's drain sits near 0.18 V at 1.62 V there, where a 0.1 V drain grid put a false step of 0.6 mV into
+# the predicted vref (1.85 mV/V). The line bench at sf with res and cap low, -40 C gave 0.197 mV/V.
+def test_line_at_low_supply_against_the_line_bench(predictor, bounds):
+    state = predictor.solve("sf", "low", SUPPLIES[0], -40)
+    assert state["vg"] - state["vtail"] < 0.2
+    predicted = predictor.line("sf", "low", -40)
+    assert predicted == pytest.approx(0.197, rel=0.20)
+    assert bounds["line"].agrees(predicted, 0.197)
+
+
+def test_spread_against_the_mismatch_bench(predictor, bounds):
     # 40 samples at tt gave sigma/mean 0.489 %, and sigma(VA - VB) 0.315 mV in bandgap_mc.sp
     spread, offset, _ = predictor.spread("tt", "typical", 1.8, 27)
     assert spread == pytest.approx(0.004886, rel=0.25)
     assert offset == pytest.approx(0.315e-3, rel=0.25)
+    assert bounds["spread"].agrees(spread, 0.004886)
+    assert bounds["offset"].agrees(offset, 0.315e-3)
+
+
+def test_offset_gain_against_the_offset_run(predictor, bounds):
+    # bandgap_offset.sp: -4.42 V/V at the top of R4 and -3.16 at the tap
+    top, tap = predictor.offset_gain("tt", "typical", 1.8, 27)
+    assert bounds["offset_gain"].agrees(top, -4.42)
+    assert bounds["offset_gain"].agrees(tap, -3.16)
 
 
 def test_card_view_moves_the_zero_tc_ratio_by_equation_9(predictor):
@@ -327,3 +396,73 @@ def test_headroom_against_the_operating_point(predictor):
     headroom = predictor.headroom("tt", "typical", 1.8, 27)
     assert headroom["mirror"] == pytest.approx(1.8 - 0.6987 - 2 / 5.73, abs=0.02)
     assert 0 < headroom["tail"] < headroom["tail_vds"] == state["vtail"]
+
+
+# the mirror outputs are one geometry, so the least headroom is that of the highest drain, 0.3 V above the next
+@pytest.mark.parametrize("drains", [(0.3, 0.6, 0.9), (0.9, 0.6, 0.3), (0.6, 0.9, 0.3)])
+def test_least_mirror_headroom_in_every_order(predictor, drains):
+    point = Point("tt", "typical", 1.8, 27)
+    # the tail's drain is moved down with them, so that the pair still sees a gate above its source
+    state = dict(predictor.solve("tt", "typical", 1.8, 27), va=drains[0], vb=drains[1], vtop=drains[2], vtail=0.1)
+    unit = predictor.core.groups["m1"]
+    expected = 1.8 - 0.9 - 2 / unit.gm_id(state["vsg"], 0.9, point)
+    others = [1.8 - drain - 2 / unit.gm_id(state["vsg"], 1.8 - drain, point) for drain in (0.3, 0.6)]
+    assert min(others) - expected > 0.25
+    assert predictor.core.headroom(state, point)["mirror"] == pytest.approx(expected, abs=0.01)
+
+
+def test_headroom_at_low_supply(predictor):
+    # the amplifier output loses what the supply loses: 0.18 V less at 1.62 V than at 1.8 V
+    low = predictor.headroom("sf", "typical", SUPPLIES[0], -40)
+    nominal = predictor.headroom("sf", "typical", 1.8, -40)
+    assert nominal["output"] - low["output"] == pytest.approx(0.18, abs=0.03)
+    assert 0 < low["output"] < nominal["output"]
+
+
+# offset terms of sigma(VA - VB) apart, against eq. (7) with the tables' own coefficients: the pair
+# sqrt(2) An / sqrt(WL) and the load sqrt(2) Ap / sqrt(WL) (gm/ID)p / (gm/ID)n, each within 5 %
+
+def closed_form_offsets(predictor):
+    point = Point("tt", "typical", 1.8, 27)
+    state = predictor.solve("tt", "typical", 1.8, 27)
+    groups, table = predictor.core.groups, predictor.tables.mismatch
+    pair, load = groups["mib"], groups["mla"]
+    an = table.coefficient_at("nfet_01v8_lvt_vgs", pair.width, pair.length)
+    ap = table.coefficient_at("pfet_01v8_lvt_vgs", load.width, load.length)
+    vgs_b = state["vb"] - state["vtail"]
+    ratio = load.gm_id(state["vsgd"], state["vsgd"], point) / pair.gm_id(vgs_b, 1.8 - state["vsgd"] - state["vtail"],
+                                                                          point)
+    return math.sqrt(2) * an / math.sqrt(pair.area()), math.sqrt(2) * ap / math.sqrt(load.area()) * ratio
+
+
+def offsets_agree(terms, closed):
+    return all(abs(abs(terms[name]["offset"]) / value - 1) <= 0.05 for name, value in zip(("pair", "load"), closed))
+
+
+def test_offset_terms_against_equation_7(predictor):
+    closed = closed_form_offsets(predictor)
+    assert closed[0] == pytest.approx(0.262e-3, rel=0.05)
+    assert closed[1] == pytest.approx(0.196e-3, rel=0.05)
+    _, _, terms = predictor.spread("tt", "typical", 1.8, 27)
+    assert terms["pair"]["offset"] > 0
+    assert offsets_agree(terms, closed)
+
+
+# a load term halved, or a pair term without its sqrt(2), is a miss
+@pytest.mark.parametrize("name, scale", [("load", 0.5), ("load", 2.0), ("pair", 1 / math.sqrt(2))])
+def test_offset_term_off_by_a_factor_is_a_miss(predictor, name, scale):
+    closed = closed_form_offsets(predictor)
+    _, _, terms = predictor.spread("tt", "typical", 1.8, 27)
+    scaled = dict(terms, **{name: dict(terms[name], offset=terms[name]["offset"] * scale)})
+    assert not offsets_agree(scaled, closed)
+
+
+def test_pair_term_of_vref_against_the_hand_offset_gain(predictor):
+    # eq. (5) at the tap gives -3.16 V/V, times the pair's sigma of eq. (7)
+    r2, r3, r4, iq = 255.09e3, 40.18e3, 140.63e3, 2.071e-6
+    factor = 1 + thermal_voltage(27) / iq / r2
+    gain = -r4 * factor * (factor / r3 + 1 / r2) * 5 / 7
+    assert gain == pytest.approx(-3.16, abs=0.01)
+    pair = closed_form_offsets(predictor)[0]
+    _, _, terms = predictor.spread("tt", "typical", 1.8, 27)
+    assert terms["pair"]["vref"] == pytest.approx(gain * pair, rel=0.05)
