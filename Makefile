@@ -75,7 +75,7 @@ hand: $(INSTALLED)
 	python3 design/runs/hand.py --jobs 2
 
 pytest: $(INSTALLED) $(TABLES)
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n auto --dist loadfile --durations=10 tests
 
 # pending is printed whatever the verdict, then the verdict decides
 signoff: layout netlist $(INSTALLED)

@@ -122,8 +122,16 @@ def print_table(lines):
         print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
 
 
-def simulate(config, bench, corner):
+def mismatch_bench(bench, rows):
+    """True for a bench whose every row is a statistic of mismatch samples, such as the mc bench."""
+    named = [row for row in rows if row["figure"].split(".")[0] == bench]
+    return bool(named) and all("samples" in row for row in named)
+
+
+def simulate(config, bench, corner, samples=True):
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic"]
+    if not samples:
+        command += ["--samples", "0"]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
@@ -155,7 +163,8 @@ def main():
         start = time.monotonic()
         print(f"figures: signoff sim {bench} at {arguments.corner}", file=sys.stderr, flush=True)
         try:
-            figures = read_figures(bench, arguments.corner, simulate(arguments.config, bench, arguments.corner))
+            printed = simulate(arguments.config, bench, arguments.corner, mismatch_bench(bench, rows))
+            figures = read_figures(bench, arguments.corner, printed)
             table += [table_row(figure, rows) for figure in figures]
         except FigureError as error:
             failures.append(str(error))

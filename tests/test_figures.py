@@ -188,9 +188,26 @@ def test_every_figure_of_every_bench(project):
     assert result.returncode == 0, result.stderr
     assert table(result.stdout) == EXPECTED
 
+    # only the mc bench, whose one row is a statistic of samples, draws mismatch
     calls = (project / "calls.txt").read_text().splitlines()
-    assert calls == [f"sim signoff/bandgap.toml {bench} --corner tt --schematic" for bench in OUTPUT]
+    assert calls == [f"sim signoff/bandgap.toml {bench} --corner tt --schematic" + ("" if bench == "mc" else " --samples 0")
+                     for bench in OUTPUT]
     assert (project / "build/figures/noise.txt").read_text() == OUTPUT["noise"]
+
+
+def test_a_row_without_samples_drops_the_samples_of_its_bench(project):
+    limits = LIMITS.format(started=STARTS_MISMATCH).replace('name = "startup_time"', 'name = "startup_time"\nsamples = 20')
+    (project / "signoff/limits.toml").write_text(limits)
+    assert run(project).returncode == 0
+    calls = (project / "calls.txt").read_text().splitlines()
+    assert "sim signoff/bandgap.toml startup --corner tt --schematic" in calls
+
+    (project / "signoff/limits.toml").write_text(LIMITS.format(started=STARTS).replace("samples = 40\n", ""))
+    (project / "calls.txt").unlink()
+    assert run(project).returncode == 0
+    calls = (project / "calls.txt").read_text().splitlines()
+    assert "sim signoff/bandgap.toml mc --corner tt --schematic --samples 0" in calls
+    assert "sim signoff/bandgap.toml startup --corner tt --schematic --samples 0" in calls
 
 
 def test_rows_in_either_order(project):

@@ -22,7 +22,7 @@ def ramp(folder, library, bandgap_text):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "tran 10n 60u 0 50n",
+        "tran 10n 60u 0 200n",
         "wrdata ramp_1us.txt v(vdd) v(vref)",
         ".endc",
         ".end",
