@@ -264,7 +264,8 @@ tolerance the test writes beside it.
        prediction held against the temp bench must miss
    * - supply current
      - ±10 %
-     - tt at −40, 27 and 125 °C against the supply bench
+     - tt at −40, 27 and 125 °C against the supply bench, and in the card
+       view at −40 and 125 °C against the card bench
    * - line
      - ±40 %, 0.02 mV/V
      - tt at −40, 27 and 125 °C, and sf with res and cap low at −40 °C,

@@ -20,8 +20,7 @@ VIEWS = ("simulated", "card")
 ROWS = {"tempco": "tempco", "tempco_card": "tempco_card", "supply_current": "supply_current",
         "supply_current_card": "supply_current_card", "line": "line", "spread": "spread"}
 UNITS = {"vref": "V", "tempco": "ppm/C", "tempco_card": "ppm/C", "vref_swing": "mV", "vref_swing_card": "mV",
-         "supply_current": "uA",
-         "supply_current_card": "uA", "line": "mV/V", "spread": "sigma/mean", "offset": "mV",
+         "supply_current": "uA", "supply_current_card": "uA", "line": "mV/V", "spread": "sigma/mean", "offset": "mV",
          "offset_gain_top": "V/V", "offset_gain_tap": "V/V", "tail_headroom": "V", "output_headroom": "V",
          "mirror_headroom": "V", "tail_headroom_low_supply": "V", "output_headroom_low_supply": "V",
          "mirror_headroom_low_supply": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": ""}

@@ -84,12 +84,14 @@ def test_supply_current_at_ff_res_low_hot_against_equation_6(predictor, tables, 
     assert predicted == pytest.approx(supply, rel=0.03)
 
 
-def test_card_view_draws_more_when_hot(predictor):
+def test_card_view_draws_more_when_hot(predictor, bounds):
     # the card's body tempco is negative, so the card view carries more current at 125 C than at -40 C; the
     # schematic's card bench drew 26.68 and 17.64 uA at tt
     cold = predictor.solve("tt", "typical", 1.8, -40, "card")["idd"]
     hot = predictor.solve("tt", "typical", 1.8, 125, "card")["idd"]
     assert hot / cold == pytest.approx(26.7 / 17.6, rel=0.05)
+    assert bounds["supply_current"].agrees(cold * 1e6, 17.64)
+    assert bounds["supply_current"].agrees(hot * 1e6, 26.68)
 
 
 def test_spread_holds_the_offset(predictor):
@@ -364,6 +366,17 @@ def test_line_at_low_supply_against_the_line_bench(predictor, bounds):
     predicted = predictor.line("sf", "low", -40)
     assert predicted == pytest.approx(0.197, rel=0.20)
     assert bounds["line"].agrees(predicted, 0.197)
+
+
+# a drain current rises with its drain voltage, across the knee as well
+def test_drain_spline_rises_across_the_knee(predictor):
+    point = Point("sf", "low", SUPPLIES[0], -40)
+    state = predictor.core.solve(point)
+    pair = predictor.core.groups["mia"]
+    drains = [0.005 * step for step in range(1, 81)]
+    currents = [pair.current(state["va"] - state["vtail"], drain, point) for drain in drains]
+    assert all(later >= earlier for earlier, later in zip(currents, currents[1:]))
+    assert pair.table.axes["vds"][:13].tolist() == pytest.approx([0.025 * step for step in range(13)])
 
 
 def test_spread_against_the_mismatch_bench(predictor, bounds):
