@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), and the cases found on the landed tables, predictions and main command (R21 to R25). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), and the cases found on the landed tables, predictions and main command (R21 to R25 and U3). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,12 @@ The findings below are those of the Design review of the architecture that held,
    * - R25
      - The main command ran the start-up bench at tt with its 40 mismatch samples, 444 s of about 14 minutes on 2 cores, although it prints the tt figures only.
      - degrades the main job
-     - make runs each bench once at tt with no mismatch sample, except the mc bench, whose figure is a statistic of its samples. The start-up bench takes steps of at most 200 ns, which cut its run time by 3.5 at the same start-up times within 0.1 µs.
-     - the run times of make and of .ci/run on 2 cores in the closing note of the issue, tests/test_figures.py (which benches keep their samples).
+     - make runs each bench once at tt with no mismatch sample, except the mc bench, whose figure is a statistic of its samples.
+     - tests/test_figures.py (which benches keep their samples), and the time of make that .ci/run prints.
+   * - U3
+     - A clean clone's .ci/run held to 2 cores took 53 minutes and 92.8 CPU minutes, close to the 60-minute limit before any extracted netlist is simulated. pytest ran on one core while the other idled, and the start-up bench, 61 runs with two ramps each, was the largest part of sign-off.
+     - threatens the CI limit
+     - The tests run on every core, a file to a worker. The start-up bench steps by at most 200 ns, which gave the same start-up in all 61 runs of sign-off and start-up times within 0.08 µs. The main command leaves the mismatch samples to sign-off (R25).
+     - .ci/run, which prints the time of the main command, of the tests and of the whole run.
 
 Declined: a native 3.3 V NMOS input pair for headroom, because the specification sizes the block for the 1.8 V devices.

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -7,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import bench_deck, block_cells, corner_header, ngspice, run_post
 from kaygap import bounds as prediction_bounds
 from kaygap.core import Core, Point, PredictError, Tables, load_design, thermal_voltage
 from kaygap.kit import KitError
@@ -359,13 +361,21 @@ def test_line_at_cold_and_hot_against_the_line_bench(predictor, bounds):
 
 
 # The pair's drain sits near 0.18 V at 1.62 V there, where a 0.1 V drain grid put a false step of 0.6 mV into
-# the predicted vref (1.85 mV/V). The line bench at sf with res and cap low, -40 C gave 0.197 mV/V.
-def test_line_at_low_supply_against_the_line_bench(predictor, bounds):
+# the predicted vref (1.85 mV/V against 0.197 from the bench).
+def test_line_at_low_supply_against_the_line_bench(predictor, bounds, tmp_path):
     state = predictor.solve("sf", "low", SUPPLIES[0], -40)
     assert state["vg"] - state["vtail"] < 0.2
+
+    deck = bench_deck(tmp_path, "line", corner_header("sf", res="low", cap="low", temp=-40), block_cells())
+    code, log = ngspice(tmp_path, deck, timeout=600)
+    assert code == 0, log
+    result = run_post("line", tmp_path)
+    assert result.returncode == 0, result.stderr
+    simulated = float(re.fullmatch(r"line_sens = (\S+)\n", result.stdout).group(1))
+
     predicted = predictor.line("sf", "low", -40)
-    assert predicted == pytest.approx(0.197, rel=0.20)
-    assert bounds["line"].agrees(predicted, 0.197)
+    assert predicted == pytest.approx(simulated, rel=0.20)
+    assert bounds["line"].agrees(predicted, simulated)
 
 
 # a drain current rises with its drain voltage, across the knee as well
