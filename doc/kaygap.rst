@@ -288,13 +288,14 @@ equation (7) of the hand calculation with the tables' own coefficients, within
 Predictions against the schematic
 ---------------------------------
 
-The predictions below were made by ``kaygap predict`` at commit 7dc16fe on the
+The predictions below were made by ``kaygap predict`` at commit 1d39d21 on the
 tables of ``kaygap tables --sizing design/bandgap_hand.json`` of the same
-code, and the schematic figures by
-``signoff run signoff/bandgap.toml`` at commit 789369e, whose schematic and
-benches are those of 7dc16fe. The schematic figures are those of
-build/signoff/bandgap/spec/values.csv. Every figure lies inside its bound of
-signoff/prediction.bounds.toml.
+code, and the schematic figures by ``signoff run signoff/bandgap.toml`` in the
+same run of .ci/run on a clean clone. The later commits change no prediction
+and no bench. The schematic figures are those of
+build/signoff/bandgap/spec/values.csv, and the swing of vref is read from the
+temp.txt that each temp and card_temp run leaves. Every figure lies inside its
+bound of signoff/prediction.bounds.toml.
 
 Tempco, box method over −40 to 125 °C:
 
@@ -309,57 +310,120 @@ Tempco, box method over −40 to 125 °C:
      - card_temp bench (ppm/°C)
      - ratio
    * - tt
-     - 34.10
+     - 34.17
      - 34.47
-     - 0.989
-     - 34.04
+     - 0.991
+     - 33.96
      - 33.68
-     - 1.011
+     - 1.008
    * - ss_rhigh
-     - 36.38
+     - 36.40
      - 36.69
      - 0.992
      - 34.17
      - 33.94
      - 1.007
    * - ss_rlow
-     - 33.13
+     - 33.25
      - 33.75
-     - 0.982
-     - 31.27
+     - 0.985
+     - 31.05
      - 30.96
-     - 1.010
+     - 1.003
    * - ff_rhigh
-     - 34.57
+     - 34.67
      - 34.91
-     - 0.990
-     - 37.41
+     - 0.993
+     - 37.29
      - 36.92
-     - 1.013
+     - 1.010
    * - ff_rlow
-     - 31.47
+     - 31.59
      - 32.28
-     - 0.975
-     - 33.68
+     - 0.979
+     - 33.53
      - 33.52
-     - 1.005
+     - 1.000
    * - sf
-     - 32.69
+     - 32.77
      - 33.07
-     - 0.988
-     - 36.03
+     - 0.991
+     - 35.91
      - 35.78
-     - 1.007
+     - 1.004
    * - fs
-     - 34.86
+     - 34.96
      - 35.14
-     - 0.992
-     - 33.49
+     - 0.995
+     - 33.24
      - 32.94
-     - 1.017
+     - 1.009
+
+vref at 125 °C less vref at −40 °C. The simulated view falls and the card view
+rises at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kaygap (mV)
+     - temp bench (mV)
+     - ratio
+     - kaygap, card (mV)
+     - card_temp bench (mV)
+     - ratio
+   * - tt
+     - -2.113
+     - -2.163
+     - 0.977
+     - +2.708
+     - +2.686
+     - 1.008
+   * - ss_rhigh
+     - -2.403
+     - -2.439
+     - 0.986
+     - +2.726
+     - +2.708
+     - 1.007
+   * - ss_rlow
+     - -2.040
+     - -2.095
+     - 0.974
+     - +2.474
+     - +2.466
+     - 1.003
+   * - ff_rhigh
+     - -2.164
+     - -2.198
+     - 0.985
+     - +2.973
+     - +2.943
+     - 1.010
+   * - ff_rlow
+     - -1.827
+     - -1.887
+     - 0.968
+     - +2.672
+     - +2.671
+     - 1.000
+   * - sf
+     - -1.941
+     - -1.991
+     - 0.975
+     - +2.858
+     - +2.847
+     - 1.004
+   * - fs
+     - -2.174
+     - -2.220
+     - 0.980
+     - +2.652
+     - +2.628
+     - 1.009
 
 Supply current, kaygap / supply or card bench. Over all 42 points of both
-views the ratio lies between 0.999 and 1.002, so the 27 °C column is left out.
+views the ratio lies between 0.999 and 1.000, so the 27 °C column is left out.
 
 .. list-table::
    :header-rows: 1
@@ -371,42 +435,44 @@ views the ratio lies between 0.999 and 1.002, so the 27 °C column is left out.
      - card, 125 °C (µA)
    * - tt
      - 20.71 / 20.72
-     - 20.71 / 20.69
+     - 20.69 / 20.69
      - 17.64 / 17.64
-     - 26.71 / 26.68
+     - 26.68 / 26.68
    * - ss_rhigh
      - 18.00 / 18.00
-     - 17.98 / 17.98
+     - 17.97 / 17.98
      - 15.20 / 15.20
-     - 23.65 / 23.65
+     - 23.64 / 23.65
    * - ss_rlow
-     - 24.33 / 24.33
+     - 24.32 / 24.33
      - 24.27 / 24.28
      - 20.89 / 20.89
-     - 30.70 / 30.70
+     - 30.69 / 30.70
    * - ff_rhigh
      - 18.04 / 18.05
-     - 18.05 / 18.03
+     - 18.03 / 18.03
      - 15.24 / 15.24
-     - 23.75 / 23.72
+     - 23.71 / 23.72
    * - ff_rlow
      - 24.38 / 24.39
-     - 24.39 / 24.36
+     - 24.36 / 24.36
      - 20.94 / 20.94
-     - 30.85 / 30.81
+     - 30.80 / 30.81
    * - sf
      - 20.72 / 20.72
-     - 20.73 / 20.71
+     - 20.70 / 20.71
      - 17.65 / 17.65
-     - 26.74 / 26.70
+     - 26.70 / 26.70
    * - fs
      - 20.68 / 20.68
      - 20.64 / 20.65
      - 17.61 / 17.61
-     - 26.62 / 26.63
+     - 26.61 / 26.63
 
 Line sensitivity, kaygap / line bench. At 27 °C every figure lies below the
-floor of 0.02 mV/V of its bound.
+floor of 0.02 mV/V of its bound. With the 0.1 V drain grid of the earlier
+tables the ratio at sf was 0.874 at −40 °C and 0.653 at 27 °C, and 1.119 at
+ss_rlow, −40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -416,42 +482,44 @@ floor of 0.02 mV/V of its bound.
      - 27 °C (mV/V)
      - 125 °C (mV/V)
    * - tt
-     - 0.282 / 0.279
+     - 0.280 / 0.279
      - 0.009 / 0.009
-     - 0.381 / 0.385
+     - 0.380 / 0.385
    * - ss_rhigh
-     - 0.230 / 0.232
+     - 0.239 / 0.232
      - 0.012 / 0.013
-     - 0.337 / 0.339
+     - 0.335 / 0.339
    * - ss_rlow
-     - 0.298 / 0.266
+     - 0.269 / 0.266
      - 0.012 / 0.012
-     - 0.394 / 0.412
+     - 0.408 / 0.412
    * - ff_rhigh
      - 0.288 / 0.282
      - 0.011 / 0.011
-     - 0.365 / 0.380
+     - 0.366 / 0.380
    * - ff_rlow
-     - 0.347 / 0.341
+     - 0.344 / 0.341
      - 0.017 / 0.016
      - 0.451 / 0.460
    * - sf
-     - 0.175 / 0.200
-     - 0.011 / 0.017
-     - 0.341 / 0.351
+     - 0.204 / 0.200
+     - 0.014 / 0.017
+     - 0.342 / 0.351
    * - fs
      - 0.341 / 0.338
      - 0.015 / 0.014
-     - 0.429 / 0.446
+     - 0.443 / 0.446
 
 At tt and 27 °C kaygap predicts σ(vref)/mean = 0.523 %, against 0.489 % from
 the 40 samples of the mc bench (ratio 1.07, about 11 % standard error on the
 bench figure), and σ(VA − VB) = 0.328 mV, against 0.315 mV from the 40
 samples of ``bandgap_mc.sp`` (Hand calculation of the bandgap, section Offset
-and mismatch). The offset gain is −4.420 V/V at the top of R4 and −3.157 V/V
-at the tap, against −4.42 and −3.16 V/V from the ±1 mV step of
-``bandgap_offset.sp``. vref at tt and 27 °C is 0.48316 V, against 0.48323 V of
-``bandgap_op.sp``.
+and mismatch). Of σ(VA − VB), the pair gives 0.262 mV and the load 0.196 mV,
+against 0.262 and 0.190 mV from equation (7) of the hand calculation with the
+coefficients and gm/ID of the tables. The offset gain is −4.420 V/V at the top
+of R4 and −3.157 V/V at the tap, against −4.42 and −3.16 V/V from the ±1 mV
+step of ``bandgap_offset.sp``. vref at tt and 27 °C is 0.48316 V, against
+0.48323 V of ``bandgap_op.sp``.
 
 What the predictions leave out
 ------------------------------
