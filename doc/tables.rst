@@ -52,9 +52,11 @@ Runs and sizes
      - 3 800 instances
 
 The full extraction is 39 ngspice runs. On this machine ``kaygap tables --jobs
-8`` took 30 s of wall time and 3.1 CPU minutes, and the same extraction held to
-two cores (``taskset -c 0,1``, ``--jobs 2``) took 97 s. Those runs predate the
-sheet axis of the PNP table and held 29 runs. The PNP stage alone (``kaygap
+8 --sizing design/bandgap_hand.json`` took 40 s of wall time and 3.6 CPU
+minutes with the drain grid of 28 points, and 106 s in a run of .ci/run held to
+two cores (``taskset -c 0,1``, ``--jobs 2``). The grid of 19 points took 33.7 s
+and 2.9 CPU minutes with 8 cores, and 97 s with two cores when the PNP table
+had no sheet axis and the extraction held 29 runs. The PNP stage alone (``kaygap
 tables --only pnp``, 8 jobs) takes 1.5 s for its 15 runs, against 0.8 s for the
 5 runs it had before.
 
