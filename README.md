@@ -8,18 +8,18 @@ This revision holds the block's sizing, sized from the hand calculation, its sch
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and LEF from source, extracts the device tables (`kaygap tables`), writes the schematic from the sizing (`kaygap netlist`), predicts the DC and temperature figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml on the schematic at tt, and prints every figure with its unit and the limit of its row |
-| `make test` | runs the unit tests, runs `signoff run signoff/bandgap.toml` whole, and prints signoff/pending |
+| `make` | builds every layout and LEF from source, extracts the device tables (`kaygap tables`), writes the schematic from the sizing (`kaygap netlist`), predicts the DC and temperature figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml once on the schematic at tt, and prints every figure with its unit and the limit of its row |
+| `make test` | runs the unit tests on every core, runs `signoff run signoff/bandgap.toml` whole, and prints signoff/pending |
 
-Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read.
+Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`.
 
 ## kaygap
 
-`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the sizing file SIZING (design/bandgap_hand.json by default) whenever a module that builds them or the sizing changes. The extraction is 39 ngspice runs; on this machine it took 33.7 s of wall time and 2.9 CPU minutes with 8 cores (`--jobs 8`).
+`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the sizing file SIZING (design/bandgap_hand.json by default) whenever a module that builds them or the sizing changes. The extraction is 39 ngspice runs; on this machine it took 40 s of wall time and 3.6 CPU minutes with 8 cores (`--jobs 8`), and 106 s with 2 cores in a run of .ci/run held to them.
 
-`kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice from a sizing file, one instance a unit, and signoff reads that file. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco and supply current in both resistor views, line sensitivity, spread, offset gain and headroom with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
+`kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice from a sizing file, one instance a unit, and signoff reads that file. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco, the signed swing of vref from -40 to 125 °C and supply current in both resistor views, line sensitivity, spread, offset gain, and headroom at the corner's supply and at 1.62 V, with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
 
-CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the tools, runs `make` and then `make test`, and reports the wall and CPU time of the whole run.
+CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the tools, runs `make` and then `make test`, and reports the wall and CPU time of each and of the whole run.
 
 ## Sign-off
 
@@ -41,4 +41,4 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the 
 
 ## Tools
 
-ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and the sky130A PDK under PDK_ROOT are used as installed on the machine. Python 3.11 or later runs kaygap, the post scripts and the tests, with pytest and NumPy installed into the venv by pip. The python3 on PATH must be able to make a venv, which on Debian takes the package python3-venv. kaygap is installed with the setuptools wheel of the Debian package python3-setuptools-whl (from /usr/share/python-wheels, without asking a registry).
+ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and the sky130A PDK under PDK_ROOT are used as installed on the machine. Python 3.11 or later runs kaygap, the post scripts and the tests, with pytest, pytest-xdist and NumPy installed into the venv by pip. pytest-xdist spreads the tests over the cores a file at a time, so the fixtures that simulate a whole sweep run once. The python3 on PATH must be able to make a venv, which on Debian takes the package python3-venv. kaygap is installed with the setuptools wheel of the Debian package python3-setuptools-whl (from /usr/share/python-wheels, without asking a registry).
