@@ -122,7 +122,21 @@ def test_printed_verdicts(printed):
     text, result = printed
     for figure in ("tempco", "tempco_card", "supply_current", "supply_current_card", "line", "spread"):
         assert figure in result["verdicts"]
-        assert any(line.startswith(figure + " ") for line in text.splitlines())
+    for field in ("tail", "output", "mirror"):
+        assert f"{field}_headroom_low_supply" in result["verdicts"]
+    for figure in result["verdicts"]:
+        assert any(line.startswith(figure + " ") for line in text.splitlines()), figure
+
+
+def test_printed_swing_keeps_its_sign(printed):
+    text, result = printed
+    rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line.strip()) for line in text.splitlines()
+                                              if line.startswith("vref 125 C less"))}
+    assert set(rows) == {"vref 125 C less -40 C (mV)", "vref 125 C less -40 C, card (mV)"}
+    for corner, simulated, card in zip(CORNERS, rows["vref 125 C less -40 C (mV)"],
+                                       rows["vref 125 C less -40 C, card (mV)"]):
+        assert float(simulated) == pytest.approx(result["figures"]["vref_swing"][corner], abs=1e-3)
+        assert float(simulated) < 0 < float(card)
 
 
 # verdicts
