@@ -136,7 +136,7 @@ The findings below are those of the Design review of the architecture that held,
      - The box tempco is the same for a curve and its mirror image, and vref was held only to ±1 % (4.8 mV), more than its whole swing over temperature. At tt the simulated view falls by 2.16 mV from −40 to 125 °C and the card view rises by 2.69 mV, and swapping the two views inside the tempco prediction passed both tempco tests (34.04 against 34.47 ppm/°C at tt).
      - a swapped view or tempco sign goes unseen
      - kaygap predict gives vref at 125 °C less vref at −40 °C, signed, at every corner in both views (vref_swing, vref_swing_card), and the temp post prints the same figure as vref_swing beside tc_ppm, in the temp and card_temp benches alike.
-     - tests/test_predict.py (the swing at tt against the temp and card_temp benches with the vref_swing bound, the card prediction against the temp bench must miss), tests/test_bench_posts.py (a rising and a falling ramp of equal box tempco), tests/test_bench_decks.py and tests/test_card_bench.py (the printed swing of a divider against its hand value).
+     - tests/test_predict.py (the swing at tt against the temp and card_temp benches and at sf, res and cap high, 1.62 V against a run of the card bench, each with the vref_swing bound, and the prediction of the other view must miss), tests/test_bench_posts.py (a rising and a falling ramp of equal box tempco), tests/test_bench_decks.py and tests/test_card_bench.py (the printed swing of a divider against its hand value).
    * - R22
      - Voff is 16.8 % of the predicted vref variance at tt and 27 °C. Dropping the load's share of it gave σ(VA − VB) = 0.263 mV and dropping the √2 of the pair 0.271 mV, both inside the 25 % of the spread test. One assertion held the pair's vref term against a gain from the same solve.
      - half of Voff's gain is untested

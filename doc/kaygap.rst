@@ -260,8 +260,9 @@ tolerance the test writes beside it.
        card_temp bench
    * - vref swing
      - ±30 %, 0.25 mV
-     - tt in both views against the temp and card_temp benches. The card
-       prediction held against the temp bench must miss
+     - tt in both views against the temp and card_temp benches, and the card
+       view at sf with res and cap high and 1.62 V against a run of the card
+       bench. The prediction of the other view must miss at both points
    * - supply current
      - ±10 %
      - tt at −40, 27 and 125 °C against the supply bench, and in the card

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import bench_deck, block_cells, corner_header, ngspice, run_post
+from conftest import SPICEINIT, bench_deck, block_cells, corner_header, ngspice, run_post
 from kaygap import bounds as prediction_bounds
 from kaygap.core import Core, Point, PredictError, Tables, load_design, thermal_voltage
 from kaygap.kit import KitError
@@ -16,6 +16,9 @@ from kaygap.predict import SUPPLIES, SWEEP, TEMPS, Predictor, box_tempco, judge,
 from kaygap.store import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import card  # noqa: E402
+
 SIZING = ROOT / "design" / "bandgap_hand.json"
 CONFIG = ROOT / "signoff" / "bandgap.toml"
 CORNERS = ("tt", "ss_rhigh", "ss_rlow", "ff_rhigh", "ff_rlow", "sf", "fs")
@@ -351,6 +354,27 @@ def test_card_swing_misses_the_simulated_bench(predictor, bounds):
     assert bounds["tempco"].agrees(card[0], 34.47)
     assert not bounds["vref_swing"].agrees(swing(SWEEP, card[1]), -2.163)
     assert not bounds["vref_swing"].agrees(swing(SWEEP, simulated[1]), 2.686)
+
+
+# Off the locked corners: sf with res and cap high at 1.62 V, where the card view rises by 2.85 mV
+def test_card_swing_off_the_corners_against_the_card_bench(predictor, bounds, tmp_path, monkeypatch, capsys):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text(SPICEINIT)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    (tmp_path / "header.spice").write_text(corner_header("sf", res="high", cap="high", vdd=1.62))
+    (tmp_path / "cells.spice").write_text(block_cells())
+    code = card.main(["temp", "--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
+                      "--dir", str(tmp_path / "run"), "--vdd", "1.62"])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    simulated = float(re.search(r"^vref_swing = (\S+)$", out, re.MULTILINE).group(1))
+    assert simulated > 0
+
+    predicted = swing(SWEEP, predictor.tempco("sf", "high", 1.62, "card")[1])
+    assert bounds["vref_swing"].agrees(predicted, simulated)
+    assert not bounds["vref_swing"].agrees(swing(SWEEP, predictor.tempco("sf", "high", 1.62, "simulated")[1]),
+                                           simulated)
 
 
 def test_swing_by_hand():
