@@ -11,7 +11,7 @@ This revision holds the block's sizing, sized from the hand calculation, its sch
 | `make` | builds every layout and LEF from source, extracts the device tables (`kaygap tables`), writes the schematic from the sizing (`kaygap netlist`), predicts the DC and temperature figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml once on the schematic at tt, and prints every figure with its unit and the limit of its row |
 | `make test` | runs the unit tests on every core, runs `signoff run signoff/bandgap.toml` whole, and prints signoff/pending |
 
-Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`.
+Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. From a clean clone held to 2 cores (`taskset -c 0,1`), `make` took 240 s of wall time and 6.1 CPU minutes: 110 s for the tables, 101 s for the testbenches, about 21 s for the predictions and the rest for the venv and the two layouts.
 
 ## kaygap
 
