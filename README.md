@@ -11,11 +11,11 @@ This revision holds the block's sizing, sized from the hand calculation, its sch
 | `make` | builds every layout and LEF from source, extracts the device tables (`kaygap tables`), writes the schematic from the sizing (`kaygap netlist`), predicts the DC and temperature figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml once on the schematic at tt, and prints every figure with its unit and the limit of its row |
 | `make test` | runs the unit tests on every core, runs `signoff run signoff/bandgap.toml` whole, and prints signoff/pending |
 
-Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. From a clean clone held to 2 cores (`taskset -c 0,1`), `make` took 240 s of wall time and 6.1 CPU minutes: 110 s for the tables, 101 s for the testbenches, about 21 s for the predictions and the rest for the venv and the two layouts.
+Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. In the run of .ci/run on a clean clone of commit 020487d held to 2 cores (`taskset -c 0,1`), `make` took 240 s of wall time and 6.1 CPU minutes: 110 s for the tables, 101 s for the testbenches, about 21 s for the predictions and the rest for the venv and the two layouts.
 
 ## kaygap
 
-`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the sizing file SIZING (design/bandgap_hand.json by default) whenever a module that builds them or the sizing changes. The extraction is 39 ngspice runs; on this machine it took 40 s of wall time and 3.6 CPU minutes with 8 cores (`--jobs 8`), and 106 s with 2 cores in a run of .ci/run held to them.
+`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the sizing file SIZING (design/bandgap_hand.json by default) whenever a module that builds them or the sizing changes. The extraction is 39 ngspice runs; on this machine it took 40 s of wall time and 3.6 CPU minutes with 8 cores (`--jobs 8`), and 106 s with 2 cores in the run of .ci/run on a clean clone of commit 1d39d21 held to them.
 
 `kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice from a sizing file, one instance a unit, and signoff reads that file. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco, the signed swing of vref from -40 to 125 °C and supply current in both resistor views, line sensitivity, spread, offset gain, and headroom at the corner's supply and at 1.62 V, with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
 
