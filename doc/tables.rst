@@ -53,7 +53,7 @@ Runs and sizes
 
 The full extraction is 39 ngspice runs. On this machine ``kaygap tables --jobs
 8 --sizing design/bandgap_hand.json`` took 40 s of wall time and 3.6 CPU
-minutes with the drain grid of 28 points, and 106 s in a run of .ci/run held to
+minutes with the drain grid of 28 points, and 106 s in a run of .ci/run at commit 1d39d21 held to
 two cores (``taskset -c 0,1``, ``--jobs 2``). The grid of 19 points took 33.7 s
 and 2.9 CPU minutes with 8 cores, and 97 s with two cores when the PNP table
 had no sheet axis and the extraction held 29 runs. The PNP stage alone (``kaygap
