@@ -62,8 +62,10 @@ def test_temp_inside_the_band_is_the_plain_box(tmp_path):
     result = run_post("temp", tmp_path)
     mean = sum(row[1] for row in rows) / len(rows)
     assert "more than 5%" not in result.stdout
-    assert float(re.search(r"^tc_ppm = (\S+)$", result.stdout, re.M).group(1)) == pytest.approx(
-        0.08 * DESIGN / mean / 165 * 1e6, rel=1e-6)
+    match = re.fullmatch(r"tc_ppm = (\S+)\nvref_swing = (\S+)\n", result.stdout)
+    assert match, result.stdout
+    assert float(match.group(1)) == pytest.approx(0.08 * DESIGN / mean / 165 * 1e6, rel=1e-6)
+    assert float(match.group(2)) == pytest.approx(0.08 * DESIGN * 1e3, rel=1e-6)
 
 
 POINT = (DESIGN, 1.2, 1.2, 1.8)

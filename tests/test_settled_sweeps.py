@@ -45,7 +45,9 @@ def drifts(folder, bench):
 def figure(folder, bench):
     result = run_post(bench, folder)
     assert result.returncode == 0, result.stderr
-    match = re.search(rf"^{FIGURES[bench]} = (\S+)$", result.stdout, re.MULTILINE)
+    # the temp post prints the swing of vref after its figure
+    tail = r"vref_swing = \S+\n" if bench == "temp" else ""
+    match = re.fullmatch(rf"{FIGURES[bench]} = (\S+)\n{tail}", result.stdout)
     assert match, result.stdout
     return float(match.group(1))
 
