@@ -13,14 +13,18 @@ def write_table(folder, name, header, rows):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
+# the temp post prints the swing of vref after the box tempco; every other post prints one figure
+PRINTED = {"tc_ppm": ("tc_ppm", "vref_swing"), "vref_swing": ("tc_ppm", "vref_swing")}
+
+
 def figure(result, name):
-    """The one value of name, from a post that printed nothing but figures."""
+    """The value of name, from a post that printed its figures and nothing else."""
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines and all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
-    values = [float(line.split(" = ")[1]) for line in lines if line.startswith(f"{name} = ")]
-    assert len(values) == 1, result.stdout
-    return values[0]
+    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
+    pairs = [line.split(" = ") for line in lines]
+    assert tuple(key for key, _ in pairs) == PRINTED.get(name, (name,)), result.stdout
+    return float(dict(pairs)[name])
 
 
 def assert_fails(result):
