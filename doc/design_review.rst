@@ -146,7 +146,7 @@ The findings below are those of the Design review of the architecture that held,
      - At sf with res and cap low and −40 °C the predicted line was 1.85 mV/V against 0.197 from the line bench. The predicted vref stepped by 0.6 mV between 1.62 and 1.66 V, all of it from a false systematic offset, because the pair's output-side device sat at 0.18 V of drain-source voltage between the table's points at 0.1 and 0.2 V, where the spline overshot the knee. Headroom was judged at 1.8 V only.
      - a prediction far outside its bound where no test looks
      - The MOS tables step the drain in 25 mV up to 0.3 V and in 0.1 V above. The spline along the drain takes its slopes on the uneven grid. The prediction there is now 0.204 mV/V. Tail, output and mirror headroom are also given and judged at 1.62 V (0.128 V least output headroom, sf, −40 °C).
-     - tests/test_predict.py (the line at that point against the line bench with its bound, the output headroom at 1.62 V against 1.8 V). Holding every prediction at every point of the full sweep is the corners issue's work (kaygap:corners).
+     - tests/test_predict.py (the line at that point against a run of the line bench with its bound, the pair's current rising with its drain across the knee there, the output headroom at 1.62 V against 1.8 V). Holding every prediction at every point of the full sweep is the corners issue's work (kaygap:corners).
    * - R24
      - No code read signoff/prediction.bounds.toml while the tool's document said every figure lies inside its bounds, and the tests used tolerances of their own. The pending reason of drop_voff named a cause that no longer held, the sizing step had no pending row, and the least-mirror-headroom test would have caught a reversed pick only by 2 mV within a 20 mV tolerance.
      - degrades the checks
