@@ -7,7 +7,7 @@ from kaygap.store import TableError, check_axis, check_labels, check_shapes, loa
 
 AXES = ("corner", "temp", "length", "vsb", "vds", "vgs")
 NOISE_AXES = ("corner", "temp", "length", "vsb", "noise_vds", "noise_vgs")
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cgso", "cgdo", "capbd", "capbs", "vth")
 NOISE = ("thermal_1k", "thermal_10k", "flicker_1k", "flicker_10k")
 RATIOS = {"gm_id": ("gm", "id"), "gm_gds": ("gm", "gds"), "ft": ("gm", "cgg"), "id_w": ("id", None),
           "cgg_w": ("cgg", None)}

@@ -27,14 +27,18 @@ NOISE_VGS = np.round(0.05 + np.arange(36) * 0.05, 3)
 NOISE_VDS = np.array([0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8])
 FREQUENCIES = (1e3, 1e4)
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cgso", "cgdo", "capbd", "capbs", "vth")
 NOISE = ("thermal_1k", "thermal_10k", "flicker_1k", "flicker_10k")
 
 # ngspice names of the BSIM4 operating-point quantities; ngspice gives id, vth and the
-# conductances of a p device as magnitudes already, while cgs and cgd are the
-# transcapacitances -dQg/dVs and -dQg/dVd and so change sign
-SAVED = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "vth": "vth"}
-SIGN = {"cgs": -1.0, "cgd": -1.0}
+# conductances of a p device as magnitudes already, while cgs, cgd and cdg are the
+# transcapacitances -dQg/dVs, -dQg/dVd and -dQd/dVg and so change sign. cdg is kept apart
+# from cgd because the drain charge of a saturated device follows its gate, not the reverse.
+# These are the intrinsic charges alone; the overlaps (cgso, cgdo) and the junctions (capbd,
+# capbs) come apart, and the overlap of a wide pair outweighs its intrinsic cgd
+SAVED = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdg": "cdg",
+         "cdd": "cdd", "cgso": "cgso", "cgdo": "cgdo", "capbd": "capbd", "capbs": "capbs", "vth": "vth"}
+SIGN = {"cgs": -1.0, "cgd": -1.0, "cdg": -1.0}
 
 
 def instance(device, index):
@@ -204,7 +208,8 @@ def table_file(path, arrays, device, width, lengths, vsb, library, unit=False):
     meta = {
         "kind": "mos", "device": device, "model": f"sky130_fd_pr__{device}", "polarity": polarity,
         "width": width, "unit_table": unit, "library": str(library),
-        "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "vth": "V",
+        "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "cdg": "F", "cdd": "F",
+                  "cgso": "F", "cgdo": "F", "capbd": "F", "capbs": "F", "vth": "V",
                   "noise": "A^2/Hz", "length": "um", "width": "um", "temp": "C"},
         "note": "voltages, currents and vth of p devices are magnitudes (VSG, VSD, VBS)",
     }

@@ -15,7 +15,7 @@ VGSS = np.linspace(0.0, 1.8, 73)
 NOISE_VDSS = np.linspace(0.0, 1.8, 4)
 NOISE_VGSS = np.linspace(0.0, 1.8, 19)
 WIDTH = 2.0
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cgso", "cgdo", "capbd", "capbs", "vth")
 NOISE = ("thermal_1k", "thermal_10k", "flicker_1k", "flicker_10k")
 
 

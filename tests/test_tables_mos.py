@@ -128,3 +128,49 @@ def test_capacitances_are_positive_and_near_cgg(mos_tables):
         cgg, cgs, cgd = (table.lookup(name, **point) for name in ("cgg", "cgs", "cgd"))
         assert cgs > 0 and cgd > 0
         assert math.isclose(cgs + cgd, cgg, rel_tol=0.2)
+
+
+# the drain admittance of one unit of the input pair at a grid point of its table, from a direct ac run: the
+# intrinsic charges, the overlaps and the junction together, with the drain charge following the gate
+PAIR = {"device": "nfet_01v8_lvt", "width": 20.0, "length": 6.0, "vgs": 0.375, "vds": 0.6}
+
+
+def admittance_deck():
+    drive = f"sky130_fd_pr__{PAIR['device']} w={PAIR['width']:g} l={PAIR['length']:g}"
+    lines = ["drain admittance of one unit", header(combined_library(), "tt").rstrip(),
+             f"vg g 0 dc {PAIR['vgs']:g} ac 0", f"vd d 0 dc {PAIR['vds']:g} ac 1", f"xm d g 0 0 {drive}",
+             ".control", "option temp=27"]
+    for drive, other in (("drain", "vg"), ("gate", "vd")):
+        source = "vd" if drive == "drain" else "vg"
+        lines += ["reset", f"alter {source} acmag=1", f"alter {other} acmag=0", "ac lin 1 10k 10k",
+                  "let real_part = real(-i(vd))", "let imaginary_part = imag(-i(vd))",
+                  f"echo {drive} drive $&real_part $&imaginary_part"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def admittances(log):
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[1:2] == ["drive"]:
+            found[words[0]] = complex(float(words[2]), float(words[3]))
+    return found
+
+
+def test_drain_capacitances_match_a_direct_ac_run(tables, tmp_path):
+    from kaygap.lookup import load_unit
+    table = load_unit(PAIR["device"], PAIR["width"], PAIR["length"], tables)
+    found = admittances(run_ngspice(tmp_path, admittance_deck()))
+    assert set(found) == {"drain", "gate"}, found
+    omega = 2 * math.pi * 1e4
+    looked = {name: table.lookup(name, PAIR["length"], PAIR["vds"], vgs=PAIR["vgs"])
+              for name in ("gds", "gm", "cdd", "cdg", "cgdo", "capbd")}
+    assert found["drain"].real == pytest.approx(looked["gds"], rel=5e-3)
+    assert found["drain"].imag / omega == pytest.approx(looked["cdd"] + looked["capbd"] + looked["cgdo"], rel=0.02)
+    assert found["gate"].real == pytest.approx(looked["gm"], rel=5e-3)
+    assert -found["gate"].imag / omega == pytest.approx(looked["cdg"] + looked["cgdo"], rel=0.02)
+
+    # the overlap outweighs the intrinsic cgd of a wide device, and the drain charge follows the gate
+    assert looked["cgdo"] > 10 * table.lookup("cgd", PAIR["length"], PAIR["vds"], vgs=PAIR["vgs"])
+    assert looked["cdg"] > 100 * table.lookup("cgd", PAIR["length"], PAIR["vds"], vgs=PAIR["vgs"])
