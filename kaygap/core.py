@@ -135,10 +135,11 @@ class Group:
         """The table's current over vds and vgs at the group's length and the point's temperature, as a
         function of vds.
 
-        The current is a cubic Hermite spline along vds, with the slope at each grid point taken across its
-        two neighbours (Catmull-Rom on the uneven grid), so that gds changes smoothly between the grid points.
-        Line sensitivity comes from how gds/ID of the mirrors moves with their drain voltages, which a
-        linear interpolation would hold constant within each step of the grid.
+        The current is a cubic Hermite spline along vds whose slope at each grid point is the table's own gds,
+        so that gds/ID changes smoothly between the grid points and equals ngspice's at them. Line sensitivity
+        and PSRR come from how gds/ID of the mirrors moves with their drain voltages; slopes taken from
+        secants across the neighbours put the supply slope of vref off by about 1.5e-5 V/V at 27 C, where
+        the slope passes through zero.
         """
         key = (point.process, point.temp)
         if key not in self.planes:
@@ -146,13 +147,11 @@ class Group:
             if point.process not in table.corners:
                 raise TableError(f"{table.path} has no corner {point.process!r}")
             axes = table.axes
-            values = interpolate(axes, table.grid_values("id")[table.corners.index(point.process)],
-                                 {"temp": point.temp, "length": self.length, "vsb": 0.0, "vds": axes["vds"],
-                                  "vgs": axes["vgs"]}, log=("length",))
+            where = {"temp": point.temp, "length": self.length, "vsb": 0.0, "vds": axes["vds"], "vgs": axes["vgs"]}
+            corner = table.corners.index(point.process)
+            values = interpolate(axes, table.grid_values("id")[corner], where, log=("length",))
+            slopes = interpolate(axes, table.grid_values("gds")[corner], where, log=("length",))
             drains = axes["vds"]
-            secants = np.diff(values, axis=0) / np.diff(drains)[:, None]
-            slopes = np.concatenate((secants[:1], (values[2:] - values[:-2]) / (drains[2:] - drains[:-2])[:, None],
-                                     secants[-1:]))
 
             def along(vds):
                 vds = float(clamp("vds", drains, vds))
