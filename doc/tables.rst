@@ -92,25 +92,33 @@ polarities.
    * - VSB
      - 0, 0.2, 0.4 V
    * - VDS
-     - 0 to 0.3 V in 25 mV steps, 0.4 to 1.8 V in 0.1 V steps
+     - 0 to 0.3 V in 25 mV steps, 0.4 to 2.0 V in 0.1 V steps
    * - VGS
      - 0 to 1.8 V in 25 mV steps
 
-The quantities are ID, gm, gds, gmb, Cgg, Cgs, Cgd and Vth, read from the
-BSIM4 operating point of each transistor during a nested DC sweep, one sweep
-for each of the two drain steps. The fine steps cover the triode edge, where the
+The quantities are ID, gm, gds, gmb, Cgg, Cgs, Cgd, Cdg, Cdd, the overlaps
+cgso and cgdo, the junctions capbd and capbs, and Vth, read from the BSIM4 operating point of each transistor during
+a nested DC sweep, one sweep for each of the two drain steps. The drain steps
+reach 2.0 V, because the output device of the start-up comparator sees 1.83 V
+at a supply of 1.98 V. The fine steps cover the triode edge, where the
 input pair's output side sits at low supply (0.18 V at 1.62 V, sf, −40 °C). On
 a grid of 0.1 V steps the spline of the operating point overshot the knee
 between 0.1 and 0.2 V and gave a false offset of 0.18 mV (finding R23 of the
 design review). ID is the
 channel current, so it leaves out the drain junction and its gmin, which
 ngspice adds to the terminal current and which is about 0.5 % of a 0.2 nA
-subthreshold current. ngspice gives Cgs and Cgd as the transcapacitances
--dQg/dVs and -dQg/dVd, and the table stores their negatives.
+subthreshold current. ngspice gives Cgs, Cgd and Cdg as the transcapacitances
+dQg/dVs, dQg/dVd and dQd/dVg, and the table stores their negatives. These
+are the intrinsic charges alone, and ngspice gives the overlaps and junctions
+apart.
+The drain of one 20/6 unit of the input pair at VGS 0.375 V and VDS 0.6 V has
+an intrinsic Cgd of 0.2 fF, an overlap of 5.1 fF and a Cdg of 159 fF. A test
+holds Cdd + capbd + cgdo and Cdg + cgdo against the drain admittance of a direct
+ac run of that unit within 2 %.
 
 The drain noise current densities (A²/Hz) at 1 kHz and 10 kHz come from .noise
 on a coarser grid: VGS from 0.05 to 1.8 V in 50 mV steps, VDS of 0.1, 0.3, 0.6,
-0.9, 1.2, 1.5 and 1.8 V, and every length, VSB, temperature and corner. The
+0.9, 1.2, 1.5, 1.8 and 2.0 V, and every length, VSB, temperature and corner. The
 thermal part is the generator ``id`` of the device and the flicker part the
 generator ``1overf``. The drain is held by a voltage source whose current is
 sensed by a unit-gain CCVS, so every device's noise reaches the output at its

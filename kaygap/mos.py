@@ -19,12 +19,13 @@ TEMPS = (-40.0, 27.0, 125.0)
 VSB = (0.0, 0.2, 0.4)
 VGS = np.round(np.arange(73) * 0.025, 3)
 # drain sweeps (start, stop, step): 25 mV steps across the triode edge, where a 0.1 V grid put a false
-# offset into the amplifier pair at low supply, and 0.1 V steps above it
-DRAIN_SWEEPS = ((0.0, 0.3, 0.025), (0.4, 1.8, 0.1))
+# offset into the amplifier pair at low supply, and 0.1 V steps above it, up to 2 V, because a device of
+# the start-up sees nearly the whole supply of 1.98 V
+DRAIN_SWEEPS = ((0.0, 0.3, 0.025), (0.4, 2.0, 0.1))
 VDS = np.concatenate([np.round(np.arange(round((stop - start) / step) + 1) * step + start, 3)
                       for start, stop, step in DRAIN_SWEEPS])
 NOISE_VGS = np.round(0.05 + np.arange(36) * 0.05, 3)
-NOISE_VDS = np.array([0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8])
+NOISE_VDS = np.array([0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.0])
 FREQUENCIES = (1e3, 1e4)
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cgso", "cgdo", "capbd", "capbs", "vth")

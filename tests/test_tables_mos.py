@@ -49,7 +49,7 @@ def test_table_grid_is_the_one_asked_for(mos_tables):
         assert len(lengths) >= 8 and lengths[-1] == 20.0
         assert lengths[0] == (0.35 if device == "pfet_01v8_lvt" else 0.15)
         assert np.allclose(np.diff(table.axes["vgs"]), 0.025) and table.axes["vgs"][-1] == pytest.approx(1.8)
-        assert np.diff(table.axes["vds"]).max() <= 0.1 + 1e-9 and table.axes["vds"][-1] == pytest.approx(1.8)
+        assert np.diff(table.axes["vds"]).max() <= 0.1 + 1e-9 and table.axes["vds"][-1] == pytest.approx(2.0)
         assert list(table.axes["vsb"]) == [0.0, 0.2, 0.4]
         assert list(table.axes["temp"]) == [-40.0, 27.0, 125.0]
         assert table.corners == ("tt", "ss", "ff", "sf", "fs")
