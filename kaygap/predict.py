@@ -7,6 +7,7 @@ import numpy as np
 
 from kaygap.core import PARAMETERS, STRINGS, Core, Point, PredictError, Tables, load_design, thermal_voltage
 from kaygap.mismatch import BODY, EMITTER_SPREAD, HEAD
+from kaygap.smallsignal import Model
 
 TEMPS = (-40.0, 27.0, 125.0)
 SWEEP = tuple(float(temp) for temp in range(-40, 126, 5))
@@ -18,12 +19,20 @@ VIEWS = ("simulated", "card")
 
 # figures judged against a row of the specification, and the row that holds its limit
 ROWS = {"tempco": "tempco", "tempco_card": "tempco_card", "supply_current": "supply_current",
-        "supply_current_card": "supply_current_card", "line": "line", "spread": "spread"}
+        "supply_current_card": "supply_current_card", "line": "line", "spread": "spread", "noise": "noise",
+        "noise_card": "noise_card", "psrr": "psrr", "phase_margin": "phase_margin"}
 UNITS = {"vref": "V", "tempco": "ppm/C", "tempco_card": "ppm/C", "vref_swing": "mV", "vref_swing_card": "mV",
          "supply_current": "uA", "supply_current_card": "uA", "line": "mV/V", "spread": "sigma/mean", "offset": "mV",
          "offset_gain_top": "V/V", "offset_gain_tap": "V/V", "tail_headroom": "V", "output_headroom": "V",
          "mirror_headroom": "V", "tail_headroom_low_supply": "V", "output_headroom_low_supply": "V",
-         "mirror_headroom_low_supply": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": ""}
+         "mirror_headroom_low_supply": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": "", "noise": "nV/rtHz",
+         "noise_without_body": "nV/rtHz", "noise_card": "nV/rtHz", "psrr": "dB", "phase_margin": "deg",
+         "crossing": "kHz", "loop_gain_dc": "dB"}
+SMALL_SIGNAL = ("noise", "noise_without_body", "noise_card", "psrr", "phase_margin", "crossing", "loop_gain_dc")
+
+# noise sources whose names end so are the resistor bodies that the noise bench restores
+BODY_NOISE = " body"
+LARGEST = 3
 
 # ideal-amplifier scan of the zero-TC ratio
 RATIO_STEPS = np.arange(3.0, 12.0, 0.0005)
@@ -199,9 +208,34 @@ class Predictor:
         moved = high["offset"] - low["offset"]
         return (high["vtop"] - low["vtop"]) / moved, (high["vref"] - low["vref"]) / moved
 
+    # small signal
+
+    def model(self, process, sheet, vdd, temp, view="simulated"):
+        point = Point(process, sheet, vdd, temp, view)
+        return Model(self.core, self.core.solve(point), point, split=True)
+
+    def small_signal(self, process, sheet, vdd, temp):
+        """Noise in both views, with the sources of the simulated view, PSRR and the loop at one point."""
+        model = self.model(process, sheet, vdd, temp)
+        noise, sources = model.noise()
+        margin, crossing, gain = model.loop()
+        figures = {"noise": noise, "noise_without_body": without_body(sources), "psrr": model.psrr(),
+                   "phase_margin": margin, "crossing": crossing / 1e3, "loop_gain_dc": gain,
+                   "noise_card": self.model(process, sheet, vdd, temp, "card").noise()[0]}
+        return figures, sources
+
     def headroom(self, process, sheet, vdd, temp):
         point = Point(process, sheet, vdd, temp)
         return self.core.headroom(self.core.solve(point), point)
+
+
+def without_body(sources):
+    """Total noise in nV/rtHz of the sources other than the resistor bodies."""
+    return math.sqrt(sum(value ** 2 for source, value in sources.items() if not source.endswith(BODY_NOISE)))
+
+
+def largest(sources, count=LARGEST):
+    return sorted(sources.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
 def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
@@ -212,7 +246,7 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
     predictor = Predictor(design, Tables(tables_folder, kit))
 
     figures = {name: {} for name in UNITS}
-    terms = {}
+    terms, noise_sources = {}, {}
     for name, process, sheet, vdd in points:
         for view, suffix in zip(VIEWS, ("", "_card")):
             figures["tempco" + suffix][name], vref = predictor.tempco(process, sheet, vdd, view)
@@ -226,8 +260,13 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
         figures["offset_gain_top"][name], figures["offset_gain_tap"][name] = {}, {}
         for field in HEADROOMS:
             figures[f"{field}_headroom"][name], figures[f"{field}_headroom_low_supply"][name] = {}, {}
-        terms[name] = {}
+        terms[name], noise_sources[name] = {}, {}
+        for figure in SMALL_SIGNAL:
+            figures[figure][name] = {}
         for temp in TEMPS:
+            small, noise_sources[name][key(temp)] = predictor.small_signal(process, sheet, vdd, temp)
+            for figure in SMALL_SIGNAL:
+                figures[figure][name][key(temp)] = small[figure]
             spread, offset, parts = predictor.spread(process, sheet, vdd, temp)
             figures["spread"][name][key(temp)] = spread
             figures["offset"][name][key(temp)] = offset * 1e3
@@ -255,7 +294,7 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
     return {"sizing": str(sizing), "tables": str(tables_folder), "config": str(config),
             "corners": {name: {"process": process, "res": sheet, "vdd": vdd} for name, process, sheet, vdd in points},
             "temps": list(TEMPS), "units": UNITS, "figures": figures, "verdicts": verdicts,
-            "spread_terms": terms}
+            "spread_terms": terms, "noise_sources": noise_sources}
 
 
 def values_of(figure, temps=None):
@@ -313,6 +352,15 @@ def table_text(result):
     rows.append(("sigma(VA - VB) at 27 C (mV)", lambda corner: f"{figures['offset'][corner]['27']:.4f}"))
     rows.append(("dVtop/dVoff at 27 C (V/V)", lambda corner: f"{figures['offset_gain_top'][corner]['27']:.3f}"))
     rows.append(("dVref/dVoff at 27 C (V/V)", lambda corner: f"{figures['offset_gain_tap'][corner]['27']:.3f}"))
+    small = (("noise", "noise at {} C (nV/rtHz)", "{:.1f}"),
+             ("noise_without_body", "noise, no body noise, {} C", "{:.1f}"),
+             ("noise_card", "noise, card view, {} C", "{:.1f}"), ("psrr", "PSRR at 1 kHz, {} C (dB)", "{:.2f}"),
+             ("phase_margin", "phase margin at {} C (deg)", "{:.2f}"), ("crossing", "loop crossing at {} C (kHz)", "{:.1f}"),
+             ("loop_gain_dc", "DC loop gain at {} C (dB)", "{:.2f}"))
+    for figure, label, form in small:
+        for temp in map(key, TEMPS):
+            rows.append((label.format(temp), lambda corner, figure=figure, temp=temp, form=form:
+                         form.format(figures[figure][corner][temp])))
     for field in HEADROOMS:
         rows.append((f"least {field} headroom (V)",
                      lambda corner, field=field: f"{min(figures[field + '_headroom'][corner].values()):.3f}"))
@@ -332,6 +380,10 @@ def table_text(result):
         state = "meets" if verdict["meets"] else "MISS"
         lines.append(f"{figure:26} worst {verdict['value']:.6g} {UNITS[figure]} at {where}, limit {sign} "
                      f"{verdict['limit']:g}: {state}")
+    worst = result["verdicts"]["noise"]
+    sources = result["noise_sources"][worst["corner"]][worst["temp"]]
+    lines.append(f"largest noise sources at {worst['corner']}, {worst['temp']} C: "
+                 + ", ".join(f"{source} {value:.1f}" for source, value in largest(sources)) + " nV/rtHz")
     return "\n".join(lines)
 
 

@@ -123,12 +123,34 @@ def test_every_figure_at_every_corner(printed):
 
 def test_printed_verdicts(printed):
     text, result = printed
-    for figure in ("tempco", "tempco_card", "supply_current", "supply_current_card", "line", "spread"):
+    for figure in ("tempco", "tempco_card", "supply_current", "supply_current_card", "line", "spread", "noise",
+                   "noise_card", "psrr", "phase_margin"):
         assert figure in result["verdicts"]
     for field in ("tail", "output", "mirror"):
         assert f"{field}_headroom_low_supply" in result["verdicts"]
     for figure in result["verdicts"]:
         assert any(line.startswith(figure + " ") for line in text.splitlines()), figure
+
+
+def test_printed_small_signal_rows(printed):
+    text, result = printed
+    for temp in ("-40", "27", "125"):
+        for label in (f"noise at {temp} C", f"noise, no body noise, {temp} C", f"noise, card view, {temp} C",
+                      f"PSRR at 1 kHz, {temp} C", f"phase margin at {temp} C", f"loop crossing at {temp} C",
+                      f"DC loop gain at {temp} C"):
+            assert any(line.startswith(label) for line in text.splitlines()), label
+    worst = result["verdicts"]["noise"]
+    named = re.search(r"^largest noise sources at (\w+), (\S+) C: (.+) nV/rtHz$", text, re.MULTILINE)
+    assert named and named.groups()[:2] == (worst["corner"], worst["temp"])
+    sources = result["noise_sources"][worst["corner"]][worst["temp"]]
+    printed_sources = [part.rsplit(" ", 1) for part in named.group(3).split(", ")]
+    assert len(printed_sources) == 3
+    assert [float(value) for _, value in printed_sources] == sorted((float(value) for _, value in printed_sources),
+                                                                    reverse=True)
+    assert float(printed_sources[0][1]) == pytest.approx(max(sources.values()), abs=0.05)
+    for corner in CORNERS:
+        for temp in ("-40", "27", "125"):
+            assert result["figures"]["noise_without_body"][corner][temp] < result["figures"]["noise"][corner][temp]
 
 
 def test_printed_swing_keeps_its_sign(printed):
@@ -145,13 +167,21 @@ def test_printed_swing_keeps_its_sign(printed):
 # verdicts
 
 LIMITS = [("tempco", {"name": "tempco", "max": 50}, 50.0), ("supply_current", {"name": "supply_current", "max": 40}, 40.0),
-          ("line", {"name": "line", "max": 5}, 5.0), ("spread", {"name": "spread", "max": 0.0066666}, 0.0066666)]
+          ("line", {"name": "line", "max": 5}, 5.0), ("spread", {"name": "spread", "max": 0.0066666}, 0.0066666),
+          ("noise", {"name": "noise", "max": 300}, 300.0), ("noise_card", {"name": "noise_card", "max": 300}, 300.0)]
+FLOORS = [("psrr", {"name": "psrr", "min": 40}, 40.0), ("phase_margin", {"name": "phase_margin", "min": 45}, 45.0)]
 
 
 @pytest.mark.parametrize("figure, spec, limit", LIMITS)
 def test_just_past_a_limit_is_a_miss(figure, spec, limit):
     assert not judge({"tt": limit * 1.001, "sf": limit * 0.5}, spec)["meets"]
     assert judge({"tt": limit * 0.999, "sf": limit * 0.5}, spec)["meets"]
+
+
+@pytest.mark.parametrize("figure, spec, limit", FLOORS)
+def test_just_below_a_minimum_is_a_miss(figure, spec, limit):
+    assert not judge({"tt": {"27": limit * 0.999}, "sf": {"27": limit * 2}}, spec)["meets"]
+    assert judge({"tt": {"27": limit * 1.001}, "sf": {"27": limit * 2}}, spec)["meets"]
 
 
 def test_just_below_a_floor_is_a_miss():
@@ -414,6 +444,14 @@ def test_line_at_low_supply_against_the_line_bench(predictor, bounds, tmp_path):
     predicted = predictor.line("sf", "low", -40)
     assert predicted == pytest.approx(simulated, rel=0.20)
     assert bounds["line"].agrees(predicted, simulated)
+
+
+# The slope of vref against the supply passes through zero near 27 C: the psrr bench at tt gave +6.672e-6 V/V at
+# 10 Hz, where drain splines with secant slopes had put the core at -9.0e-6.
+def test_supply_slope_at_tt_against_the_psrr_bench(predictor):
+    high = predictor.solve("tt", "typical", 1.81, 27)["vref"]
+    low = predictor.solve("tt", "typical", 1.79, 27)["vref"]
+    assert (high - low) / 0.02 == pytest.approx(6.672e-6, abs=2e-6)
 
 
 # a drain current rises with its drain voltage, across the knee as well
