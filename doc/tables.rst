@@ -99,8 +99,8 @@ polarities.
 The quantities are ID, gm, gds, gmb, Cgg, Cgs, Cgd, Cdg, Cdd, the overlaps
 cgso and cgdo, the junctions capbd and capbs, and Vth, read from the BSIM4 operating point of each transistor during
 a nested DC sweep, one sweep for each of the two drain steps. The drain steps
-reach 2.0 V, because the output device of the start-up comparator sees 1.83 V
-at a supply of 1.98 V. The fine steps cover the triode edge, where the
+reach 2.0 V, because the output device of the start-up comparator sees up to
+1.84 V at a supply of 1.98 V (ss, res low, 125 °C). The fine steps cover the triode edge, where the
 input pair's output side sits at low supply (0.18 V at 1.62 V, sf, −40 °C). On
 a grid of 0.1 V steps the spline of the operating point overshot the knee
 between 0.1 and 0.2 V and gave a false offset of 0.18 mV (finding R23 of the
