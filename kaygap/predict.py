@@ -27,8 +27,9 @@ UNITS = {"vref": "V", "tempco": "ppm/C", "tempco_card": "ppm/C", "vref_swing": "
          "mirror_headroom": "V", "tail_headroom_low_supply": "V", "output_headroom_low_supply": "V",
          "mirror_headroom_low_supply": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": "", "noise": "nV/rtHz",
          "noise_without_body": "nV/rtHz", "noise_card": "nV/rtHz", "psrr": "dB", "phase_margin": "deg",
-         "crossing": "kHz", "loop_gain_dc": "dB"}
-SMALL_SIGNAL = ("noise", "noise_without_body", "noise_card", "psrr", "phase_margin", "crossing", "loop_gain_dc")
+         "crossing": "kHz", "loop_gain_dc": "dB", "node_a_impedance": "kohm", "node_b_impedance": "kohm"}
+SMALL_SIGNAL = ("noise", "noise_without_body", "noise_card", "psrr", "phase_margin", "crossing", "loop_gain_dc",
+                "node_a_impedance", "node_b_impedance")
 
 # noise sources whose names end so are the resistor bodies that the noise bench restores
 BODY_NOISE = " body"
@@ -221,6 +222,8 @@ class Predictor:
         margin, crossing, gain = model.loop()
         figures = {"noise": noise, "noise_without_body": without_body(sources), "psrr": model.psrr(),
                    "phase_margin": margin, "crossing": crossing / 1e3, "loop_gain_dc": gain,
+                   "node_a_impedance": model.node_impedance(model.nets["node_a"]).real / 1e3,
+                   "node_b_impedance": model.node_impedance(model.nets["node_b"]).real / 1e3,
                    "noise_card": self.model(process, sheet, vdd, temp, "card").noise()[0]}
         return figures, sources
 
@@ -361,6 +364,9 @@ def table_text(result):
         for temp in map(key, TEMPS):
             rows.append((label.format(temp), lambda corner, figure=figure, temp=temp, form=form:
                          form.format(figures[figure][corner][temp])))
+    for node in ("a", "b"):
+        rows.append((f"node {node.upper()} impedance at 27 C (kohm)",
+                     lambda corner, node=node: f"{figures[f'node_{node}_impedance'][corner]['27']:.2f}"))
     for field in HEADROOMS:
         rows.append((f"least {field} headroom (V)",
                      lambda corner, field=field: f"{min(figures[field + '_headroom'][corner].values()):.3f}"))

@@ -515,6 +515,14 @@ class Model:
         solution = self.network.solve([frequency], injections=[(node, 1.0)])
         return complex(self.network.voltage(solution, output or self.output)[0])
 
+    def node_impedance(self, node, frequency=1.0):
+        """Impedance into a node with the loop open, the mirror gates held at vg's bias."""
+        self.network.voltage_source(self.amplifier, self.ground)
+        try:
+            return self.transimpedance(node, node, frequency)
+        finally:
+            self.network.sources.pop()
+
     def loop(self, frequencies=LOOP_FREQUENCIES):
         """(phase margin, unity-gain frequency, DC gain in dB) broken at the amplifier output."""
         if not self.probe:

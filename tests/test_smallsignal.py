@@ -161,6 +161,19 @@ def test_node_gains_against_the_hand_core(tt):
     assert tt.transimpedance("vtop", "vtop").real == pytest.approx(r4, rel=0.01)
 
 
+# ZA = R2 || re and ZB = R2 || (R3 + re) by hand: 11.91 and 43.66 kohm
+def test_node_impedances_against_the_hand_core(tt):
+    r2, r3, iq = 255.09e3, 40.18e3, 2.071e-6
+    re = thermal_voltage(27) / iq
+    before = tt.loop()
+    assert tt.node_impedance("va").real == pytest.approx(1 / (1 / r2 + 1 / re), rel=0.03)
+    assert tt.node_impedance("vb").real == pytest.approx(1 / (1 / r2 + 1 / (r3 + re)), rel=0.03)
+
+    # the loop is closed again afterwards
+    assert len(tt.network.sources) == 1
+    assert tt.loop() == before
+
+
 # the hand table of the architecture's budgets gives about 245 nV/rtHz at the top of R4 at tt, 27 C, before
 # the flicker noise of the MOS devices
 def test_noise_sum_against_the_hand_table(tt):
