@@ -242,7 +242,7 @@ def largest(sources, count=LARGEST):
 
 
 def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
-    """Every DC and temperature figure at every corner of the configuration."""
+    """Every DC, temperature and small-signal figure at every corner of the configuration."""
     design = load_design(sizing)
     corners, specs = read_config(config, root)
     points = corner_points(corners)
