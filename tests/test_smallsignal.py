@@ -12,6 +12,7 @@ from kaygap import bounds as prediction_bounds
 from kaygap.core import BOLTZMANN, KELVIN, PredictError, Tables, load_design, thermal_voltage
 from kaygap.lookup import MosTable
 from kaygap.pnp import load as load_pnp
+from kaygap.raw import read_raw
 from kaygap.predict import Predictor, largest, without_body
 from kaygap.smallsignal import LOOP_FREQUENCIES, Network, loop_gain, margins, rejection, supply_gain
 from kaygap.store import TableError
@@ -353,3 +354,28 @@ def test_noise_without_bodies_against_a_bench_without_injectors(predictor, bound
     assert figures["noise_without_body"] == pytest.approx(simulated, rel=0.03)
     assert bounds["noise"].agrees(figures["noise_without_body"], simulated)
     assert figures["noise"] > simulated * 1.05
+
+
+# The sources of a .noise run of the noise bench at tt, 27 C, each summed in power over the units of its group: a
+# gain taken from the wrong node (a current into node A reaches vref with 0.38 R4, into node B with 1.38 R4) moves
+# a source by a factor of 3.6.
+CONTRIBUTIONS = {"q1 flicker": r"onoise_q\.xdut\.xpnp\.xq1\.\S+_1overf",
+                 "q2 flicker": r"onoise_q\.xdut\.xpnp\.xq2_\d+\.\S+_1overf",
+                 "m1 thermal": r"onoise\.m\.xdut\.xm1_\d+\.\S+\.id", "m2 thermal": r"onoise\.m\.xdut\.xm2_\d+\.\S+\.id",
+                 "m3 thermal": r"onoise\.m\.xdut\.xm3_\d+\.\S+\.id", "mia thermal": r"onoise\.m\.xdut\.xmia_\d+\.\S+\.id",
+                 "r3 body": r"onoise_r\.xbody_r3\.rbody", "r2b body": r"onoise_r\.xbody_r2b\.rbody"}
+
+
+def test_noise_sources_at_tt_against_a_noise_run(tt, tmp_path):
+    deck = bench_deck(tmp_path, "noise", corner_header("tt"), block_cells())
+    deck = deck[:deck.index(".control")] + (".control\nnoise v(vref) vsup lin 1 10k 10k 1\nsetplot noise1\n"
+                                            "write contributions.raw all\n.endc\n.end\n")
+    code, log = ngspice(tmp_path, deck, timeout=600)
+    assert code == 0, log
+    plot = read_raw(tmp_path / "contributions.raw")[0]
+    _, sources = tt.noise()
+    for source, pattern in CONTRIBUTIONS.items():
+        names = [name for name in plot.vectors if re.fullmatch(pattern, name)]
+        assert names, source
+        simulated = math.sqrt(sum(float(plot[name].real[0]) ** 2 for name in names)) * 1e9
+        assert sources[source] == pytest.approx(simulated, rel=0.05), source
