@@ -60,7 +60,7 @@ netlist: $(NETLIST)
 $(NETLIST): $(INSTALLED) $(SIZING) kaygap/netlist.py
 	kaygap netlist --sizing $(SIZING) --out $@
 
-# DC and temperature figures of the sizing at every corner of the configuration
+# DC, temperature and small-signal figures of the sizing at every corner of the configuration
 predict: $(PREDICTIONS)
 
 $(PREDICTIONS): $(TABLES) $(SIZING) signoff/bandgap.toml signoff/bandgap.limits.toml $(wildcard kaygap/*.py)

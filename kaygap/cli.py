@@ -26,7 +26,7 @@ def main(argv=None):
     netlist.add_argument("--out", default="build/cells/bandgap.spice",
                          help="schematic to write (default: build/cells/bandgap.spice)")
 
-    predict = commands.add_parser("predict", help="predict the DC and temperature figures of a sizing")
+    predict = commands.add_parser("predict", help="predict the DC, temperature and small-signal figures of a sizing")
     predict.add_argument("--sizing", default="design/bandgap_hand.json",
                          help="sizing file (default: design/bandgap_hand.json)")
     predict.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
