@@ -162,7 +162,7 @@ def test_node_gains_against_the_hand_core(tt):
     assert tt.transimpedance("vtop", "vtop").real == pytest.approx(r4, rel=0.01)
 
 
-# ZA = R2 || re and ZB = R2 || (R3 + re) by hand: 11.91 and 43.66 kohm
+# ZA = R2 || re and ZB = R2 || (R3 + re) with the values of the hand calculation: 11.91 and 43.66 kohm
 def test_node_impedances_against_the_hand_core(tt):
     r2, r3, iq = 255.09e3, 40.18e3, 2.071e-6
     re = thermal_voltage(27) / iq
