@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), and the cases found on the landed tables, predictions and main command (R21 to R25 and U3). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), the cases found on the landed tables, predictions and main command (R21 to R25 and U3), and those found while building the small-signal model (R26 and R27). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The findings below are those of the Design review of the architecture that held,
      - Noise at 10 kHz with 150 kΩ level shifters in the emitter legs came to 750 to 1140 nV/√Hz, because a current into node A saw Rs + re.
      - blocks noise row
      - No level shifters. Iq is 2 µA and N is 24, and every loop resistor, mirror and PNP is budgeted at its own gain.
-     - noise bench at every corner and temperature (signoff row noise). The noise comparison of kaygap and the unit test of the noise sum are not built yet (kaygap:predict, kaygap:compare).
+     - noise bench at every corner and temperature (signoff row noise). tests/test_smallsignal.py holds kaygap's noise sum at tt, 27 °C against the hand table of the budgets within 20 %, and its noise against the noise bench at tt and at fs with res high, 1.98 V and 125 °C. kaygap compare is not built yet (kaygap:compare).
    * - R2
      - Spread from Iq = (Vt ln N + Voff)/R3 alone missed the Voff/R2 unbalance, so the offset gain was 11 V/V rather than 6.7, and 3σ came to 2.3 to 5.6 %.
      - blocks spread row
@@ -36,7 +36,7 @@ The findings below are those of the Design review of the architecture that held,
      - Phase margin at -40 °C with res high was 25 to 36° with two node poles near 500 kHz.
      - blocks phase-margin row
      - The node impedances are 12 and 45 kΩ. A first schematic with a 2000 µm² input pair still crossed at 522 kHz with -16° because the pair's gate capacitance put node B's pole near 210 kHz. The pair was cut to 720 µm², the tail to 3.6 µA, and six pfet_01v8_lvt gate capacitors were added from vg to vdd.
-     - loop bench (Tian's method at the amplifier output) at every corner and temperature (signoff row phase_margin), tests/test_loop_bench.py against a two-pole loop of known margin.
+     - loop bench (Tian's method at the amplifier output) at every corner and temperature (signoff row phase_margin), tests/test_loop_bench.py against a two-pole loop of known margin. tests/test_smallsignal.py holds kaygap's phase margin and crossing against the loop bench at tt and at fs with res high, 1.98 V and 125 °C.
    * - R6
      - With an offset of the wrong sign the core rests in its dead band at -40 °C (1.59 µA a branch in an ideal-amplifier run).
      - blocks start-up and spread rows
@@ -66,12 +66,12 @@ The findings below are those of the Design review of the architecture that held,
      - One pnp_05v5_W3p40L3p40 at 2 µA shows 32 nV/√Hz at 10 kHz, three times its shot noise, which the budget left out.
      - degrades noise margin
      - Budget updated. kaygap carries PNP flicker from its tables.
-     - noise bench (row noise). The PNP table test is not built yet (kaygap:tables).
+     - noise bench (row noise). kaygap's noise prediction carries the PNP flicker of the table and names Q1's flicker the largest source at sf, 125 °C. The PNP table test is not built yet (kaygap:tables).
    * - R12
      - The res_xhigh_po body is a noiseless B element in ngspice, so .noise misses the resistors' thermal noise.
      - blocks an honest noise row
      - The noise bench restores the body noise of every string with a noise-only injector.
-     - noise bench, tests/test_body_noise.py on a lone resistor against 4kTR.
+     - noise bench, tests/test_body_noise.py on a lone resistor against 4kTR. kaygap predicts the noise with and without the bodies, and tests/test_smallsignal.py holds the figure without them against a run of the noise bench without its injectors.
    * - R13
      - At sf and -40 °C the PNP's beta halves and its flicker noise rises 1.5 times, so noise reached 300 to 346 nV/√Hz.
      - blocks noise row
@@ -91,7 +91,7 @@ The findings below are those of the Design review of the architecture that held,
      - A current into node B reaches Vref with 1.38 R4, not 0.38 R4, and R3 has 0.36 % mismatch, not 0.15 %.
      - degrades margin
      - Budget rows corrected before any test is written against them.
-     - the hand calculation. The unit tests of the noise sum and the sensitivities are not built yet.
+     - the hand calculation. tests/test_smallsignal.py holds kaygap's gains from a current into nodes B and A (-1.373 and +0.379 R4 at tt, 27 °C, against -1.375 and +0.375 from the closed form of the core) and its noise sum against the hand table.
    * - S1
      - A core stuck in its dead band gave started = 1, because vref was only compared with its own end value.
      - blocks start-up rows
@@ -162,5 +162,15 @@ The findings below are those of the Design review of the architecture that held,
      - threatens the CI limit
      - The tests run on every core, a file to a worker. The start-up bench steps by at most 200 ns, which gave the same start-up in all 61 runs of sign-off and start-up times within 0.08 µs. The main command leaves the mismatch samples to sign-off (R25).
      - .ci/run, which prints the time of the main command, of the tests and of the whole run.
+   * - R26
+     - A first small-signal model with reciprocal gate capacitances put the phase margin at tt 4.8 to 7.2° above the loop bench, because the drain charge of a saturated device follows its gate (Cdg of a mirror unit 0.14 pF, its intrinsic Cgd below 0.1 fF). With Cdg, the PSRR at 27 °C still lay 4.4 to 18.5 dB from the bench at five corners. The tables held the intrinsic charges alone, without the overlaps (5.1 fF a pair unit) and the junctions, and the model left out the start-up, whose pull-up stack loads vbn with about 0.26 pF from nets that follow the supply.
+     - degrades predictions
+     - The MOS tables carry cdg, cdd, cgso, cgdo, capbd and capbs, and the model solves the start-up comparator and its stack at rest.
+     - tests/test_tables_mos.py (the drain admittance of a pair unit against a direct ac run, within 2 %), tests/test_smallsignal.py (PSRR and loop against the benches, the signed supply gain at 1 kHz).
+   * - R27
+     - With every capacitance in place, the PSRR at 27 °C, where the slope of vref against the supply passes through zero, lay 4.0 to 16.8 dB from the bench at four corners. The drain splines took secant slopes, which put the supply slope at tt, 27 °C at -9.0e-6 V/V against +6.7e-6 V/V of the PSRR bench at 10 Hz.
+     - degrades predictions
+     - The drain spline takes the table's gds as its slope at each grid point. The supply slope at tt, 27 °C is then +5.8e-6 V/V, and every PSRR point of the locked corners lies within 1.2 dB of the bench.
+     - tests/test_predict.py (the supply slope at tt, 27 °C within 2e-6 V/V), tests/test_smallsignal.py (the signed supply gain at 10 Hz and 1 kHz).
 
 Declined: a native 3.3 V NMOS input pair for headroom, because the specification sizes the block for the 1.8 V devices.

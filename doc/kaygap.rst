@@ -124,9 +124,11 @@ two heads and a body from the resistor table, in the simulated view (the body
 without tempco, as signoff's benches see it) or the card view (the card's tc1
 and tc2 on the body). Every MOS group is its unit table times its count: the
 current is interpolated in its logarithm along VGS and by a cubic Hermite spline
-along VDS, whose slope at each grid point is the secant across its two
-neighbours, so that gds/ID changes smoothly between the steps of the grid (25 mV
-up to 0.3 V, 0.1 V above). It is interpolated linearly in temperature between
+along VDS, whose slope at each grid point is the table's own gds, so that gds/ID
+changes smoothly between the steps of the grid (25 mV up to 0.3 V, 0.1 V above)
+and equals ngspice's on it. Slopes taken as secants across the neighbours put
+the slope of vref against the supply at tt and 27 °C at −9.0e-6 V/V, where the
+PSRR bench gives +6.7e-6 V/V (finding R27). It is interpolated linearly in temperature between
 −40, 27 and 125 °C.
 
 The supply current is
@@ -139,6 +141,74 @@ where Ist is the start-up comparator's tail mst at vbn. Half of Ist flows in
 the three units mse on ve2, which sit in saturation, and their VGS sets the
 tail's drain voltage vsc. The pull-up stack (about 21 nA) and the kick
 device are left out.
+
+Small-signal model
+------------------
+
+Noise, PSRR and the loop gain come from a linear model of the block at the
+operating point above, solved by nodal analysis in NumPy at each frequency. Its
+nodes are the nets of the sizing file: va, vb, ve2, vtop, vref, vg, vd, vt and
+vbn from the operating point, and su, vsd, vsc and the inner nets ms1 to ms3 of
+the start-up, with vdd driven and vss as ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Element
+     - Model
+   * - MOS group
+     - gm = (gm/ID) ID from the unit table at the group's VGS and VDS, or the
+       table's gm below the first drain step, where gm/ID is undefined. gds is
+       the slope of the drain spline of the operating point. The intrinsic
+       charges Cgg, Cgd, Cdg and Cdd with the body at the source, the overlaps
+       cgso and cgdo, and the drain junction capbd. Thermal and flicker drain
+       noise at 10 kHz, interpolated in their logarithm along VGS and VDS,
+       which follows the exponential of weak inversion between the 50 mV steps
+       of the noise grid
+   * - PNP
+     - re = dVEB/dIE of the PNP table at the emitter's current and unit count,
+       to ground, and the table's emitter noise v (driven by an ideal current
+       source) as a noise current v/re
+   * - resistor string
+     - its resistance at the operating point, the thermal noise of its heads
+       as a current 4kT Rheads/R², and that of its body: 4kT/Rbody across the
+       whole string in the simulated view, as the noise bench's injector puts
+       it, and 4kT Rbody/R² in the card view, where the body is a plain
+       resistor in series with its heads
+
+Every group has its body at its source (the input pair in its own p-well), so
+gmb is read but carries no signal. The three lower units of the start-up's
+pull-up stack sit 44 to 168 mV above their body at tt and 27 °C and are taken
+with the body at the source, since the unit tables hold VSB 0 alone. The noise
+grid starts at a VDS of 0.1 V, and the triode units of that stack are read
+there. The capacitances of the PNPs and of the resistors to the substrate are
+left out.
+
+The core's own solve gives the start-up comparator its tail alone. The model
+solves the comparator and the pull-up stack at rest: the stack's current and
+inner nets from its four units in series with their gates at vbn, and vsc and
+su from the tail current and the balance at su, where msa sinks what mso (the
+copy of the mse current through msd) and the stack feed in. At tt and 27 °C su
+rests at 0.275 V and mk is off. The stack's gates load vbn with about 0.26 pF
+from nets that follow the supply, and that path sets much of the supply's
+reach into the tail at 1 kHz.
+
+The noise at vref is the sum in power of every source at its own gain, each
+gain the solution for a unit current of that source at 10 kHz. The sum without
+the body sources compares with a .noise run that has no injectors. The PSRR is
+−20 log10 \|v(vref)\| for 1 V on vdd at 1 kHz. The loop is broken at vg as
+the loop bench breaks it: the amplifier's output devices (mlb and mia) move to
+a net vg_amp, a 0 V probe joins vg to vg_amp, and two solves, one with 1 V in
+the probe and one with 1 A into vg_amp, give the loop gain T by Tian's formula
+of benches/loop.py, at 40 points a decade from 1 mHz to 10 GHz. The phase
+margin is 180° plus the phase at the worst crossing of \|T\| = 1, both
+interpolated in log f. A loop whose T is not positive at 1 mHz, or whose
+\|T\| never crosses 1, is refused.
+
+At tt and 27 °C a current into node B reaches the top of R4 with −1.373 R4 and
+a current into node A with +0.379 R4, against −1.375 and +0.375 from
+R4 ZB/(ZB − ZA) and R4 ZA/(ZB − ZA) with ZA = R2 ∥ re and ZB = R2 ∥ (R3 + re).
 
 Figures
 -------
@@ -180,6 +250,20 @@ Figures
    * - σ(vref)/mean, σ(VA − VB)
      - every mismatch source below stepped by ±1σ through the whole
        operating point, the halves of the differences added in power
+   * - noise
+     - spot noise at vref at 10 kHz from the small-signal model, at −40, 27
+       and 125 °C, with and without the resistor bodies in the simulated
+       view, and with them in the card view. The printed table names the three
+       largest sources at the worst corner
+   * - PSRR
+     - at 1 kHz from the small-signal model, at −40, 27 and 125 °C
+   * - phase margin
+     - of the loop broken at vg, with its crossing frequency and its gain at
+       1 mHz, at −40, 27 and 125 °C
+   * - node impedances
+     - into va and into vb at 1 Hz with the loop open (vg held at its bias),
+       at −40, 27 and 125 °C. At tt and 27 °C they are 12.07 and 43.68 kΩ,
+       against 11.91 and 43.66 kΩ of R2 ∥ re and R2 ∥ (R3 + re)
 
 The mismatch sources, each as one σ:
 
@@ -280,23 +364,41 @@ tolerance the test writes beside it.
      - ±10 %
      - tt, 27 °C, at the top of R4 and at the tap, against
        ``bandgap_offset.sp``
+   * - noise
+     - ±25 %
+     - tt at −40, 27 and 125 °C against the noise bench, at −40 and 125 °C in
+       the card view against the card bench, fs with res and cap high at
+       1.98 V and 125 °C against a run of the noise bench, and the figure
+       without the bodies at tt, 27 °C against a run of the noise bench
+       without its injectors
+   * - PSRR
+     - ±3 dB
+     - tt at −40, 27 and 125 °C against the PSRR bench, and fs with res and cap
+       high at 1.98 V and 125 °C against a run of it. The signed supply gain
+       at tt, 27 °C is held at 10 Hz and 1 kHz as well, because the slope of
+       vref against the supply passes through zero there
+   * - phase margin
+     - ±10°
+     - tt at −40, 27 and 125 °C against the loop bench, with the crossing
+       within 3 % and the gain at 1 mHz within 0.5 dB, and fs with res and
+       cap high at 1.98 V and 125 °C against a run of it
 
-Noise, PSRR and phase margin are not predicted yet, so their bounds hold
-nothing. The offset terms of σ(VA − VB) are also held apart against
+The offset terms of σ(VA − VB) are also held apart against
 equation (7) of the hand calculation with the tables' own coefficients, within
 5 %, because each of them alone can move σ(VA − VB) by less than the bound.
 
 Predictions against the schematic
 ---------------------------------
 
-The predictions below were made by ``kaygap predict`` at commit 1d39d21 on the
+The predictions below were made by ``kaygap predict`` at commit 5bbf378 on the
 tables of ``kaygap tables --sizing design/bandgap_hand.json`` of the same
 code, and the schematic figures by ``signoff run signoff/bandgap.toml`` in the
-same run of .ci/run on a clean clone. The later commits change no prediction
-and no bench. The schematic figures are those of
-build/signoff/bandgap/spec/values.csv, and the swing of vref is read from the
-temp.txt that each temp and card_temp run leaves. Every figure lies inside its
-bound of signoff/prediction.bounds.toml.
+same run of .ci/run on a clean clone. The later commits add the node
+impedances and change no other prediction and no bench. The schematic figures
+are those of build/signoff/bandgap/spec/values.csv, the swing of vref is read
+from the temp.txt that each temp and card_temp run leaves, and the crossing of
+the loop from the log of each loop run. Every figure lies inside its bound of
+signoff/prediction.bounds.toml.
 
 Tempco, box method over −40 to 125 °C:
 
@@ -311,14 +413,14 @@ Tempco, box method over −40 to 125 °C:
      - card_temp bench (ppm/°C)
      - ratio
    * - tt
-     - 34.17
+     - 34.16
      - 34.47
      - 0.991
-     - 33.96
+     - 33.94
      - 33.68
      - 1.008
    * - ss_rhigh
-     - 36.40
+     - 36.41
      - 36.69
      - 0.992
      - 34.17
@@ -328,37 +430,37 @@ Tempco, box method over −40 to 125 °C:
      - 33.25
      - 33.75
      - 0.985
-     - 31.05
+     - 31.04
      - 30.96
      - 1.003
    * - ff_rhigh
-     - 34.67
+     - 34.65
      - 34.91
-     - 0.993
-     - 37.29
+     - 0.992
+     - 37.26
      - 36.92
-     - 1.010
+     - 1.009
    * - ff_rlow
-     - 31.59
+     - 31.63
      - 32.28
-     - 0.979
-     - 33.53
+     - 0.980
+     - 33.52
      - 33.52
      - 1.000
    * - sf
-     - 32.77
+     - 32.78
      - 33.07
      - 0.991
      - 35.91
      - 35.78
      - 1.004
    * - fs
-     - 34.96
+     - 34.89
      - 35.14
-     - 0.995
-     - 33.24
+     - 0.993
+     - 33.15
      - 32.94
-     - 1.009
+     - 1.007
 
 vref at 125 °C less vref at −40 °C. The simulated view falls and the card view
 rises at every corner:
@@ -377,35 +479,35 @@ rises at every corner:
      - -2.113
      - -2.163
      - 0.977
-     - +2.708
+     - +2.706
      - +2.686
      - 1.008
    * - ss_rhigh
-     - -2.403
+     - -2.404
      - -2.439
      - 0.986
-     - +2.726
+     - +2.727
      - +2.708
      - 1.007
    * - ss_rlow
      - -2.040
      - -2.095
      - 0.974
-     - +2.474
+     - +2.473
      - +2.466
      - 1.003
    * - ff_rhigh
-     - -2.164
+     - -2.162
      - -2.198
-     - 0.985
-     - +2.973
+     - 0.984
+     - +2.971
      - +2.943
-     - 1.010
+     - 1.009
    * - ff_rlow
-     - -1.827
+     - -1.829
      - -1.887
-     - 0.968
-     - +2.672
+     - 0.969
+     - +2.671
      - +2.671
      - 1.000
    * - sf
@@ -416,12 +518,12 @@ rises at every corner:
      - +2.847
      - 1.004
    * - fs
-     - -2.174
+     - -2.168
      - -2.220
-     - 0.980
-     - +2.652
+     - 0.977
+     - +2.645
      - +2.628
-     - 1.009
+     - 1.007
 
 Supply current, kaygap / supply or card bench. Over all 42 points of both
 views the ratio lies between 0.999 and 1.000, so the 27 °C column is left out.
@@ -456,7 +558,7 @@ views the ratio lies between 0.999 and 1.000, so the 27 °C column is left out.
      - 23.71 / 23.72
    * - ff_rlow
      - 24.38 / 24.39
-     - 24.36 / 24.36
+     - 24.35 / 24.36
      - 20.94 / 20.94
      - 30.80 / 30.81
    * - sf
@@ -473,7 +575,9 @@ views the ratio lies between 0.999 and 1.000, so the 27 °C column is left out.
 Line sensitivity, kaygap / line bench. At 27 °C every figure lies below the
 floor of 0.02 mV/V of its bound. With the 0.1 V drain grid of the earlier
 tables the ratio at sf was 0.874 at −40 °C and 0.653 at 27 °C, and 1.119 at
-ss_rlow, −40 °C.
+ss_rlow, −40 °C. Since the drain spline takes the table's gds as its slope
+(finding R27), the 27 °C figures, each the spread of a curve that is flat
+within a few µV over the supply range, lie 0.66 to 1.15 times the bench.
 
 .. list-table::
    :header-rows: 1
@@ -483,33 +587,183 @@ ss_rlow, −40 °C.
      - 27 °C (mV/V)
      - 125 °C (mV/V)
    * - tt
-     - 0.280 / 0.279
-     - 0.009 / 0.009
-     - 0.380 / 0.385
+     - 0.281 / 0.279
+     - 0.008 / 0.009
+     - 0.382 / 0.385
    * - ss_rhigh
-     - 0.239 / 0.232
+     - 0.235 / 0.232
      - 0.012 / 0.013
-     - 0.335 / 0.339
+     - 0.337 / 0.339
    * - ss_rlow
-     - 0.269 / 0.266
-     - 0.012 / 0.012
-     - 0.408 / 0.412
+     - 0.270 / 0.266
+     - 0.011 / 0.012
+     - 0.410 / 0.412
    * - ff_rhigh
-     - 0.288 / 0.282
+     - 0.289 / 0.282
      - 0.011 / 0.011
-     - 0.366 / 0.380
+     - 0.368 / 0.380
    * - ff_rlow
-     - 0.344 / 0.341
-     - 0.017 / 0.016
-     - 0.451 / 0.460
+     - 0.346 / 0.341
+     - 0.018 / 0.016
+     - 0.455 / 0.460
    * - sf
-     - 0.204 / 0.200
-     - 0.014 / 0.017
-     - 0.342 / 0.351
+     - 0.206 / 0.200
+     - 0.011 / 0.017
+     - 0.344 / 0.351
    * - fs
      - 0.341 / 0.338
      - 0.015 / 0.014
-     - 0.443 / 0.446
+     - 0.444 / 0.446
+
+Noise at 10 kHz, kaygap / noise bench, and in the card view / card bench. Over
+the 21 points of each view the ratio lies between 0.998 and 1.001; the card
+view's 27 °C column is left out. The three largest sources at the worst corner,
+sf and 125 °C, are Q1's flicker noise (126.8 nV/√Hz), M2's thermal noise
+(94.2) and that of the pair's side on node A (91.6). At tt and 27 °C the
+sources of Q1 and Q2 flicker, M1, M2, M3 and the pair's thermal noise, and the
+R3 and R2b bodies, lie within 0.3 % of the contributions that a .noise run of
+the noise bench gives for the same devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C (nV/√Hz)
+     - 27 °C (nV/√Hz)
+     - 125 °C (nV/√Hz)
+     - card, −40 °C (nV/√Hz)
+     - card, 125 °C (nV/√Hz)
+   * - tt
+     - 196.6 / 196.5
+     - 208.3 / 208.5
+     - 232.9 / 232.9
+     - 212.2 / 212.3
+     - 205.5 / 205.8
+   * - ss_rhigh
+     - 203.8 / 203.9
+     - 218.6 / 218.7
+     - 246.9 / 247.1
+     - 221.9 / 222.1
+     - 215.1 / 215.2
+   * - ss_rlow
+     - 174.2 / 174.2
+     - 186.7 / 186.9
+     - 211.4 / 211.5
+     - 187.6 / 187.8
+     - 188.7 / 188.6
+   * - ff_rhigh
+     - 218.1 / 218.2
+     - 229.3 / 229.4
+     - 253.2 / 253.4
+     - 236.3 / 236.3
+     - 221.9 / 221.9
+   * - ff_rlow
+     - 188.3 / 188.4
+     - 197.4 / 197.7
+     - 218.1 / 218.1
+     - 201.9 / 201.9
+     - 195.5 / 195.4
+   * - sf
+     - 239.2 / 239.2
+     - 244.4 / 244.5
+     - 260.0 / 260.0
+     - 256.7 / 256.9
+     - 231.2 / 231.3
+   * - fs
+     - 177.3 / 177.3
+     - 193.5 / 193.6
+     - 222.3 / 222.3
+     - 192.1 / 192.1
+     - 196.0 / 196.1
+
+PSRR at 1 kHz, kaygap / PSRR bench. The predictions lie between 1.16 dB below
+and 1.07 dB above the bench. At 27 °C the slope of vref against the supply
+passes through zero, so the rejection there reaches 94 to 111 dB and is set by
+a few µV/V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C (dB)
+     - 27 °C (dB)
+     - 125 °C (dB)
+   * - tt
+     - 72.6 / 72.6
+     - 102.6 / 102.0
+     - 69.3 / 69.3
+   * - ss_rhigh
+     - 74.0 / 74.0
+     - 96.9 / 96.4
+     - 70.3 / 70.4
+   * - ss_rlow
+     - 72.8 / 72.8
+     - 99.6 / 98.6
+     - 68.8 / 68.8
+   * - ff_rhigh
+     - 72.5 / 72.5
+     - 100.5 / 100.5
+     - 69.4 / 69.5
+   * - ff_rlow
+     - 71.0 / 71.0
+     - 107.4 / 108.6
+     - 67.9 / 67.9
+   * - sf
+     - 74.3 / 74.4
+     - 94.9 / 94.5
+     - 70.1 / 70.1
+   * - fs
+     - 71.1 / 71.1
+     - 111.1 / 111.2
+     - 68.1 / 68.1
+
+Phase margin, kaygap / loop bench, and the crossing at −40 °C. The margins lie
+0.13 to 0.40° above the bench, the crossings within 0.2 % of it at every
+corner and temperature, and the gain at 1 mHz within 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C (°)
+     - 27 °C (°)
+     - 125 °C (°)
+     - crossing, −40 °C (kHz)
+   * - tt
+     - 58.6 / 58.3
+     - 63.3 / 63.0
+     - 68.3 / 68.1
+     - 259 / 259
+   * - ss_rhigh
+     - 56.8 / 56.4
+     - 62.0 / 61.7
+     - 67.4 / 67.2
+     - 258 / 258
+   * - ss_rlow
+     - 59.3 / 59.0
+     - 63.9 / 63.7
+     - 68.7 / 68.6
+     - 289 / 289
+   * - ff_rhigh
+     - 58.3 / 57.9
+     - 62.9 / 62.6
+     - 68.0 / 67.8
+     - 232 / 231
+   * - ff_rlow
+     - 60.3 / 60.1
+     - 64.5 / 64.4
+     - 69.2 / 69.1
+     - 265 / 265
+   * - sf
+     - 57.2 / 56.9
+     - 62.4 / 62.1
+     - 67.6 / 67.4
+     - 284 / 284
+   * - fs
+     - 60.2 / 59.9
+     - 64.4 / 64.1
+     - 69.2 / 69.0
+     - 230 / 230
 
 At tt and 27 °C kaygap predicts σ(vref)/mean = 0.523 %, against 0.489 % from
 the 40 samples of the mc bench (ratio 1.07, about 11 % standard error on the
@@ -525,12 +779,17 @@ step of ``bandgap_offset.sp``. vref at tt and 27 °C is 0.48316 V, against
 What the predictions leave out
 ------------------------------
 
-* noise, PSRR and phase margin, which need the small-signal model;
+* the start-up rows and the area, which come from transients and a layout.
+  A static check of the start-up comparator's trip does not decide the start:
+  with msa at 3 units and mse at 1 the comparator can never kick, yet the
+  start-up bench started at tt;
 * a comparison at every corner, and at points off the locked corners, which
   are the work of ``kaygap compare`` and of the corners stage;
 * the voltage coefficient of the res_xhigh_po body, since the resistor table
   is taken at 1 µA a segment;
-* the kick device, the start-up pull-up stack and every gate leakage;
+* the kick device and the start-up pull-up stack in the operating point and
+  the supply current (the small-signal model holds them), and every gate
+  leakage;
 * the temperature dependence of the MOS tables between −40, 27 and 125 °C,
   which is linear;
 * the sampling error of the mismatch coefficients, 3.5 to 5 % for 200
