@@ -52,9 +52,12 @@ Runs and sizes
      - 3 800 instances
 
 The full extraction is 39 ngspice runs. On this machine ``kaygap tables --jobs
-8 --sizing design/bandgap_hand.json`` took 40 s of wall time and 3.6 CPU
-minutes with the drain grid of 28 points, and 106 s in a run of .ci/run at commit 1d39d21 held to
-two cores (``taskset -c 0,1``, ``--jobs 2``). The grid of 19 points took 33.7 s
+8 --sizing design/bandgap_hand.json`` took 46 s of wall time and 4.4 CPU
+minutes at commit 5bbf378, with 30 drain steps up to 2 V and the capacitances
+of the small-signal model, and 138 s with two cores (``taskset -c 2,3``,
+``--jobs 2``). With 28 drain steps up to 1.8 V and eight quantities it took
+40 s and 3.6 CPU minutes with 8 cores, and 106 s in a run of .ci/run at
+commit 1d39d21 held to two cores. The grid of 19 points took 33.7 s
 and 2.9 CPU minutes with 8 cores, and 97 s with two cores when the PNP table
 had no sheet axis and the extraction held 29 runs. The PNP stage alone (``kaygap
 tables --only pnp``, 8 jobs) takes 1.5 s for its 15 runs, against 0.8 s for the
