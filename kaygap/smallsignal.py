@@ -22,8 +22,10 @@ GDS_STEP = 1e-4
 # a noise density below this is taken as no noise in its logarithm
 NOISE_FLOOR = 1e-60
 
-# the pull-up stack of the start-up, whose inner nets the netlist names ms1, ms2 and so on
+# the pull-up stack of the start-up, whose inner nets the netlist names ms1, ms2 and so on, and the
+# comparator's groups
 STACK = "ms"
+COMPARATOR = (STACK, "msa", "mse", "msd", "mso", "mst")
 
 # bisection steps of the start-up's operating point
 STEPS = 20
@@ -148,11 +150,14 @@ class Network:
                 column = self.column(node)
                 if column not in (None, "supply"):
                     right[column, number] += amps
+        column = self.column(output)
+        if column in (None, "supply"):
+            raise PredictError(f"the output {output} is driven, not solved")
         try:
             solution = np.linalg.solve(matrix, right)
         except np.linalg.LinAlgError:
             raise PredictError("the small-signal model is singular; a node floats") from None
-        return solution[self.column(output)]
+        return solution[column]
 
     def output_noise(self, frequency, output):
         """{source: V^2/Hz at the output} of every noise source."""
@@ -279,7 +284,10 @@ def startup_point(core, state, point):
     feed into su, which sits low, so mk is off.
     """
     design = core.design["mos"]
-    groups = {name: unit_group(core, name, design[name]) for name in (STACK, "msa", "mse", "msd", "mso", "mst")}
+    missing = [name for name in COMPARATOR if name not in design]
+    if missing:
+        raise PredictError(f"the sizing has no start-up group {', '.join(missing)}")
+    groups = {name: unit_group(core, name, design[name]) for name in COMPARATOR}
     vdd, vbn, va, ve2 = point.vdd, state["vbn"], state["va"], state["ve2"]
     count = int(design[STACK]["count"])
 

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -9,12 +8,12 @@ import pytest
 
 from conftest import SPICEINIT, bench_deck, block_cells, corner_header, ngspice, run_post
 from kaygap import bounds as prediction_bounds
-from kaygap.core import BOLTZMANN, KELVIN, PredictError, Tables, load_design, thermal_voltage
+from kaygap.core import BOLTZMANN, KELVIN, Core, Point, PredictError, Tables, load_design, thermal_voltage
 from kaygap.lookup import MosTable
 from kaygap.pnp import load as load_pnp
-from kaygap.raw import read_raw
 from kaygap.predict import Predictor, largest, without_body
-from kaygap.smallsignal import LOOP_FREQUENCIES, Network, loop_gain, margins, rejection, supply_gain
+from kaygap.raw import read_raw
+from kaygap.smallsignal import LOOP_FREQUENCIES, Model, Network, loop_gain, margins, rejection, supply_gain
 from kaygap.store import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -245,12 +244,23 @@ def test_pnp_table_without_emitter_noise_fails(tables, tmp_path):
 def test_sizing_without_a_net_fails(predictor, tmp_path):
     design = dict(predictor.design, nets={key: value for key, value in predictor.design["nets"].items()
                                           if key != "amplifier_diode"})
-    from kaygap.core import Core, Point
-    from kaygap.smallsignal import Model
     core = Core(design, predictor.tables)
     point = Point("tt", "typical", 1.8, 27.0)
     with pytest.raises(PredictError, match="amplifier_diode"):
         Model(core, core.solve(point), point)
+
+
+def test_sizing_without_a_start_up_group_fails(predictor):
+    design = dict(predictor.design, mos={key: value for key, value in predictor.design["mos"].items() if key != "mso"})
+    core = Core(design, predictor.tables)
+    point = Point("tt", "typical", 1.8, 27.0)
+    with pytest.raises(PredictError, match="start-up group mso"):
+        Model(core, core.solve(point), point)
+
+
+def test_noise_at_a_driven_output_fails(tt):
+    with pytest.raises(PredictError, match="driven"):
+        tt.noise(output="vdd")
 
 
 # second simulations: signoff run signoff/bandgap.toml on the schematic at 685870d (noise, card, psrr and loop

@@ -6,7 +6,7 @@ import pytest
 from conftest import run_ngspice
 from kaygap import mos
 from kaygap.kit import combined_library, header
-from kaygap.lookup import MosTable
+from kaygap.lookup import MosTable, load_unit
 from kaygap.raw import read_raw
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -159,7 +159,6 @@ def admittances(log):
 
 
 def test_drain_capacitances_match_a_direct_ac_run(tables, tmp_path):
-    from kaygap.lookup import load_unit
     table = load_unit(PAIR["device"], PAIR["width"], PAIR["length"], tables)
     found = admittances(run_ngspice(tmp_path, admittance_deck()))
     assert set(found) == {"drain", "gate"}, found
