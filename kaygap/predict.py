@@ -27,9 +27,10 @@ UNITS = {"vref": "V", "tempco": "ppm/C", "tempco_card": "ppm/C", "vref_swing": "
          "mirror_headroom": "V", "tail_headroom_low_supply": "V", "output_headroom_low_supply": "V",
          "mirror_headroom_low_supply": "V", "zero_tc_ratio": "", "zero_tc_ratio_card": "", "noise": "nV/rtHz",
          "noise_without_body": "nV/rtHz", "noise_card": "nV/rtHz", "psrr": "dB", "phase_margin": "deg",
-         "crossing": "kHz", "loop_gain_dc": "dB", "node_a_impedance": "kohm", "node_b_impedance": "kohm"}
-SMALL_SIGNAL = ("noise", "noise_without_body", "noise_card", "psrr", "phase_margin", "crossing", "loop_gain_dc",
-                "node_a_impedance", "node_b_impedance")
+         "crossing": "kHz", "loop_gain_dc": "dB", "node_a_impedance": "kohm", "node_b_impedance": "kohm",
+         "supply_gain_real": "uV/V", "supply_gain_imag": "uV/V"}
+SMALL_SIGNAL = ("noise", "noise_without_body", "noise_card", "psrr", "supply_gain_real", "supply_gain_imag",
+                "phase_margin", "crossing", "loop_gain_dc", "node_a_impedance", "node_b_impedance")
 
 # noise sources whose names end so are the resistor bodies that the noise bench restores
 BODY_NOISE = " body"
@@ -220,7 +221,11 @@ class Predictor:
         model = self.model(process, sheet, vdd, temp)
         noise, sources = model.noise()
         margin, crossing, gain = model.loop()
+
+        # the rejection in dB hides the sign of vref/vdd, which passes through zero near 27 C
+        supply = model.supply_gain()
         figures = {"noise": noise, "noise_without_body": without_body(sources), "psrr": model.psrr(),
+                   "supply_gain_real": supply.real * 1e6, "supply_gain_imag": supply.imag * 1e6,
                    "phase_margin": margin, "crossing": crossing / 1e3, "loop_gain_dc": gain,
                    "node_a_impedance": model.node_impedance(model.nets["node_a"]).real / 1e3,
                    "node_b_impedance": model.node_impedance(model.nets["node_b"]).real / 1e3,
@@ -364,6 +369,11 @@ def table_text(result):
         for temp in map(key, TEMPS):
             rows.append((label.format(temp), lambda corner, figure=figure, temp=temp, form=form:
                          form.format(figures[figure][corner][temp])))
+        if figure == "psrr":
+            for part in ("real", "imag"):
+                for temp in map(key, TEMPS):
+                    rows.append((f"vref/vdd at 1 kHz, {part}, {temp} C (uV/V)", lambda corner, part=part, temp=temp:
+                                 f"{figures['supply_gain_' + part][corner][temp]:+.2f}"))
     for node in ("a", "b"):
         rows.append((f"node {node.upper()} impedance at 27 C (kohm)",
                      lambda corner, node=node: f"{figures[f'node_{node}_impedance'][corner]['27']:.2f}"))

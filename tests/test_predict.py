@@ -136,8 +136,9 @@ def test_printed_small_signal_rows(printed):
     text, result = printed
     for temp in ("-40", "27", "125"):
         for label in (f"noise at {temp} C", f"noise, no body noise, {temp} C", f"noise, card view, {temp} C",
-                      f"PSRR at 1 kHz, {temp} C", f"phase margin at {temp} C", f"loop crossing at {temp} C",
-                      f"DC loop gain at {temp} C"):
+                      f"PSRR at 1 kHz, {temp} C", f"vref/vdd at 1 kHz, real, {temp} C",
+                      f"vref/vdd at 1 kHz, imag, {temp} C", f"phase margin at {temp} C",
+                      f"loop crossing at {temp} C", f"DC loop gain at {temp} C"):
             assert any(line.startswith(label) for line in text.splitlines()), label
     worst = result["verdicts"]["noise"]
     named = re.search(r"^largest noise sources at (\w+), (\S+) C: (.+) nV/rtHz$", text, re.MULTILINE)
@@ -151,6 +152,14 @@ def test_printed_small_signal_rows(printed):
     for corner in CORNERS:
         for temp in ("-40", "27", "125"):
             assert result["figures"]["noise_without_body"][corner][temp] < result["figures"]["noise"][corner][temp]
+
+    # the psrr bench at tt, 27 C gave vref/vdd of +6.397 - 4.722j uV/V at 1 kHz
+    for part, simulated, tolerance in (("real", 6.397, 2.0), ("imag", -4.722, 0.5)):
+        cells = re.split(r"\s{2,}", next(line for line in text.splitlines()
+                                          if line.startswith(f"vref/vdd at 1 kHz, {part}, 27 C")).strip())
+        assert float(cells[1 + CORNERS.index("tt")]) == pytest.approx(simulated, abs=tolerance)
+    gain = complex(result["figures"]["supply_gain_real"]["tt"]["27"], result["figures"]["supply_gain_imag"]["tt"]["27"])
+    assert -20 * math.log10(abs(gain) * 1e-6) == pytest.approx(result["figures"]["psrr"]["tt"]["27"], abs=1e-9)
 
 
 def test_printed_swing_keeps_its_sign(printed):
