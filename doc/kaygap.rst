@@ -256,7 +256,10 @@ Figures
        view, and with them in the card view. The printed table names the three
        largest sources at the worst corner
    * - PSRR
-     - at 1 kHz from the small-signal model, at −40, 27 and 125 °C
+     - at 1 kHz from the small-signal model, at −40, 27 and 125 °C, and
+       vref/vdd at 1 kHz signed, its real and imaginary parts in µV/V, because
+       the rejection in dB hides the sign of a slope that passes through zero
+       near 27 °C
    * - phase margin
      - of the loop broken at vg, with its crossing frequency and its gain at
        1 mHz, at −40, 27 and 125 °C
@@ -679,7 +682,9 @@ the noise bench gives for the same devices.
 PSRR at 1 kHz, kaygap / PSRR bench. The predictions lie between 1.16 dB below
 and 1.07 dB above the bench. At 27 °C the slope of vref against the supply
 passes through zero, so the rejection there reaches 94 to 111 dB and is set by
-a few µV/V.
+a few µV/V. The signed vref/vdd at 1 kHz lies within 3.4 µV/V of the bench in
+its real part and within 0.4 µV/V in its imaginary part at every point; at fs
+and 27 °C its real part is −0.53 µV/V against +0.64 µV/V of the bench.
 
 .. list-table::
    :header-rows: 1
