@@ -367,7 +367,7 @@ class Model:
                 inner = [f"{name}{index}" for index in range(1, int(entry["count"]))]
                 nets = [entry["source"]] + inner + [entry["drain"]]
                 for index in range(int(entry["count"])):
-                    # the stack's lower units sit a few tens of mV above their body; the tables hold VSB 0 alone
+                    # the stack's lower units sit up to 0.17 V above their body; the tables hold VSB 0 alone
                     unit = dict(entry, source=nets[index], drain=nets[index + 1], body=nets[index])
                     self.transistor(f"{name}_{index + 1}", unit, unit_group(core, name, entry))
             else:
