@@ -397,7 +397,8 @@ The predictions below were made by ``kaygap predict`` at commit 5bbf378 on the
 tables of ``kaygap tables --sizing design/bandgap_hand.json`` of the same
 code, and the schematic figures by ``signoff run signoff/bandgap.toml`` in the
 same run of .ci/run on a clean clone. The later commits add the node
-impedances and change no other prediction and no bench. The schematic figures
+impedances and the signed vref/vdd at 1 kHz, and change no other prediction
+and no bench (a run of .ci/run at f7dcfd3 gave the same figures). The schematic figures
 are those of build/signoff/bandgap/spec/values.csv, the swing of vref is read
 from the temp.txt that each temp and card_temp run leaves, and the crossing of
 the loop from the log of each loop run. Every figure lies inside its bound of
