@@ -200,6 +200,11 @@ class Core:
 
     # resistors
 
+    def segments(self, name):
+        """The segment lengths of a string: its units, then its trim segment where it has one."""
+        entry = self.strings[name]
+        return [self.unit_length] * entry["units"] + ([self.trim_length] if entry["trim"] else [])
+
     def string(self, name, point):
         entry = self.strings[name]
         table = self.tables.resistor

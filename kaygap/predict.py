@@ -176,9 +176,8 @@ class Predictor:
     def string_sigma(self, name, point):
         """sigma(R)/R of a resistor string from the body and head mismatch of each segment."""
         core, resistor = self.core, self.tables.resistor
-        entry = core.strings[name]
         width = core.res_width
-        lengths = [core.unit_length] * entry["units"] + ([core.trim_length] if entry["trim"] else [])
+        lengths = core.segments(name)
         head = resistor.head(width, point.temp, point.sheet)
         variance, total = 0.0, 0.0
         for length in lengths:

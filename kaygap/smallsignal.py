@@ -488,8 +488,7 @@ class Model:
         core, point = self.core, self.point
         entry = core.strings[name]
         total = self.state[name]
-        segments = entry["units"] + (1 if entry["trim"] else 0)
-        heads = 2 * segments * core.tables.resistor.head(core.res_width, point.temp, point.sheet)
+        heads = 2 * len(core.segments(name)) * core.tables.resistor.head(core.res_width, point.temp, point.sheet)
         body = total - heads
         if not (0 < heads < total):
             raise PredictError(f"{name}: heads of {heads:.4g} ohm in a string of {total:.4g} ohm ({point})")
