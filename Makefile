@@ -1,4 +1,5 @@
-SIZING ?= design/bandgap_hand.json
+DESIGN ?= design/bandgap.toml
+SIZING ?= build/sizing/bandgap.json
 CELLS := pnp_array res_array
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -19,9 +20,12 @@ PREDICTIONS := build/sizing/predictions.json
 # recipes, signoff's post scripts and design/runs/hand.py all run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout tables netlist predict figures hand test pytest signoff pending clean
+# the benches that signoff starts read the sizing's designed vref and nets
+export KAYGAP_SIZING := $(SIZING)
 
-all: layout tables netlist predict figures
+.PHONY: all venv layout tables size netlist predict figures hand test pytest signoff pending clean
+
+all: layout tables size netlist predict figures
 
 # the venv is made afresh when requirements.txt or pyproject.toml changes, and its copy of
 # requirements.txt is written last, so that an install that failed halfway is redone
@@ -46,15 +50,21 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.tcl layout/sizing.tcl layout/magic.sh $(SIZING)
 	layout/magic.sh $* $(SIZING)
 
-# device tables and the tables of the sizing's own MOS units, rebuilt whole whenever a module
-# that builds them or the sizing changes
+# device tables and the tables of every MOS unit that the design can draw, rebuilt whole whenever a
+# module that builds them or the design changes
 tables: $(TABLES)
 
-$(TABLES): $(INSTALLED) $(TABLE_SOURCES) $(SIZING)
+$(TABLES): $(INSTALLED) $(TABLE_SOURCES) $(DESIGN)
 	rm -rf build/tables
-	kaygap tables --jobs $(JOBS) --sizing $(SIZING)
+	kaygap tables --jobs $(JOBS) --sizing $(DESIGN)
 
-# the bandgap schematic, written from the sizing file
+# the block sized from the design file, one candidate PNP ratio a worker
+size: $(SIZING)
+
+build/sizing/bandgap.json: $(TABLES) $(DESIGN) signoff/bandgap.toml signoff/bandgap.limits.toml $(wildcard kaygap/*.py)
+	kaygap size $(DESIGN) --out $@ --jobs $(JOBS)
+
+# the bandgap schematic and its two arrays, written from the sizing file
 netlist: $(NETLIST)
 
 $(NETLIST): $(INSTALLED) $(SIZING) kaygap/netlist.py
@@ -74,7 +84,7 @@ figures: layout netlist $(INSTALLED)
 hand: $(INSTALLED)
 	python3 design/runs/hand.py --jobs 2
 
-pytest: $(INSTALLED) $(TABLES)
+pytest: $(INSTALLED) $(TABLES) $(SIZING)
 	python3 -m pytest -q -n auto --dist loadfile --durations=10 tests
 
 # pending is printed whatever the verdict, then the verdict decides

@@ -339,7 +339,7 @@ def main(arguments=None):
     parser.add_argument("--supply", default="vdd")
     parser.add_argument("--ground", default="vss")
     parser.add_argument("--output", default="vref")
-    parser.add_argument("--design", default=os.environ.get("KAYGAP_SIZING", "design/bandgap_hand.json"))
+    parser.add_argument("--design", default=os.environ.get("KAYGAP_SIZING", "build/sizing/bandgap.json"))
     options = parser.parse_args(arguments)
     if not (options.netlist and options.header and options.dir):
         print("loop bench: netlist, header and run folder must be given (or SIGNOFF_NETLIST, _HEADER, _DIR)", file=sys.stderr)

@@ -92,7 +92,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("waveforms", nargs="+", help="wrdata files of time, v(vdd), v(vref), one per ramp")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--design", default="design/bandgap_hand.json")
+    parser.add_argument("--design", default=os.environ.get("KAYGAP_SIZING", "build/sizing/bandgap.json"))
     options = parser.parse_args(arguments)
 
     try:

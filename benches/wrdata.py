@@ -85,7 +85,7 @@ def read_design(path):
 
 def design_vref():
     try:
-        return read_design(os.environ.get("KAYGAP_SIZING", "design/bandgap_hand.json"))
+        return read_design(os.environ.get("KAYGAP_SIZING", "build/sizing/bandgap.json"))
     except ValueError as error:
         fail(str(error))
 

@@ -16,17 +16,17 @@ The findings below are those of the Design review of the architecture that held,
      - Noise at 10 kHz with 150 kΩ level shifters in the emitter legs came to 750 to 1140 nV/√Hz, because a current into node A saw Rs + re.
      - blocks noise row
      - No level shifters. Iq is 2 µA and N is 24, and every loop resistor, mirror and PNP is budgeted at its own gain.
-     - noise bench at every corner and temperature (signoff row noise). tests/test_smallsignal.py holds kaygap's noise sum at tt, 27 °C against the hand table of the budgets within 20 %, and its noise against the noise bench at tt and at fs with res high, 1.98 V and 125 °C. kaygap compare is not built yet (kaygap:compare).
+     - noise bench at every corner and temperature (signoff row noise). tests/test_smallsignal.py holds kaygap's noise sum at tt, 27 °C against the hand table of the budgets within 20 %, and its noise against the noise bench at tt and at fs with res high, 1.98 V and 125 °C. kaygap size predicts the noise of N = 8, 24 and 48 at every corner and records it with the reason for the ratio it keeps. kaygap compare is not built yet (kaygap:compare).
    * - R2
      - Spread from Iq = (Vt ln N + Voff)/R3 alone missed the Voff/R2 unbalance, so the offset gain was 11 V/V rather than 6.7, and 3σ came to 2.3 to 5.6 %.
      - blocks spread row
      - dVref/dVoff = -R4 F (F/R3 + 1/R2). The input pair is 720 µm² a side and the mirrors 640 µm² a branch.
-     - mc bench, 40 samples (signoff row spread). The spread, offset and offset-gain comparisons of kaygap are not built yet.
+     - mc bench, 40 samples (signoff row spread). tests/test_predict.py holds kaygap's spread, σ(VA − VB) and offset gain against the mc bench, bandgap_mc.sp and bandgap_offset.sp at tt, 27 °C. kaygap size judges every candidate's spread against the row, and kaygap compare is not built yet (kaygap:compare).
    * - R3
      - K taken from dVEB/dT at a constant 2 µA gave 72 to 91 ppm/°C, because Iq rises 2.6 times over temperature.
      - blocks tempco row
      - K is set along Iq(T). R2 is 12 units and a 19.5 µm trim segment. ngspice drops the body tempco of res_xhigh_po, so its optimum (26.5 µm) differs from the one with the model card's tc1 (near 12 µm), and the trim sits between them.
-     - temp bench at every corner (signoff row tempco). The zero-TC ratio test of kaygap is not built yet.
+     - temp bench at every corner (signoff row tempco). tests/test_predict.py holds the zero-TC ratio of the ideal core against the ideal-amplifier run. kaygap size takes its first R2 from that ratio and places the trim where both views reach the same worst tempco over the locked corners; tests/test_size.py holds the trim between the two views' ideal optima, R2/R3 within 0.2 % of the balance, and the two worst tempcos within 2 ppm/°C.
    * - R4
      - drop_voff moved the predicted σ by only 4 to 42 %, inside a ±35 % bound, and compare read predictions that the patch did not rebuild.
      - blocks the faults
@@ -56,7 +56,7 @@ The findings below are those of the Design review of the architecture that held,
      - The tail of an NMOS pair keeps only 0.13 V at ss, 125 °C with the body at vss.
      - degrades margin
      - The pair's body is tied to its common source (vt). The p-well over deep n-well is drawn with the whole block.
-     - schematic body connection in cells/bandgap.spice. The headroom figures of kaygap and the crossing run are not built yet (kaygap:predict, kaygap:crossings).
+     - schematic body connection in cells/bandgap.spice. kaygap predict reports tail, output and mirror headroom at every corner and at 1.62 V, and kaygap size holds each candidate's least headroom to the design's target. The crossing run is not built yet (kaygap:crossings).
    * - R10
      - The kit's mult= on pnp_05v5 and res_xhigh_po only scales mismatch.
      - blocks tempco if used
@@ -76,7 +76,7 @@ The findings below are those of the Design review of the architecture that held,
      - At sf and -40 °C the PNP's beta halves and its flicker noise rises 1.5 times, so noise reached 300 to 346 nV/√Hz.
      - blocks noise row
      - vref is the tap of R4 at k = 5/7 (R4a 2 units, R4b 5 units).
-     - noise bench at sf and -40 °C (row noise). Corner pruning is not built yet (kaygap:corners).
+     - noise bench at sf and -40 °C (row noise). kaygap size writes the same tap for N = 24 (R4a 2, R4b 5 units) from the vref target. Corner pruning is not built yet (kaygap:corners).
    * - R14
      - A PNP table against current and temperature alone cannot see the beta change of R13.
      - blocks the pruning check
@@ -106,7 +106,7 @@ The findings below are those of the Design review of the architecture that held,
      - The combined library's res_xhigh_po body is a behavioural element, and ngspice drops the tc1 and tc2 of its model card, so a 28 µm segment reads 20.088, 20.090 and 20.075 kΩ at −40, 27 and 125 °C in every signed-off bench. The noise injector carried the card's tempco on top of that flat body, so the noise bench mixed the two views.
      - blocks an honest tempco row
      - The card bench (benches/card.py) rewrites every res_xhigh_po body of the netlist it is given as a plain resistor with the card's tc1 and tc2, fails on any form it cannot rewrite, and runs the temp, supply and noise decks for the rows tempco_card, supply_current_card and noise_card of signoff/bandgap.toml. The injector of the signed-off noise bench is flat, like the body it stands for. signoff's own tempco row stays on signoff/pending as a 'tool:' row (kaygap:res_tempco).
-     - rows tempco_card, supply_current_card and noise_card at every locked corner, tests/test_card_bench.py (every rewritten form, a segment against the card formula at −40, 27 and 125 °C and against the kit at 25 °C, the failing forms), tests/test_body_noise.py (the injector against 4kT/R of the flat body at 27 and 125 °C).
+     - rows tempco_card, supply_current_card and noise_card at every locked corner, tests/test_card_bench.py (every rewritten form, a segment against the card formula at −40, 27 and 125 °C and against the kit at 25 °C, the failing forms), tests/test_body_noise.py (the injector against 4kT/R of the flat body at 27 and 125 °C). kaygap size places the R2 trim where both views reach the same worst tempco (tests/test_size.py).
    * - R18
      - The loop bench ran op and then ac without a reset, and the ac re-solved onto a false point (an M1 unit at 902 µA against 0.52 µA), so the loop at ff_rhigh, −40 °C, 1.98 V and at fs, 27 °C, 1.98 V gave no margin. The noise bench had the same structure and read 439 nV/√Hz at fs with res and cap low, 125 °C, 1.98 V, against 210 at 1.99 V, while its rail check read the first op, which had converged.
      - wrong measurement

@@ -11,19 +11,27 @@ each writes its result under build/.
    * - Command
      - Reads
      - Writes
-   * - ``kaygap tables``
-     - the combined model library of the kit
+   * - ``kaygap tables --sizing design/bandgap.toml``
+     - the combined model library of the kit, and the MOS units that the
+       design file can draw
      - build/tables/
+   * - ``kaygap size design/bandgap.toml``
+     - the design file, build/tables/, signoff/bandgap.toml and the limits it
+       includes
+     - build/sizing/bandgap.json and build/sizing/candidates.json
    * - ``kaygap netlist --sizing FILE``
      - a sizing file
-     - build/cells/bandgap.spice
+     - build/cells/bandgap.spice, pnp_array.spice and res_array.spice
    * - ``kaygap predict --sizing FILE``
      - a sizing file, build/tables/, signoff/bandgap.toml and the limits it
        includes
      - build/sizing/predictions.json and a table on the terminal
 
-``make netlist`` and ``make predict`` run the last two on the sizing file that
-the Makefile's ``SIZING`` names, design/bandgap_hand.json by default.
+``make`` runs them in this order. ``make netlist``, ``make predict`` and the
+layout generators read the sizing file that the Makefile's ``SIZING`` names,
+build/sizing/bandgap.json by default, and the benches that signoff starts read
+it through ``KAYGAP_SIZING``. The hand sizing design/bandgap_hand.json is the
+input of the unit tests, and ``kaygap size`` must reproduce it.
 
 Sizing file
 -----------
@@ -65,10 +73,16 @@ Netlist
 instance of its own, named ``xGROUP_INDEX``, and never writes ``m=`` or
 ``mult=``. A series group is a stack whose inner nets are ``GROUP1`` up to
 ``GROUPn-1``. The first line of the file names the sizing file it was written
-from. The arrays keep their hand-drawn schematics in cells/. signoff reads the
-written schematic. A test holds it equal to the hand schematic
-cells/bandgap.spice instance for instance (nets, model, w and l, order and
-names aside).
+from. The PNP array is written as Q1 and the N units of Q2, without the
+dummies of the outer ring, and each resistor string as a chain of unit segments
+with the trim segment where the layout of res_array places it: the layout
+mirrors every string about a middle slot that one odd string may take, and puts
+the trim segments of a pair of strings on either side of it, so the first trim
+of a pair follows the left half of its string and the second follows the middle
+unit as well when its string is odd. signoff reads the three written
+schematics. Tests hold them equal to the hand schematics in cells/ for the hand
+sizing, the block instance for instance (nets, model, w and l, order and names
+aside) and the arrays line for line.
 
 A sizing file is refused, with the file and the key named, when it is missing
 or not JSON, gives a key twice, lacks a key, gives a count that is not a
@@ -389,6 +403,222 @@ tolerance the test writes beside it.
 The offset terms of σ(VA − VB) are also held apart against
 equation (7) of the hand calculation with the tables' own coefficients, within
 5 %, because each of them alone can move σ(VA − VB) by less than the bound.
+
+Sizing
+------
+
+``kaygap size`` sizes the block from design/bandgap.toml, which holds the
+targets and the starting choices of the designer. The rows and corners are not
+repeated there: the file names signoff/bandgap.toml, and the limits come from
+the locked file that it includes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - kit, config
+     - the kit whose library built the tables, and the signoff configuration
+       whose corners and rows apply
+   * - targets
+     - vref at tt and 27 °C, the PNP branch current Iq at tt and 27 °C, the
+       supply-current budget and the phase-margin target at every corner and
+       temperature, the least headroom, and the share of each row's limit that
+       every figure must keep (margin)
+   * - pnp
+     - the PNP unit, the starting ratio N = 8 and the candidates 8, 24 and 48;
+       N + 1 must be a square, because Q1 sits at the centre of a square array
+       inside a ring of dummies
+   * - resistor
+     - the res_xhigh_po device, unit width and length, the shortest trim
+       segment and the trim step, and the dummies at each end of the array
+   * - mirror, pair, tail
+     - the unit of each role (device, w, l) and its gm/ID; the bias branch M4
+       against M1, and the tail current against the branch current
+   * - compensation
+     - the gate-capacitor unit and the range of its count
+   * - startup
+     - the start-up groups as drawn (device, w, l, count)
+
+Every candidate N is sized by the steps below, which follow the hand
+calculation. Each step reads the tables at tt and 27 °C unless it says
+otherwise.
+
+#. R3 is the whole number of units nearest ΔVEB/Iq, with ΔVEB the difference
+   of VEB between one unit and N units at the target Iq.
+#. The zero-TC ratio K of the ideal core is taken along Iq(T) in both
+   resistor views (`Figures`_), and the first R2 is the mean of the two times
+   R3, as whole units and a trim segment between the shortest trim and one
+   unit longer.
+#. R4 puts its top at the middle of VEB1 between −40 and 125 °C of the ideal
+   core, in whole units, and the tap R4b is the whole number of units nearest
+   the vref target.
+#. The current of one unit at its role's gm/ID is read from the unit table
+   (the mirror at VSD = 1.8 V − VA, the pair at VDS = 0.6 V, the tail at
+   0.3 V). M1 to M3 carry the branch current at that density, M4 is the bias
+   share of M1, the diode mb and the tail mt carry M4's current and the tail
+   share of the branch current at the tail's density, the load runs at the
+   mirrors' density so that the amplifier rests at the mirror gate voltage,
+   and the pair carries half the tail at its own density. A first sizing
+   whose supply current at tt and 27 °C already exceeds the budget in either
+   view misses at this step.
+#. The trim is placed on the closed loop. The worst box tempco over the
+   locked corners is computed in each view on a 15 °C grid from −40 to 125 °C.
+   The simulated view's tempco falls as R2 grows and the card view's rises,
+   so their difference is solved for by false position over one unit of trim,
+   and a unit moves in or out of R2 when the balance lies outside it. The trim
+   is rounded to its step, and R2/R3 must then lie within 0.2 % of the
+   balance.
+#. The counts are computed again from the closed-loop operating point, and
+   the trim again, until the counts no longer move.
+#. The compensation is the least count whose worst phase margin over every
+   corner and temperature meets the target.
+#. The designed vref is the predicted vref at tt and 27 °C, to 1 mV.
+
+Each candidate is then predicted at every corner by the same code as
+``kaygap predict``. It misses when a row keeps less than the design's margin
+of its limit, when the supply current, phase margin or least headroom misses
+its target, when the kick device of the start-up carries more than 1 % of the
+branch current at rest at any corner and temperature (the start-up has not
+released), or when the resistor array cannot be laid out, because the layout
+mirrors every string about one middle slot that a single odd string may take.
+Of the candidates that miss nothing, the smallest N is kept whose least margin
+lies within one point of the greatest, since a larger array must buy margin.
+When none meets, the command fails and names every candidate's misses.
+
+A design file is refused, with the file and the key named, when it is missing
+or not TOML, lacks a key, gives a number that is not finite and positive (or a
+margin of 1 or more), a device outside sky130_fd_pr, a candidate ratio whose
+N + 1 is not a square or that is given twice, a starting ratio that is not a
+candidate, a compensation range that is empty, or a start-up group that is
+missing, unknown or a stack of fewer than two units. A kit that is not under
+PDK_ROOT fails before any table is read. The candidates are sized in parallel,
+one a worker (``--jobs``, default one worker per candidate).
+
+The candidates below were sized and predicted by ``kaygap size
+design/bandgap.toml`` at commit HASH, on the tables of ``kaygap tables
+--sizing design/bandgap.toml`` of the same code. Each figure is the worst over
+the locked corners and temperatures (the spread at 27 °C, as 3σ/mean), with
+its margin to the limit of its row as a share of the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 8
+     - N = 24
+     - N = 48
+   * - R3 (units)
+     - 1
+     - 2
+     - 3
+   * - R2 (units + trim)
+     - 9 + 14.5 µm
+     - 12 + 19.5 µm
+     - 15 + 25 µm
+   * - K = R2/R3
+     - 9.5190
+     - 6.3486
+     - 5.2977
+   * - R4a + R4b (units)
+     - 1 + 4
+     - 2 + 5
+     - 2 + 6
+   * - Iq at tt, 27 °C (µA)
+     - 2.710
+     - 2.070
+     - 1.675
+   * - branch current (µA)
+     - 6.400
+     - 4.809
+     - 3.846
+   * - M1 to M3, M4 (units)
+     - 11, 6
+     - 8, 4
+     - 6, 3
+   * - load, pair (units a side)
+     - 4, 8
+     - 3, 6
+     - 2, 3
+   * - tail, diode (units)
+     - 4, 3
+     - 3, 2
+     - 2, 2
+   * - compensation (units)
+     - 2
+     - 6
+     - 2
+   * - tempco (ppm/°C)
+     - 36.85 (+26 %)
+     - 36.42 (+27 %)
+     - 36.48 (+27 %)
+   * - tempco card (ppm/°C)
+     - 38.04 (+24 %)
+     - 37.2 (+26 %)
+     - 35.66 (+29 %)
+   * - supply current (µA)
+     - 32.54 (+19 %)
+     - 24.45 (+39 %)
+     - 18.46 (+54 %)
+   * - supply current card (µA)
+     - 41.04 (-3 %)
+     - 30.8 (+23 %)
+     - 23.24 (+42 %)
+   * - line (mV/V)
+     - 0.4223 (+92 %)
+     - 0.4548 (+91 %)
+     - 0.3508 (+93 %)
+   * - 3σ spread (%)
+     - 1.82 (+9 %)
+     - 1.631 (+18 %)
+     - 1.689 (+16 %)
+   * - noise (nV/√Hz)
+     - 1736 (-479 %)
+     - 260 (+13 %)
+     - 261.7 (+13 %)
+   * - noise card (nV/√Hz)
+     - 2068 (-589 %)
+     - 256.7 (+14 %)
+     - 245 (+18 %)
+   * - psrr (dB)
+     - 4.028 (-90 %)
+     - 67.89 (+70 %)
+     - 69.65 (+74 %)
+   * - phase margin (°)
+     - 57.51 (+28 %)
+     - 56.8 (+26 %)
+     - 56.62 (+26 %)
+   * - vref at 125 °C less −40 °C, simulated view (mV)
+     - -2.66 to -1.95
+     - -2.40 to -1.83
+     - -2.15 to -1.69
+   * - vref at 125 °C less −40 °C, card view (mV)
+     - +2.91 to +3.23
+     - +2.47 to +2.97
+     - +2.31 to +2.73
+   * - kick current at rest, worst (share of branch)
+     - 3.0e-01
+     - 1.5e-05
+     - 1.0e-05
+   * - misses
+     - noise, noise_card, psrr, res_array_layout, spread, startup_release, supply_current_card, supply_current_card_target
+     - none
+     - res_array_layout
+
+N = 24 is kept, and its sizing equals the hand sizing of design/bandgap_hand.json
+in every count, string, trim length and the designed vref. Its least margin is
+13.3 % on the noise row at sf and 125 °C, and N = 48 keeps 12.8 % on the same
+row, so the larger array buys no margin. N = 48 also cannot be laid out as
+sized, because R2a, R2b and R3 all have odd unit counts. At N = 8 the single
+unit of R3 puts VA − VE2 at ΔVEB of 54 mV at 27 °C, and the start-up's
+comparator, drawn for N = 24 with three units on ve2 against one on va, holds
+the kick device on at 2.7 % of the branch current at tt and 27 °C and up to
+30 % at ff with res high and 125 °C. An operating point of the N = 8 schematic
+in ngspice at tt and 27 °C gives 1.7 %, lower because the model's core does not
+feel the kick's own current. The loop gain falls to 4 to 28 dB, which
+is why its noise and PSRR miss by far. The start-up is taken
+as drawn for every candidate, so N = 8 is judged with a comparator that was not
+sized for it.
 
 Predictions against the schematic
 ---------------------------------

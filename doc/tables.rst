@@ -138,11 +138,13 @@ decimal point (units/pfet_01v8_lvt_w4_l20.npz, units/nfet_01v8_w4p5_l2.npz).
 The file has the format of a grid table with the drawn width and the marker
 unit_table in its description, a length axis that holds L alone and a VSB axis
 that holds 0 alone, so a lookup at another length or VSB is refused.
-``kaygap.lookup.load_unit(device, w, l)`` reads it. ``make tables`` builds the
-units of SIZING (design/bandgap_hand.json by default), the manifest records the
-sizing file and its units, and a rebuild removes the tables of units that the
-sizing no longer draws. A sizing that draws a device without a grid table is
-refused before any run starts.
+``kaygap.lookup.load_unit(device, w, l)`` reads it. ``--sizing`` also takes a
+design file of ``kaygap size``, whose units are those of its mirror, pair, tail,
+compensation and start-up entries, and ``make tables`` builds the units of
+DESIGN (design/bandgap.toml by default), which are those of the hand sizing.
+The manifest records the file and its units, and a rebuild removes the tables
+of units that the file no longer draws. A file that draws a device without a
+grid table is refused before any run starts.
 
 The 4 µm mirror unit of pfet_01v8_lvt at L = 20 µm, VSG = 0.906 V, tt and
 -40 °C reads as follows. The single device is an operating point of one
@@ -192,7 +194,7 @@ PNP table
 ---------
 
 The table of pnp_05v5_W3p40L3p40 holds VEB, IC, IB and beta of diode-connected
-units (base and collector at ground) for 1, 8 and 24 units in parallel as
+units (base and collector at ground) for 1, 8, 24 and 48 units in parallel as
 repeated instances, at emitter currents from 10 nA to 100 µA (5 points a
 decade, the total of the group), from -40 to 125 °C in 5 K steps, at each
 process corner and at each sheet corner (res and cap both typical, low or

@@ -18,23 +18,32 @@ def main(argv=None):
     tables.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: $PDK or sky130A)")
     tables.add_argument("--only", nargs="+", choices=["mos", "pnp", "res", "mismatch"], help="stages to build")
     tables.add_argument("--sizing", default=None,
-                        help="sizing file whose MOS units get tables of their own (default: none)")
+                        help="sizing or design file whose MOS units get tables of their own (default: none)")
 
-    netlist = commands.add_parser("netlist", help="write the bandgap schematic from a sizing file")
-    netlist.add_argument("--sizing", default="design/bandgap_hand.json",
-                         help="sizing file (default: design/bandgap_hand.json)")
+    netlist = commands.add_parser("netlist", help="write the bandgap schematic and its arrays from a sizing file")
+    netlist.add_argument("--sizing", default="build/sizing/bandgap.json",
+                         help="sizing file (default: build/sizing/bandgap.json)")
     netlist.add_argument("--out", default="build/cells/bandgap.spice",
                          help="schematic to write (default: build/cells/bandgap.spice)")
 
     predict = commands.add_parser("predict", help="predict the DC, temperature and small-signal figures of a sizing")
-    predict.add_argument("--sizing", default="design/bandgap_hand.json",
-                         help="sizing file (default: design/bandgap_hand.json)")
+    predict.add_argument("--sizing", default="build/sizing/bandgap.json",
+                         help="sizing file (default: build/sizing/bandgap.json)")
     predict.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
     predict.add_argument("--config", default="signoff/bandgap.toml",
                          help="signoff configuration whose corners and limits apply (default: signoff/bandgap.toml)")
     predict.add_argument("--out", default="build/sizing/predictions.json",
                          help="predictions to write (default: build/sizing/predictions.json)")
     predict.add_argument("--kit", default=None, help="kit whose library built the tables (default: $PDK or sky130A)")
+
+    size = commands.add_parser("size", help="size the bandgap from a design file, one candidate per PNP ratio")
+    size.add_argument("design", nargs="?", default="design/bandgap.toml",
+                      help="design file (default: design/bandgap.toml)")
+    size.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
+    size.add_argument("--out", default="build/sizing/bandgap.json",
+                      help="sizing to write, with candidates.json beside it (default: build/sizing/bandgap.json)")
+    size.add_argument("--jobs", type=int, default=None, help="candidates sized at once (default: one each)")
+    size.add_argument("--kit", default=None, help="kit whose library built the tables (default: the design's kit)")
 
     arguments = parser.parse_args(argv)
     try:
@@ -49,6 +58,11 @@ def main(argv=None):
         elif arguments.command == "predict":
             from kaygap.predict import run
             run(arguments.sizing, arguments.tables, arguments.config, arguments.out, kit=arguments.kit)
+        elif arguments.command == "size":
+            from kaygap.size import size
+            if arguments.jobs is not None and arguments.jobs < 1:
+                parser.error("--jobs must be at least 1")
+            size(arguments.design, arguments.tables, arguments.out, jobs=arguments.jobs, kit=arguments.kit)
     except (KitError, NetlistError, PredictError, RunError, TableError) as error:
         print(f"kaygap: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from kaygap.kit import PROCESSES, header
@@ -61,7 +63,18 @@ def units_of(device, units):
 
 
 def read_units(path):
-    """Every distinct (device, width, length) of the MOS groups of a sizing file, in sorted order."""
+    """Every distinct (device, width, length) of the MOS groups of a sizing file, or of every group that a
+    design file for kaygap size can draw, in sorted order."""
+    if Path(path).suffix == ".toml":
+        from kaygap.size import Design, SizeError
+        try:
+            shapes = Design(path).units()
+        except SizeError as error:
+            raise TableError(str(error)) from None
+        for device, _, _ in shapes:
+            if device.removeprefix(PREFIX) not in DEVICES:
+                raise TableError(f"{path}: {device} has no MOS table (the tables hold {', '.join(DEVICES)})")
+        return sorted((device.removeprefix(PREFIX), float(width), float(length)) for device, width, length in shapes)
     sizing = Sizing(path)
     units = set()
     for key, group in sizing.table(sizing.data, "mos", "mos").items():

@@ -189,15 +189,67 @@ def text(path):
     return "\n".join(lines + ["", ".ends bandgap"]) + "\n"
 
 
+def pnp_text(path):
+    """The PNP array: Q1 and the N units of Q2, without the shorted dummies of the outer ring."""
+    sizing = Sizing(path)
+    pnp = sizing.table(sizing.data, "pnp", "pnp")
+    device = sizing.device(pnp, "device", "pnp.device")
+    ratio = sizing.integer(pnp, "ratio", "pnp.ratio")
+    lines = ["* pnp array of the bandgap core, without the shorted dummies of the outer ring",
+             ".subckt pnp_array e1 e2 vss", f"xq1 vss vss e1 {device}"]
+    lines += [f"xq2_{index} vss vss e2 {device}" for index in range(1, ratio + 1)]
+    return "\n".join(lines + [".ends pnp_array"]) + "\n"
+
+
+def res_text(path):
+    """The resistor strings as chains of unit segments, each trim segment where the layout places it.
+
+    The layout splits every string into two mirrored halves and puts the trim segments of a pair of
+    strings on either side of the middle slot, which an odd string takes, so the first trim of a pair
+    follows the left half and the second follows the middle unit as well.
+    """
+    sizing = Sizing(path)
+    resistor = sizing.table(sizing.data, "resistor", "resistor")
+    device = sizing.device(resistor, "device", "resistor.device")
+    unit = number(sizing.size(resistor, "unit_length", "resistor.unit_length"))
+    trim = number(sizing.size(resistor, "trim_length", "resistor.trim_length"))
+    dummies = sizing.integer(resistor, "dummies_each_end", "resistor.dummies_each_end", least=0)
+    strings = sizing.table(resistor, "strings", "resistor.strings")
+    trimmed = [name for name, entry in strings.items()
+               if sizing.flag(entry, "trim", f"resistor.strings.{name}.trim")]
+    lines = ["* resistor strings of the bandgap core", ".subckt res_array va vb ve2 vtop vref vss"]
+    for name, entry in strings.items():
+        key = f"resistor.strings.{name}"
+        sizing.identifier(name, key, "string")
+        units = sizing.integer(entry, "units", f"{key}.units")
+        start = sizing.net(sizing.get(entry, "from", f"{key}.from"), f"{key}.from")
+        end = sizing.net(sizing.get(entry, "to", f"{key}.to"), f"{key}.to")
+        segments = [(str(index), unit) for index in range(1, units + 1)]
+        if name in trimmed:
+            place = units // 2 + (units % 2 if trimmed.index(name) % 2 else 0)
+            segments.insert(place, ("trim", trim))
+        lines += ["", f"* {name}"]
+        for index, (label, length) in enumerate(segments):
+            low = start if index == 0 else f"{name}_{index}"
+            high = end if index == len(segments) - 1 else f"{name}_{index + 1}"
+            lines.append(f"x{name}_{label} {low} {high} vss {device} l={length}")
+    lines.append("* dummies")
+    lines += [f"xdummy_{index} vss vss vss {device} l={unit}" for index in range(1, 2 * dummies + 1)]
+    return "\n".join(lines + [".ends res_array"]) + "\n"
+
+
 def write(sizing, out="build/cells/bandgap.spice"):
-    """Writes the subcircuit of the sizing file to out, and returns out."""
-    netlist = text(sizing)
+    """Writes the subcircuit of the sizing file to out, with pnp_array.spice and res_array.spice beside it,
+    and returns out."""
     out = Path(out)
-    temporary = out.with_name(out.name + ".part")
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        temporary.write_text(netlist)
-        temporary.replace(out)
-    except OSError as error:
-        raise NetlistError(f"cannot write {out}: {error.strerror}") from None
+    cells = {out: text(sizing), out.with_name("pnp_array.spice"): pnp_text(sizing),
+             out.with_name("res_array.spice"): res_text(sizing)}
+    for path, netlist in cells.items():
+        temporary = path.with_name(path.name + ".part")
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary.write_text(netlist)
+            temporary.replace(path)
+        except OSError as error:
+            raise NetlistError(f"cannot write {path}: {error.strerror}") from None
     return out

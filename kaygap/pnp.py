@@ -10,7 +10,7 @@ from kaygap.store import TableError, check_axis, check_labels, check_shapes, loa
 
 DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 SHEETS = tuple(SHEET_FILES)
-UNITS = (1, 8, 24)
+UNITS = (1, 8, 24, 48)
 CURRENTS = np.array([float(f"{value:.6e}") for value in np.logspace(-8, -4, 21)])
 TEMP_START, TEMP_STOP, TEMP_STEP = -40, 125, 5
 TEMPS = np.arange(TEMP_START, TEMP_STOP + TEMP_STEP / 2, TEMP_STEP, dtype=float)

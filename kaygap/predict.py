@@ -250,8 +250,12 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
     design = load_design(sizing)
     corners, specs = read_config(config, root)
     points = corner_points(corners)
-    predictor = Predictor(design, Tables(tables_folder, kit))
+    result = evaluate(Predictor(design, Tables(tables_folder, kit)), points, specs, report)
+    return {"sizing": str(sizing), "tables": str(tables_folder), "config": str(config), **result}
 
+
+def evaluate(predictor, points, specs, report=print):
+    """The figures of a predictor's design at the points of corner_points, with the verdict of each row."""
     figures = {name: {} for name in UNITS}
     terms, noise_sources = {}, {}
     for name, process, sheet, vdd in points:
@@ -298,8 +302,7 @@ def predict(sizing, tables_folder, config, report=print, root=".", kit=None):
         for figure in (f"{field}_headroom", f"{field}_headroom_low_supply"):
             verdicts[figure] = judge(figures[figure], {"name": figure, "min": 0.0})
 
-    return {"sizing": str(sizing), "tables": str(tables_folder), "config": str(config),
-            "corners": {name: {"process": process, "res": sheet, "vdd": vdd} for name, process, sheet, vdd in points},
+    return {"corners": {name: {"process": process, "res": sheet, "vdd": vdd} for name, process, sheet, vdd in points},
             "temps": list(TEMPS), "units": UNITS, "figures": figures, "verdicts": verdicts,
             "spread_terms": terms, "noise_sources": noise_sources}
 

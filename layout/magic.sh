@@ -2,7 +2,7 @@
 # usage: layout/magic.sh CELL [SIZING_JSON]
 set -euo pipefail
 cell=$1
-sizing=${2:-design/bandgap_hand.json}
+sizing=${2:-build/sizing/bandgap.json}
 root=$(pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc

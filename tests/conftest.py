@@ -9,6 +9,9 @@ from kaygap.netlist import text as netlist_text
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# the hand sizing is the tests' input, whatever sizing the main job built
+os.environ["KAYGAP_SIZING"] = str(ROOT / "design" / "bandgap_hand.json")
+
 # the same ngspice settings as the sign-off runs
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 

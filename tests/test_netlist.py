@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT
 from kaygap.kit import combined_library, header
-from kaygap.netlist import NetlistError, text, write
+from kaygap.netlist import NetlistError, pnp_text, res_text, text, write
 from kaygap.runner import Deck, run_deck
 
 SIZING = ROOT / "design/bandgap_hand.json"
@@ -65,6 +65,52 @@ def test_array_instances_match_the_hand_schematic():
     hand = {device[0]: device[1:3] for device in instances((ROOT / "cells/bandgap.spice").read_text())}
     assert generated["xpnp"] == hand["xpnp"] == (("va", "ve2", "vss"), "pnp_array")
     assert generated["xres"] == hand["xres"] == (("va", "vb", "ve2", "vtop", "vref", "vss"), "res_array")
+
+
+def test_arrays_match_the_hand_cells():
+    assert pnp_text(SIZING) == (ROOT / "cells/pnp_array.spice").read_text()
+    assert res_text(SIZING) == (ROOT / "cells/res_array.spice").read_text()
+
+
+def test_pnp_array_draws_the_ratio(tmp_path):
+    path = sizing_file(tmp_path, lambda data: data["pnp"].update(ratio=8))
+    lines = pnp_text(path).splitlines()
+    assert sum(line.endswith(" e2 sky130_fd_pr__pnp_05v5_W3p40L3p40") for line in lines) == 8
+    assert [line for line in lines if line.startswith("xq1 ")] == ["xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40"]
+
+
+def chain(netlist, name):
+    """(label, length) of a string's segments from its first net to its last."""
+    segments = {}
+    for line in netlist.splitlines():
+        match = re.fullmatch(rf"x{name}_(\w+) (\S+) (\S+) vss \S+ l=(\S+)", line)
+        if match:
+            segments[match[2]] = (match[1], match[3], float(match[4]))
+    start = next(net for net in segments if net not in {high for _, high, _ in segments.values()})
+    order = []
+    while start in segments:
+        label, start, length = segments[start]
+        order.append((label, length))
+    assert len(order) == len(segments)
+    return order
+
+
+def test_trim_of_an_odd_right_string_follows_the_middle_unit(tmp_path):
+    # the layout puts r2b's trim right of the middle slot, which an odd r2b takes itself
+    def change(data):
+        data["resistor"]["strings"]["r2b"]["units"] = 13
+        data["resistor"]["strings"]["r4b"]["units"] = 4
+    netlist = res_text(sizing_file(tmp_path, change))
+    assert [label for label, _ in chain(netlist, "r2b")].index("trim") == 7
+    assert [label for label, _ in chain(netlist, "r2a")].index("trim") == 6
+    assert chain(netlist, "r2b")[7] == ("trim", 19.5)
+
+
+def test_write_puts_the_arrays_beside_the_block(tmp_path):
+    out = write(SIZING, tmp_path / "cells" / "bandgap.spice")
+    assert out.read_text() == text(SIZING)
+    assert (out.parent / "pnp_array.spice").read_text() == pnp_text(SIZING)
+    assert (out.parent / "res_array.spice").read_text() == res_text(SIZING)
 
 
 def test_no_multipliers():

@@ -298,7 +298,7 @@ def test_dc_plots_are_read(tmp_path):
     path = tmp_path / "dc.raw"
     path.write_bytes(b"".join(dc_plots()))
     veb, ic, ib = pnp.read_dc(path)
-    assert veb.shape == (3, 21, 34)
+    assert veb.shape == (len(pnp.UNITS), 21, 34)
     assert ic[2, 20, 0] == pytest.approx(0.9e-4)
 
 
@@ -342,8 +342,10 @@ def test_noise_plots_sum_the_units(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_bytes(b"".join(noise_plots()))
     total, flicker = pnp.read_noise(path)
-    assert total.shape == flicker.shape == (3, 21, 3, 2)
+    assert total.shape == flicker.shape == (len(pnp.UNITS), 21, 3, 2)
+    assert pnp.UNITS == (1, 8, 24, 48)
     assert flicker[2, 0, 0, 0] == pytest.approx(1e-8 * math.sqrt(24))
+    assert flicker[3, 0, 0, 0] == pytest.approx(1e-8 * math.sqrt(48))
 
 
 def test_noise_plot_missing_a_unit_raises(tmp_path):

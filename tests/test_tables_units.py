@@ -39,7 +39,7 @@ def test_every_group_of_the_hand_sizing_has_its_unit_table(tables):
         assert table.unit and table.width == width and table.axes["length"].tolist() == [length]
         assert table.corners == mos.PROCESSES and table.axes["temp"].tolist() == list(mos.TEMPS)
     stage = json.loads((tables / "manifest.json").read_text())["stages"]["mos"]
-    assert stage["sizing"] == "design/bandgap_hand.json"
+    assert stage["sizing"] == "design/bandgap.toml"
     assert {(unit["device"], unit["w"], unit["l"]) for unit in stage["units"]} == hand_units()
     assert sorted(path.name for path in (tables / "units").glob("*.npz")) == sorted(
         unit_name(*unit) for unit in hand_units())

@@ -1,0 +1,599 @@
+import copy
+import json
+import math
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from kaygap.core import Point, PredictError, Tables, thermal_voltage
+from kaygap.kit import combined_library
+from kaygap.netlist import DEVICE
+from kaygap.predict import ROWS, TEMPS, VIEWS, Predictor, box_tempco, corner_points, evaluate, read_config
+
+# the block's topology: section, role, what the group does, and its drain, gate, source and body
+TOPOLOGY = {
+    "m1": ("mirrors", "mirror", "mirror output into node A", "va", "vg", "vdd", "vdd"),
+    "m2": ("mirrors", "mirror", "mirror output into node B", "vb", "vg", "vdd", "vdd"),
+    "m3": ("mirrors", "mirror", "output mirror into R4", "vtop", "vg", "vdd", "vdd"),
+    "m4": ("mirrors", "mirror", "bias output into the tail diode", "vbn", "vg", "vdd", "vdd"),
+    "mla": ("amplifier", "mirror", "amplifier load, diode side", "vd", "vd", "vdd", "vdd"),
+    "mlb": ("amplifier", "mirror", "amplifier load, output side", "vg", "vd", "vdd", "vdd"),
+    "mia": ("amplifier", "pair", "input pair, node A side, body at the common source", "vg", "va", "vt", "vt"),
+    "mib": ("amplifier", "pair", "input pair, node B side, body at the common source", "vd", "vb", "vt", "vt"),
+    "mt": ("amplifier", "tail", "amplifier tail", "vt", "vbn", "vss", "vss"),
+    "mb": ("amplifier", "tail", "tail bias diode", "vbn", "vbn", "vss", "vss"),
+    "mc": ("compensation", "compensation", "gate capacitor from vg to vdd", "vdd", "vg", "vdd", "vdd"),
+    "ms": ("start-up", "startup", "pull-up stack of the start-up output", "su", "vbn", "vdd", "vdd"),
+    "msa": ("start-up", "startup", "comparator input on node A", "su", "va", "vsc", "vsc"),
+    "mse": ("start-up", "startup", "comparator input on the Q2 emitter", "vsd", "ve2", "vsc", "vsc"),
+    "msd": ("start-up", "startup", "comparator load, diode side", "vsd", "vsd", "vdd", "vdd"),
+    "mso": ("start-up", "startup", "comparator load, output side", "su", "vsd", "vdd", "vdd"),
+    "mst": ("start-up", "startup", "comparator tail", "vsc", "vbn", "vss", "vss"),
+    "mk": ("start-up", "startup", "kick device, pulls vg low while su is high", "vg", "su", "vss", "vss"),
+}
+SERIES = ("ms",)
+STRING_NETS = {"r2a": ("va", "vss"), "r2b": ("vb", "vss"), "r3": ("vb", "ve2"), "r4a": ("vtop", "vref"),
+               "r4b": ("vref", "vss")}
+NETS = {"supply": "vdd", "ground": "vss", "output": "vref", "amplifier_output": "vg", "node_a": "va",
+        "node_b": "vb", "q2_emitter": "ve2", "r4_top": "vtop", "amplifier_diode": "vd", "tail": "vt",
+        "bias": "vbn"}
+CELLS = {"pnp": {"cell": "pnp_array", "nets": ["va", "ve2", "vss"]},
+         "res": {"cell": "res_array", "nets": ["va", "vb", "ve2", "vtop", "vref", "vss"]}}
+
+# the bias at which a unit's current is read for its gm/ID: drain-source voltage of the pair and the tail
+PAIR_VDS = 0.6
+TAIL_VDS = 0.3
+NOMINAL = ("tt", "typical", 1.8, 27.0)
+
+# the trim is placed from box tempcos on this coarser grid, then every figure is predicted on the full one
+TRIM_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
+TRIM_STEPS = 12
+BALANCE = 0.05
+PASSES = 4
+
+# the least K error that the trim's rounding may leave
+RATIO_TOLERANCE = 0.002
+
+# a start-up whose kick device carries more than this share of the branch current at rest has not released
+KICK_SHARE = 0.01
+
+# a candidate whose least margin is within this of the best is as good, and the smaller ratio is kept
+TIE = 0.01
+
+HEADROOM_FIGURES = ("tail_headroom", "output_headroom", "mirror_headroom", "tail_headroom_low_supply",
+                    "output_headroom_low_supply", "mirror_headroom_low_supply")
+
+
+class SizeError(PredictError):
+    pass
+
+
+class Miss(SizeError):
+    """A candidate that misses a figure before it is predicted at every corner."""
+
+    def __init__(self, figure, problem):
+        super().__init__(f"{figure}: {problem}")
+        self.figure = figure
+
+
+# design file
+
+class Design:
+    """Checked access to design/bandgap.toml, each refusal naming the file and the key."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise SizeError(f"no design file at {self.path}")
+        try:
+            self.data = tomllib.loads(self.path.read_text())
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise SizeError(f"{self.path} is not TOML: {error}") from None
+        self.check()
+
+    def fail(self, name, problem):
+        raise SizeError(f"{self.path}: {name} {problem}")
+
+    def get(self, name):
+        table = self.data
+        for part in name.split("."):
+            if not isinstance(table, dict) or part not in table:
+                raise SizeError(f"{self.path}: no key {name}")
+            table = table[part]
+        return table
+
+    def number(self, name, least=0.0, most=math.inf):
+        value = self.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not least < value < most:
+            self.fail(name, f"must be a finite number above {least:g}" + (f" and below {most:g}" if most < math.inf
+                                                                              else "") + f", not {value!r}")
+        return float(value)
+
+    def integer(self, name, least=1):
+        value = self.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            self.fail(name, f"must be an integer of {least} or more, not {value!r}")
+        return value
+
+    def text(self, name):
+        value = self.get(name)
+        if not isinstance(value, str) or not value.strip():
+            self.fail(name, f"must be a name, not {value!r}")
+        return value
+
+    def device(self, name):
+        value = self.text(name)
+        if not DEVICE.fullmatch(value):
+            self.fail(name, f"must be a device of sky130_fd_pr, not {value!r}")
+        return value
+
+    def unit(self, name):
+        return {"device": self.device(f"{name}.device"), "w": self.number(f"{name}.w"),
+                "l": self.number(f"{name}.l")}
+
+    def check(self):
+        self.text("kit")
+        self.text("config")
+        for name in ("vref", "pnp_current", "supply_current", "phase_margin", "headroom"):
+            self.number(f"targets.{name}")
+        self.number("targets.margin", most=1.0)
+        self.device("pnp.device")
+        start = self.integer("pnp.ratio", least=2)
+        candidates = self.get("pnp.candidates")
+        if not isinstance(candidates, list) or not candidates:
+            self.fail("pnp.candidates", "must be a list of PNP ratios")
+        for index in range(len(candidates)):
+            value = candidates[index]
+            if isinstance(value, bool) or not isinstance(value, int) or value < 2:
+                self.fail(f"pnp.candidates[{index}]", f"must be a ratio of 2 or more, not {value!r}")
+            if round(math.sqrt(value + 1)) ** 2 != value + 1:
+                self.fail(f"pnp.candidates[{index}]", f"must fill a square array with Q1 at its centre, "
+                                                      f"so N + 1 must be a square, not {value + 1}")
+        if len(set(candidates)) != len(candidates):
+            self.fail("pnp.candidates", "gives a ratio twice")
+        if start not in candidates:
+            self.fail("pnp.ratio", f"is the starting ratio and must be one of pnp.candidates, not {start}")
+        self.device("resistor.device")
+        for name in ("width", "unit_length", "trim_least", "trim_step"):
+            self.number(f"resistor.{name}")
+        self.integer("resistor.dummies_each_end", least=0)
+        for role in ("mirror", "pair", "tail", "compensation"):
+            self.unit(role)
+        for role in ("mirror", "pair", "tail"):
+            self.number(f"{role}.gm_id", most=40.0)
+        self.number("mirror.bias", most=4.0)
+        self.number("tail.current", most=4.0)
+        least = self.integer("compensation.least")
+        if self.integer("compensation.most") < least:
+            self.fail("compensation.most", f"must not be below compensation.least ({least})")
+        startup = self.get("startup")
+        missing = [name for name, entry in TOPOLOGY.items() if entry[1] == "startup" and name not in startup]
+        if missing:
+            self.fail("startup", f"has no group {', '.join(missing)}")
+        for name in startup:
+            if name not in TOPOLOGY or TOPOLOGY[name][1] != "startup":
+                self.fail(f"startup.{name}", "is not a start-up group of the block")
+            self.unit(f"startup.{name}")
+            self.integer(f"startup.{name}.count", least=2 if name in SERIES else 1)
+
+    def units(self):
+        """Every (device, w, l) that a sizing of this design can draw, for kaygap tables."""
+        shapes = [self.unit(role) for role in ("mirror", "pair", "tail", "compensation")]
+        shapes += [self.unit(f"startup.{name}") for name in self.get("startup")]
+        return sorted({(shape["device"], shape["w"], shape["l"]) for shape in shapes})
+
+
+# sizing
+
+def pnp_side(ratio):
+    """Rows and columns of the PNP array: Q1 at the centre, Q2 around it, a ring of dummies."""
+    return round(math.sqrt(ratio + 1)) + 2
+
+
+def unit_current(tables, shape, gm_id, vds, point):
+    """The current of one unit at a gm/ID, from the unit's own table."""
+    table = tables.unit(shape["device"], shape["w"], shape["l"])
+    try:
+        return float(table.lookup("id", shape["l"], vds, temp=point.temp, corner=point.process, gm_id=gm_id))
+    except (ValueError, IndexError):
+        raise SizeError(f"{shape['device']} w={shape['w']:g} l={shape['l']:g} does not reach gm/ID {gm_id:g} "
+                        f"at a drain-source voltage of {vds:g} V") from None
+
+
+def sizing_of(design, ratio, counts, strings, trim, vref):
+    """The sizing file's contents, with the keys of design/bandgap_hand.json."""
+    resistor = design.get("resistor")
+    mos = {}
+    for name, (section, role, about, drain, gate, source, body) in TOPOLOGY.items():
+        shape = design.unit(f"startup.{name}" if role == "startup" else role)
+        count = design.get(f"startup.{name}.count") if role == "startup" else counts[name]
+        mos[name] = {"section": section, "about": about, "device": shape["device"], "w": shape["w"],
+                     "l": shape["l"], "count": int(count), "drain": drain, "gate": gate, "source": source,
+                     "body": body}
+        if name in SERIES:
+            mos[name]["series"] = True
+    side = pnp_side(ratio)
+    return {
+        "source": f"kaygap size from {design.path}",
+        "pnp": {"device": design.get("pnp.device"), "ratio": ratio, "rows": side, "columns": side},
+        "resistor": {"device": resistor["device"], "width": float(resistor["width"]),
+                     "unit_length": float(resistor["unit_length"]), "trim_length": float(trim),
+                     "dummies_each_end": int(resistor["dummies_each_end"]),
+                     "strings": {name: {"from": STRING_NETS[name][0], "to": STRING_NETS[name][1],
+                                        "units": int(units), "trim": name in ("r2a", "r2b")}
+                                 for name, units in strings.items()}},
+        "mos": mos,
+        "vref_design": round(float(vref), 3),
+        "nets": dict(NETS),
+        "cells": copy.deepcopy(CELLS),
+    }
+
+
+class Sizer:
+    """Sizes the block for one PNP ratio from the tables and the design file."""
+
+    def __init__(self, design, tables, points):
+        self.design, self.tables, self.points = design, tables, points
+        self.width = design.number("resistor.width")
+        self.unit_length = design.number("resistor.unit_length")
+        self.trim_least = design.number("resistor.trim_least")
+        self.trim_step = design.number("resistor.trim_step")
+        self.nominal = Point(*NOMINAL)
+
+    def resistance(self, length, point=None):
+        point = point or self.nominal
+        return self.tables.resistor.resistance(self.width, length, point.temp, point.sheet, point.view)
+
+    # core
+
+    def r3_units(self, ratio):
+        """R3 in whole units from Iq = dVEB/R3 at the target current."""
+        pnp, current = self.tables.pnp, self.design.number("targets.pnp_current")
+        step = pnp.lookup("veb", current, 27.0, "tt", 1) - pnp.lookup("veb", current, 27.0, "tt", ratio)
+        return max(1, math.floor(step / current / self.resistance(self.unit_length) + 0.5))
+
+    def split(self, r2):
+        """R2 as whole units and a trim segment between trim_least and one unit longer."""
+        least = self.resistance(self.trim_least)
+        units = max(1, math.floor((r2 - least) / self.resistance(self.unit_length)))
+        rest = r2 - units * self.resistance(self.unit_length)
+        return units, self.trim_for(rest)
+
+    def trim_for(self, resistance):
+        """The trim length of a resistance, by the table's linear form in length."""
+        short, long = self.trim_least, self.trim_least + self.unit_length
+        low, high = self.resistance(short), self.resistance(long)
+        return short + (resistance - low) / (high - low) * (long - short)
+
+    def ideal(self, ratio, r3_units):
+        """(Iq, VEB1) at -40, 27 and 125 C at tt, with an ideal amplifier and ideal mirrors."""
+        pnp = self.tables.pnp
+        rows = {}
+        for temp in (-40.0, 27.0, 125.0):
+            point = Point("tt", "typical", 1.8, temp)
+            r3 = r3_units * self.resistance(self.unit_length, point)
+            current = thermal_voltage(temp) * math.log(ratio) / r3
+            for _ in range(100):
+                moved = (pnp.lookup("veb", current, temp, "tt", 1)
+                         - pnp.lookup("veb", current, temp, "tt", ratio)) / r3 - current
+                current += moved
+                if abs(moved) < 1e-16:
+                    break
+            rows[temp] = (current, pnp.lookup("veb", current, temp, "tt", 1))
+        return rows
+
+    def counts(self, branch, vdd_less_va, compensation):
+        """Unit counts of the mirrors, amplifier and tail from the gm/ID of each unit at tt, 27 C."""
+        design, tables, point = self.design, self.tables, self.nominal
+        mirror = unit_current(tables, design.unit("mirror"), design.number("mirror.gm_id"), vdd_less_va, point)
+        tail = unit_current(tables, design.unit("tail"), design.number("tail.gm_id"), TAIL_VDS, point)
+        pair = unit_current(tables, design.unit("pair"), design.number("pair.gm_id"), PAIR_VDS, point)
+        outputs = max(1, round(branch / mirror))
+        density = branch / outputs
+        bias = max(1, round(design.number("mirror.bias") * outputs))
+        diode = max(1, round(bias * density / tail))
+        tails = max(1, round(design.number("tail.current") * branch / tail))
+        side = tails / diode * bias * density / 2
+        return {"m1": outputs, "m2": outputs, "m3": outputs, "m4": bias, "mla": max(1, round(side / density)),
+                "mlb": max(1, round(side / density)), "mia": max(1, round(side / pair)),
+                "mib": max(1, round(side / pair)), "mt": tails, "mb": diode, "mc": compensation}
+
+    # closed loop
+
+    def worst_tempcos(self, predictor):
+        """The greatest box tempco over the corners, in each resistor view, on the coarse grid."""
+        worst = {}
+        for view in VIEWS:
+            worst[view] = max(box_tempco(TRIM_TEMPS, [predictor.solve(process, sheet, vdd, temp, view)["vref"]
+                                                      for temp in TRIM_TEMPS])
+                              for _, process, sheet, vdd in self.points)
+        return worst
+
+    def place_trim(self, sizing):
+        """The R2 length at which both views reach the same worst tempco, as units and a trim segment.
+
+        The simulated view's tempco falls as R2 grows towards its optimum and the card view's rises, so their
+        difference is solved for over one unit of trim, and a crossing outside it moves a unit in or out.
+        """
+        predictor = Predictor(sizing, self.tables)
+        strings = sizing["resistor"]["strings"]
+
+        def difference(trim):
+            predictor.core.trim_length = trim
+            worst = self.worst_tempcos(predictor)
+            return worst["simulated"] - worst["card"], worst
+
+        for _ in range(PASSES):
+            short, long = self.trim_least, self.trim_least + self.unit_length
+            low, high = difference(short)[0], difference(long)[0]
+            if low < 0 and high < 0:
+                self.move_unit(strings, predictor, -1)
+            elif low > 0 and high > 0:
+                self.move_unit(strings, predictor, +1)
+            else:
+                break
+        else:
+            raise SizeError("no trim length gives both resistor views the same worst tempco")
+        # false position with the Illinois halving, because the difference is nearly straight in the trim
+        side = 0
+        for _ in range(TRIM_STEPS):
+            middle = long - high * (long - short) / (high - low)
+            value, _ = difference(middle)
+            if value > 0:
+                short, low = middle, value
+                high, side = (high / 2, 1) if side == 1 else (high, 1)
+            else:
+                long, high = middle, value
+                low, side = (low / 2, -1) if side == -1 else (low, -1)
+            if long - short < BALANCE:
+                break
+        balance = (short + long) / 2
+        trim = round(balance / self.trim_step) * self.trim_step
+        units = strings["r2a"]["units"]
+        r3 = strings["r3"]["units"] * self.resistance(self.unit_length)
+        target = (units * self.resistance(self.unit_length) + self.resistance(balance)) / r3
+        ratio = (units * self.resistance(self.unit_length) + self.resistance(trim)) / r3
+        if abs(ratio / target - 1) > RATIO_TOLERANCE:
+            raise SizeError(f"the trim step of {self.trim_step:g} um sets R2/R3 to {ratio:.4f} against "
+                            f"{target:.4f}, more than {RATIO_TOLERANCE:.1%} apart")
+        _, worst = difference(trim)
+        predictor.core.trim_length = trim
+        return trim, {"balance": balance, "ratio_target": target, "ratio": ratio, "worst_tempco": worst}
+
+    def move_unit(self, strings, predictor, step):
+        units = strings["r2a"]["units"] + step
+        if units < 1:
+            raise SizeError("R2 would need fewer than one unit to balance the two views' tempco")
+        for name in ("r2a", "r2b"):
+            strings[name]["units"] = units
+        predictor.core.strings = strings
+
+    def compensation(self, sizing):
+        """The least count of compensation units whose worst phase margin meets the design's target."""
+        target = self.design.number("targets.phase_margin")
+        least, most = self.design.get("compensation.least"), self.design.get("compensation.most")
+        order = [(process, sheet, vdd, temp) for _, process, sheet, vdd in self.points for temp in TEMPS]
+        for count in range(least, most + 1):
+            sizing["mos"]["mc"]["count"] = count
+            predictor = Predictor(sizing, self.tables)
+            for index, (process, sheet, vdd, temp) in enumerate(order):
+                margin = predictor.model(process, sheet, vdd, temp).loop()[0]
+                if margin < target:
+                    # the corner that failed is tried first with the next count
+                    order.insert(0, order.pop(index))
+                    break
+            else:
+                return count
+        raise Miss("phase_margin_target", f"{most} compensation units leave less than {target:g} deg")
+
+    def check_supply(self, sizing):
+        """Refuses a first sizing whose supply current at tt, 27 C already exceeds the design's target in
+        either view, before the trim and the corners are worked out."""
+        target = self.design.number("targets.supply_current")
+        predictor = Predictor(sizing, self.tables)
+        for view in VIEWS:
+            current = predictor.solve(*NOMINAL, view=view)["idd"] * 1e6
+            if current > target:
+                raise Miss("supply_current_card_target" if view == "card" else "supply_current_target",
+                           f"draws {current:.2f} uA at tt, 27 C in the {view} view, above the target of "
+                           f"{target:g} uA")
+
+    def size(self, ratio):
+        """(sizing, notes) for one PNP ratio."""
+        design, tables = self.design, self.tables
+        r3_units = self.r3_units(ratio)
+        r3 = r3_units * self.resistance(self.unit_length)
+
+        # zero-TC ratio of the ideal core along Iq(T), both views, and R2 from their mean
+        provisional = sizing_of(design, ratio, dict.fromkeys(TOPOLOGY, 1),
+                                {"r2a": 1, "r2b": 1, "r3": r3_units, "r4a": 1, "r4b": 1}, self.trim_least,
+                                design.number("targets.vref"))
+        ideal = Predictor(provisional, tables)
+        zero_tc = {view: ideal.zero_tc_ratio("tt", "typical", view) for view in VIEWS}
+        r2_units, trim = self.split(r3 * sum(zero_tc.values()) / 2)
+
+        # R4 puts its top at the middle of VA over temperature, and the tap gives vref
+        along = self.ideal(ratio, r3_units)
+        iq, va = along[27.0]
+        r2 = r2_units * self.resistance(self.unit_length) + self.resistance(trim)
+        branch = iq + va / r2
+        middle = (along[-40.0][1] + along[125.0][1]) / 2
+        r4_units = max(2, math.floor(middle / branch / self.resistance(self.unit_length) + 0.5))
+        top = branch * r4_units * self.resistance(self.unit_length)
+        tap = min(r4_units - 1, max(1, math.floor(design.number("targets.vref") / top * r4_units + 0.5)))
+        strings = {"r2a": r2_units, "r2b": r2_units, "r3": r3_units, "r4a": r4_units - tap, "r4b": tap}
+
+        # counts and trim until neither moves; the compensation follows the loop it closes
+        compensation = design.get("compensation.least")
+        counts = self.counts(branch, 1.8 - va, compensation)
+        self.check_supply(sizing_of(design, ratio, counts, strings, trim, design.number("targets.vref")))
+        notes = {}
+        for _ in range(PASSES):
+            sizing = sizing_of(design, ratio, counts, strings, trim, design.number("targets.vref"))
+            trim, notes = self.place_trim(sizing)
+            strings = {name: entry["units"] for name, entry in sizing["resistor"]["strings"].items()}
+            sizing["resistor"]["trim_length"] = trim
+            state = Predictor(sizing, tables).solve(*NOMINAL)
+            moved = self.counts(state["i1"], 1.8 - state["va"], compensation)
+            if moved == counts:
+                break
+            counts = moved
+        else:
+            raise SizeError(f"N = {ratio}: the unit counts did not settle in {PASSES} passes")
+        sizing["mos"]["mc"]["count"] = self.compensation(sizing)
+        state = Predictor(sizing, tables).solve(*NOMINAL)
+        sizing["vref_design"] = round(state["vref"], 3)
+        notes.update(zero_tc_ideal=zero_tc, r3_units=r3_units, branch_current=state["i1"], iq=state["iq1"])
+        return sizing, notes
+
+
+# judging the candidates
+
+def kick_shares(predictor, points):
+    """The kick device's current at rest as a share of the branch current, at every corner and temperature."""
+    shares = {}
+    for name, process, sheet, vdd in points:
+        for temp in TEMPS:
+            model = predictor.model(process, sheet, vdd, temp)
+            shares.setdefault(name, {})[f"{temp:g}"] = model.values["mk"]["id"] / model.state["i1"]
+    return shares
+
+
+def margins(result, design, kicks):
+    """Each row's margin as a share of its limit, and each budget's as a share of its target, signed so
+    that a negative margin is a miss."""
+    rows = {}
+    for figure, verdict in result["verdicts"].items():
+        if figure not in ROWS:
+            continue
+        limit, value = verdict["limit"], verdict["value"]
+        rows[figure] = (limit - value) / limit if verdict["bound"] == "max" else (value - limit) / limit
+    figures = result["figures"]
+    budgets = {}
+    supply = design.number("targets.supply_current")
+    for figure in ("supply_current", "supply_current_card"):
+        worst = max(value for corner in figures[figure].values() for value in corner.values())
+        budgets[f"{figure}_target"] = (supply - worst) / supply
+    target = design.number("targets.phase_margin")
+    worst = min(value for corner in figures["phase_margin"].values() for value in corner.values())
+    budgets["phase_margin_target"] = (worst - target) / target
+    headroom = design.number("targets.headroom")
+    least = min(value for figure in HEADROOM_FIGURES for corner in figures[figure].values()
+                for value in corner.values())
+    budgets["headroom"] = (least - headroom) / headroom
+    worst = max(value for corner in kicks.values() for value in corner.values())
+    budgets["startup_release"] = (KICK_SHARE - worst) / KICK_SHARE
+    return rows, budgets
+
+
+def misses(rows, budgets, margin, sizing=None):
+    """The figures that miss: a row below the design's margin, a budget below zero, and a resistor array
+    that the layout cannot draw, because its strings are mirrored about one middle slot that a single odd
+    string may take."""
+    found = [figure for figure, value in rows.items() if value < margin]
+    found += [figure for figure, value in budgets.items() if value < 0]
+    if sizing is not None:
+        odd = [name for name, entry in sizing["resistor"]["strings"].items() if entry["units"] % 2]
+        if len(odd) > 1:
+            found.append("res_array_layout")
+    return sorted(found)
+
+
+def pick(candidates):
+    """The candidate to keep: of those that miss nothing, the smallest ratio whose least row margin is within
+    TIE of the greatest, because a larger array must buy margin. Each candidate is a dict of ratio, least
+    (margin) and misses."""
+    meeting = [candidate for candidate in candidates if not candidate["misses"]]
+    if not meeting:
+        reasons = "; ".join(candidate.get("problem") or f"N = {candidate['ratio']} misses "
+                            f"{', '.join(candidate['misses'])}" for candidate in candidates)
+        raise SizeError(f"no candidate meets every row and budget: {reasons}")
+    best = max(candidate["least"] for candidate in meeting)
+    return min((candidate for candidate in meeting if candidate["least"] >= best - TIE),
+               key=lambda candidate: candidate["ratio"])
+
+
+def candidate(design_path, tables_folder, config, ratio, root=".", kit=None):
+    """One candidate sized and predicted at every corner; run in a worker of its own."""
+    design = Design(design_path)
+    corners, specs = read_config(Path(root) / config, root)
+    points = corner_points(corners)
+    tables = Tables(tables_folder, kit)
+    sizer = Sizer(design, tables, points)
+    try:
+        sizing, notes = sizer.size(ratio)
+    except Miss as miss:
+        return {"ratio": ratio, "misses": [miss.figure], "problem": f"N = {ratio} misses {miss}", "least": None}
+    predictor = Predictor(sizing, tables)
+    result = evaluate(predictor, points, specs, report=lambda line: None)
+    kicks = kick_shares(predictor, points)
+    rows, budgets = margins(result, design, kicks)
+    least_row = min(rows, key=lambda figure: (rows[figure], figure))
+    return {"ratio": ratio, "sizing": sizing, "notes": notes, "rows": rows, "budgets": budgets, "kicks": kicks,
+            "least": rows[least_row], "least_row": least_row,
+            "misses": misses(rows, budgets, design.number("targets.margin"), sizing),
+            "verdicts": result["verdicts"], "figures": result["figures"],
+            "swings": {view: result["figures"][f"vref_swing{suffix}"] for view, suffix in zip(VIEWS, ("", "_card"))}}
+
+
+def size(design_path, tables_folder, out, jobs=None, report=print, root=".", kit=None):
+    design = Design(design_path)
+    kit = kit or design.get("kit")
+    combined_library(kit)
+    Tables(tables_folder, kit)
+    config = design.get("config")
+    read_config(Path(root) / config, root)
+    ratios = design.get("pnp.candidates")
+    start = design.get("pnp.ratio")
+    ratios = [start] + [ratio for ratio in ratios if ratio != start]
+
+    jobs = max(1, min(jobs or len(ratios), len(ratios)))
+    if jobs == 1:
+        found = [candidate(design_path, tables_folder, config, ratio, root, kit) for ratio in ratios]
+    else:
+        with ProcessPoolExecutor(jobs) as pool:
+            futures = [pool.submit(candidate, design_path, tables_folder, config, ratio, root, kit)
+                       for ratio in ratios]
+            found = [future.result() for future in futures]
+    for entry in found:
+        report(candidate_line(entry) if "sizing" in entry else entry["problem"])
+    kept = pick(found)
+    reason = (f"kept N = {kept['ratio']}: every row keeps {design.number('targets.margin'):.0%} of its limit "
+              f"and every budget is met, and no larger ratio that does so has a least margin more than "
+              f"{TIE:.0%} above its {kept['least']:.1%} ({kept['least_row']})")
+    report(reason)
+
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    sizing = kept["sizing"]
+    sizing["source"] = f"kaygap size from {design_path}, N = {kept['ratio']} of {', '.join(map(str, ratios))}"
+    write_json(out, sizing)
+    record = {"design": str(design_path), "kept": kept["ratio"], "reason": reason,
+              "candidates": [{name: entry[name] for name in ("ratio", "problem", "notes", "rows", "budgets", "kicks",
+                                                              "least", "least_row", "misses", "verdicts", "swings",
+                                                              "sizing")
+                              if name in entry} for entry in found]}
+    write_json(out.with_name("candidates.json"), record)
+    report(f"size: written to {out} and {out.with_name('candidates.json')}")
+    return record
+
+
+def candidate_line(entry):
+    notes = entry["notes"]
+    strings = entry["sizing"]["resistor"]["strings"]
+    mos = entry["sizing"]["mos"]
+    verdicts = entry["verdicts"]
+    shown = ", ".join(f"{figure} {verdicts[figure]['value']:.4g}" for figure in ROWS)
+    state = "misses " + ", ".join(entry["misses"]) if entry["misses"] else "meets every row and budget"
+    return (f"N = {entry['ratio']}: R3 {strings['r3']['units']} units, R2 {strings['r2a']['units']} units + "
+            f"{entry['sizing']['resistor']['trim_length']:g} um (K {notes['ratio']:.4f}), R4 "
+            f"{strings['r4a']['units']} + {strings['r4b']['units']} units, mirrors {mos['m1']['count']}, "
+            f"pair {mos['mia']['count']}, Ccomp {mos['mc']['count']}; {shown}; least margin "
+            f"{entry['least']:.1%} ({entry['least_row']}); {state}")
+
+
+def write_json(path, data):
+    part = path.with_suffix(path.suffix + ".part")
+    part.write_text(json.dumps(data, indent=1, default=float) + "\n")
+    part.replace(path)

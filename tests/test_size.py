@@ -1,0 +1,313 @@
+import json
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from kaygap.core import Tables
+from kaygap.kit import KitError, combined_library, header
+from kaygap.netlist import pnp_text, res_text, write
+from kaygap.runner import Deck, run_deck
+from kaygap.predict import corner_points, read_config
+from kaygap.size import (RATIO_TOLERANCE, TIE, Design, SizeError, Sizer, misses, pick, size)
+
+DESIGN = ROOT / "design" / "bandgap.toml"
+HAND = ROOT / "design" / "bandgap_hand.json"
+
+
+def hand():
+    return json.loads(HAND.read_text())
+
+
+def ratio_of(sizing, tables):
+    """R2/R3 of a sizing at tt, 27 C, from the segment resistances of the table."""
+    resistor = sizing["resistor"]
+    table = Tables(tables).resistor
+
+    def string(name):
+        entry = resistor["strings"][name]
+        value = entry["units"] * table.resistance(resistor["width"], resistor["unit_length"], 27.0)
+        if entry["trim"]:
+            value += table.resistance(resistor["width"], resistor["trim_length"], 27.0)
+        return value
+    return string("r2a") / string("r3"), string("r3")
+
+
+@pytest.fixture(scope="module")
+def sized(tables):
+    """The sizing and the candidates that kaygap size wrote from design/bandgap.toml, which make test builds
+    before the tests."""
+    folder = ROOT / "build" / "sizing"
+    if not (folder / "candidates.json").is_file() or not (folder / "bandgap.json").is_file():
+        pytest.fail(f"no sizing in {folder}; run make size")
+    record = json.loads((folder / "candidates.json").read_text())
+    assert record["design"] == "design/bandgap.toml"
+    return json.loads((folder / "bandgap.json").read_text()), record
+
+
+def variant(tmp_path, change):
+    """A copy of the design file with one line changed."""
+    text = DESIGN.read_text()
+    old, new = change
+    assert old in text
+    path = tmp_path / "bandgap.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# the hand design reproduced
+
+def test_keeps_n_24_with_the_hand_ratio_and_r3(sized, tables):
+    sizing, record = sized
+    assert record["kept"] == 24
+    ratio, r3 = ratio_of(sizing, tables)
+    hand_ratio, hand_r3 = ratio_of(hand(), tables)
+    assert ratio == pytest.approx(hand_ratio, rel=0.005)
+    assert r3 == pytest.approx(hand_r3, rel=0.02)
+
+
+def test_every_count_and_string_equals_the_hand_sizing(sized):
+    sizing, _ = sized
+    expected = hand()
+    assert {name: group["count"] for name, group in sizing["mos"].items()} == \
+        {name: group["count"] for name, group in expected["mos"].items()}
+    assert sizing["resistor"] == expected["resistor"]
+    assert sizing["pnp"] == expected["pnp"]
+    assert sizing["vref_design"] == expected["vref_design"]
+    assert set(sizing) == set(expected)
+
+
+def test_written_arrays_equal_the_hand_cells(sized, tmp_path):
+    sizing, _ = sized
+    path = tmp_path / "bandgap.json"
+    path.write_text(json.dumps(sizing))
+    assert pnp_text(path) == (ROOT / "cells" / "pnp_array.spice").read_text()
+    assert res_text(path) == (ROOT / "cells" / "res_array.spice").read_text()
+
+
+def test_trim_leaves_both_views_the_same_margin(sized):
+    _, record = sized
+    notes = next(entry for entry in record["candidates"] if entry["ratio"] == 24)["notes"]
+    worst = notes["worst_tempco"]
+    # half a micrometre of trim moves each view by about 2 ppm/C, in opposite directions
+    assert abs(worst["simulated"] - worst["card"]) < 2.0
+    assert abs(notes["ratio"] / notes["ratio_target"] - 1) <= RATIO_TOLERANCE
+    # the trim lies between the optima of the ideal core in the two views
+    ideal = notes["zero_tc_ideal"]
+    assert ideal["card"] < notes["ratio"] < ideal["simulated"]
+
+
+def test_every_candidate_is_recorded_with_its_reason(sized):
+    _, record = sized
+    assert [entry["ratio"] for entry in record["candidates"]] == [8, 24, 48]
+    assert record["reason"].startswith("kept N = 24")
+    small = record["candidates"][0]
+    # with R3 of one unit, the start-up drawn for the block does not release at N = 8
+    assert "startup_release" in small["misses"]
+    assert not record["candidates"][1]["misses"]
+    large = record["candidates"][2]
+    assert "res_array_layout" in large["misses"]
+    for entry in record["candidates"]:
+        assert set(entry["rows"]) >= {"tempco", "tempco_card", "noise", "noise_card", "spread", "psrr",
+                                      "phase_margin", "line", "supply_current", "supply_current_card"}
+
+
+def test_kept_sizing_pairs_its_box_tempcos_with_signed_swings(sized):
+    _, record = sized
+    kept = next(entry for entry in record["candidates"] if entry["ratio"] == record["kept"])
+    # the simulated view falls from -40 to 125 C and the card view rises, at every corner
+    assert len(kept["swings"]["simulated"]) == len(kept["swings"]["card"]) == 7
+    assert all(value < 0 for value in kept["swings"]["simulated"].values())
+    assert all(value > 0 for value in kept["swings"]["card"].values())
+
+
+# picking a candidate
+
+def candidate(ratio, least, missed=()):
+    return {"ratio": ratio, "least": least, "misses": list(missed)}
+
+
+def test_pick_takes_the_greater_least_margin_in_either_order():
+    small, large = candidate(24, 0.12), candidate(48, 0.12 + 3 * TIE)
+    assert pick([small, large])["ratio"] == 48
+    assert pick([large, small])["ratio"] == 48
+    small, large = candidate(24, 0.12 + 3 * TIE), candidate(48, 0.12)
+    assert pick([small, large])["ratio"] == 24
+    assert pick([large, small])["ratio"] == 24
+
+
+def test_pick_keeps_the_smaller_ratio_within_the_tie():
+    small, large = candidate(24, 0.120), candidate(48, 0.120 + TIE / 2)
+    assert pick([small, large])["ratio"] == 24
+    assert pick([large, small])["ratio"] == 24
+
+
+def test_pick_passes_over_a_candidate_that_misses():
+    best, meeting = candidate(8, 0.5, ["noise"]), candidate(24, 0.11)
+    assert pick([best, meeting])["ratio"] == 24
+    assert pick([meeting, best])["ratio"] == 24
+
+
+def test_pick_names_every_miss_when_none_meets():
+    with pytest.raises(SizeError) as error:
+        pick([candidate(8, -0.2, ["noise", "spread"]), candidate(24, 0.05, ["psrr"])])
+    assert "N = 8 misses noise, spread" in str(error.value)
+    assert "N = 24 misses psrr" in str(error.value)
+
+
+def test_margin_just_below_the_design_margin_misses():
+    rows = {"noise": 0.0999, "tempco": 0.5}
+    assert misses(rows, {"headroom": 0.2}, 0.1) == ["noise"]
+    rows["noise"] = 0.1001
+    assert misses(rows, {"headroom": 0.2}, 0.1) == []
+    assert misses(rows, {"headroom": -0.001}, 0.1) == ["headroom"]
+
+
+def test_two_odd_strings_cannot_be_laid_out():
+    sizing = hand()
+    assert misses({}, {}, 0.1, sizing) == []
+    sizing["resistor"]["strings"]["r3"]["units"] = 3
+    assert misses({}, {}, 0.1, sizing) == ["res_array_layout"]
+
+
+# targets that no ratio meets
+
+def test_supply_budget_of_5_ua_names_the_figure(tables, tmp_path):
+    path = variant(tmp_path, ("supply_current = 35.0", "supply_current = 5.0"))
+    with pytest.raises(SizeError) as error:
+        size(path, tables, tmp_path / "bandgap.json", jobs=1, report=lambda line: None, root=ROOT)
+    message = str(error.value)
+    for ratio in (8, 24, 48):
+        assert f"N = {ratio} misses supply_current_target: draws" in message
+    assert not (tmp_path / "bandgap.json").exists()
+
+
+def test_compensation_that_cannot_reach_the_target_names_the_figure(tables, tmp_path):
+    path = variant(tmp_path, ("phase_margin = 55.0", "phase_margin = 89.0"))
+    design = Design(path)
+    corners, _ = read_config(ROOT / "signoff" / "bandgap.toml", ROOT)
+    sizer = Sizer(design, Tables(tables), corner_points(corners)[:1])
+    sizing = hand()
+    sizer.design.data["compensation"]["most"] = 2
+    with pytest.raises(SizeError, match="phase_margin_target: 2 compensation units leave less than 89 deg"):
+        sizer.compensation(sizing)
+
+
+# the design file
+
+@pytest.mark.parametrize("change, message", [
+    (("ratio = 8\n", ""), "no key pnp.ratio"),
+    (("candidates = [8, 24, 48]", "candidates = [8, 10, 24]"), "pnp.candidates[1] must fill a square array"),
+    (("candidates = [8, 24, 48]", "candidates = [24, 48]"), "pnp.ratio is the starting ratio"),
+    (("candidates = [8, 24, 48]", "candidates = [8, 8, 24]"), "pnp.candidates gives a ratio twice"),
+    (("gm_id = 5.73", "gm_id = -5.73"), "mirror.gm_id must be a finite number above 0"),
+    (("margin = 0.1 ", "margin = 1.5 "), "targets.margin must be a finite number above 0 and below 1"),
+    (("width = 2.85", 'width = "wide"'), "resistor.width must be a finite number"),
+    (("device = \"sky130_fd_pr__nfet_01v8_lvt\"\nw = 20", "device = \"nfet_01v8_lvt\"\nw = 20"),
+     "pair.device must be a device of sky130_fd_pr"),
+    (("least = 1\nmost = 12", "least = 4\nmost = 2"), "compensation.most must not be below"),
+    (("[startup.mk]", "[startup.mq]"), "startup has no group mk"),
+    (("count = 4\n", "count = 1\n"), "startup.ms.count must be an integer of 2 or more"),
+], ids=["no_ratio", "not_square", "start_not_candidate", "twice", "negative_gm_id", "margin", "width_text",
+        "device_prefix", "compensation_range", "startup_group", "stack"])
+def test_design_refusal(tmp_path, change, message):
+    path = variant(tmp_path, change)
+    with pytest.raises(SizeError) as error:
+        Design(path)
+    assert message in str(error.value)
+    assert str(path) in str(error.value)
+
+
+def test_missing_design_file(tmp_path):
+    with pytest.raises(SizeError, match="no design file at"):
+        Design(tmp_path / "none.toml")
+
+
+def test_garbled_design_file(tmp_path):
+    path = tmp_path / "bandgap.toml"
+    path.write_text("[targets\nvref = ")
+    with pytest.raises(SizeError, match="is not TOML"):
+        Design(path)
+
+
+def test_kit_that_is_not_installed(tables, tmp_path):
+    path = variant(tmp_path, ('kit = "sky130A"', 'kit = "nokit"'))
+    with pytest.raises(KitError, match="no kit nokit under PDK_ROOT"):
+        size(path, tables, tmp_path / "bandgap.json", report=lambda line: None, root=ROOT)
+
+
+def test_units_of_the_design_cover_the_hand_sizing():
+    shapes = {(device, width, length) for device, width, length in Design(DESIGN).units()}
+    assert {(group["device"], float(group["w"]), float(group["l"])) for group in hand()["mos"].values()} == shapes
+
+
+# command line
+
+def kaygap(*arguments):
+    return subprocess.run([sys.executable, "-m", "kaygap", "size", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+
+
+def test_command_refuses_a_garbled_design(tmp_path):
+    path = tmp_path / "bandgap.toml"
+    path.write_text("kit = \n")
+    result = kaygap(str(path), "--out", str(tmp_path / "bandgap.json"))
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"kaygap: {path} is not TOML")
+    assert not (tmp_path / "bandgap.json").exists()
+
+
+def test_command_names_the_figure_that_no_ratio_meets(tmp_path):
+    path = variant(tmp_path, ("supply_current = 35.0", "supply_current = 5.0"))
+    result = kaygap(str(path), "--out", str(tmp_path / "bandgap.json"))
+    assert result.returncode == 1
+    assert result.stderr.startswith("kaygap: no candidate meets every row and budget: N = 8 misses "
+                                    "supply_current_target: draws")
+    assert not (tmp_path / "bandgap.json").exists()
+
+
+def test_command_refuses_nokit(tmp_path):
+    result = kaygap(str(DESIGN), "--kit", "nokit", "--out", str(tmp_path / "bandgap.json"))
+    assert result.returncode == 1
+    assert "no kit nokit under PDK_ROOT" in result.stderr
+
+
+# second simulation of the start-up that does not release at N = 8
+
+def test_kick_current_of_n_8_against_an_operating_point(sized, tmp_path):
+    _, record = sized
+    small = record["candidates"][0]
+    assert small["ratio"] == 8
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(small["sizing"]))
+    cells = write(path, tmp_path / "cells" / "bandgap.spice").parent
+    files = {name: (cells / name).read_text() for name in ("pnp_array.spice", "res_array.spice", "bandgap.spice")}
+    probes = " ".join(f"@m.xdut.x{name}_1.msky130_fd_pr__{device}[id]"
+                      for name, device in (("mk", "nfet_01v8"), ("m1", "pfet_01v8_lvt")))
+    deck = "\n".join([
+        "sized bandgap at N = 8, tt, 27 C, 1.8 V",
+        header(combined_library()).rstrip(),
+        ".option noopiter gminsteps=0",
+        ".include pnp_array.spice",
+        ".include res_array.spice",
+        ".include bandgap.spice",
+        "vdd vdd 0 1.8",
+        "xdut vdd 0 vref bandgap",
+        ".control",
+        "op",
+        f"print {probes}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = run_deck(Deck("op", deck, seed=1, files=files), tmp_path / "run")
+    log = (folder / "ngspice.log").read_text()
+    found = dict(re.findall(r"^@m\.xdut\.x(\w+)_1\.\S+ = (\S+)$", log, re.M))
+    kick = float(found["mk"])
+    branch = abs(float(found["m1"])) * small["sizing"]["mos"]["m1"]["count"]
+    # the model solves the start-up at rest on a core that does not feel the kick's own current, which pulls
+    # vg down and moves the comparator towards release, so the prediction is the larger
+    share = kick / branch
+    assert 0.5 * small["kicks"]["tt"]["27"] <= share <= small["kicks"]["tt"]["27"]
+    assert share > 0.01

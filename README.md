@@ -2,22 +2,22 @@
 
 kaygap is a sizing tool for a current-mode bandgap reference on the SKY130 1.8 V devices, and the reference block that proves it. The tool extracts gm/ID, PNP, resistor and mismatch tables from sky130_fd_pr by batch ngspice, sizes the bandgap with the bandgap equations, carries the amplifier offset through the PTAT term, and predicts tempco, noise and spread before the block is simulated. The block is a Banba core with N = 24 (pnp_05v5_W3p40L3p40, res_xhigh_po), laid out in Magic and signed off with `signoff`.
 
-This revision holds the block's sizing, sized from the hand calculation, its schematic written from that sizing, the PNP and resistor arrays laid out, every testbench of the specification, and three stages of the tool: `kaygap tables`, `kaygap netlist` and `kaygap predict` for the DC, temperature and small-signal figures. Sizing by the tool, the comparison with ngspice and the layout of the whole block follow in later issues; what is missing is listed in signoff/pending.
+This revision holds the design targets in design/bandgap.toml, the block's sizing written from them by `kaygap size`, its schematic written from that sizing, the PNP and resistor arrays laid out from the same sizing, every testbench of the specification, and four stages of the tool: `kaygap tables`, `kaygap size`, `kaygap netlist` and `kaygap predict` for the DC, temperature and small-signal figures. The hand sizing of the hand calculation, design/bandgap_hand.json, is the input of the unit tests, and `kaygap size` reproduces it. The comparison with ngspice and the layout of the whole block follow in later issues; what is missing is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and LEF from source, extracts the device tables (`kaygap tables`), writes the schematic from the sizing (`kaygap netlist`), predicts the DC, temperature and small-signal figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml once on the schematic at tt, and prints every figure with its unit and the limit of its row |
+| `make` | extracts the device tables (`kaygap tables`), sizes the block from design/bandgap.toml (`kaygap size`), builds every layout and LEF from that sizing, writes the schematic from it (`kaygap netlist`), predicts the DC, temperature and small-signal figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml once on the schematic at tt, and prints every figure with its unit and the limit of its row |
 | `make test` | runs the unit tests on every core, runs `signoff run signoff/bandgap.toml` whole, and prints signoff/pending |
 
 Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. In the run of .ci/run on a clean clone of commit 5bbf378 held to 2 cores (`taskset -c 0,1`), `make` took 267 s of wall time and 6.7 CPU minutes, of which the testbenches took 102 s. On the same two idle cores `kaygap tables --jobs 2` alone took 138 s, and `kaygap predict` took 39 s on one core; the venv and the two layouts take the rest.
 
 ## kaygap
 
-`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the sizing file SIZING (design/bandgap_hand.json by default) whenever a module that builds them or the sizing changes. The extraction is 39 ngspice runs; on this machine, at commit 5bbf378, it took 46 s of wall time and 4.4 CPU minutes with 8 cores (`--jobs 8`), and 138 s with 2 cores (`--jobs 2`).
+`kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws or a design file can draw (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the design file DESIGN (design/bandgap.toml by default) whenever a module that builds them or the design changes. The extraction is 39 ngspice runs; on this machine, at commit 5bbf378, it took 46 s of wall time and 4.4 CPU minutes with 8 cores (`--jobs 8`), and 138 s with 2 cores (`--jobs 2`).
 
-`kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice from a sizing file, one instance a unit, and signoff reads that file. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco, the signed swing of vref from -40 to 125 °C and supply current in both resistor views, line sensitivity, spread, offset gain, headroom at the corner's supply and at 1.62 V, and from a small-signal model of the block the noise at 10 kHz (with and without the resistor bodies, and in the card view), PSRR at 1 kHz and the phase margin with its crossing, with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
+`kaygap size` sizes the bandgap from design/bandgap.toml: for each PNP ratio of the design (N = 8, 24 and 48) it sets R3, R2 with its trim segment and R4 from the bandgap equations and the tables, counts the units of the mirrors, amplifier, tail and compensation from their gm/ID, predicts every figure at every corner, and keeps one ratio. It writes the sizing to build/sizing/bandgap.json and every candidate's figures and the reason for the one kept to build/sizing/candidates.json; doc/kaygap.rst gives the method. `kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice and its arrays pnp_array.spice and res_array.spice beside it from a sizing file, one instance a unit, and signoff reads those files. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco, the signed swing of vref from -40 to 125 °C and supply current in both resistor views, line sensitivity, spread, offset gain, headroom at the corner's supply and at 1.62 V, and from a small-signal model of the block the noise at 10 kHz (with and without the resistor bodies, and in the card view), PSRR at 1 kHz and the phase margin with its crossing, with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the tools, runs `make` and then `make test`, and reports the wall and CPU time of each and of the whole run.
 
@@ -29,8 +29,8 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the 
 
 | Path | Contents |
 |---|---|
-| cells/ | schematics: pnp_array, res_array, and the hand-drawn bandgap that the written one is held equal to |
-| design/ | hand sizing (bandgap_hand.json), read by kaygap and the layout generators, and the ngspice runs behind the hand calculation (design/runs/, run by `make hand`) |
+| cells/ | hand-drawn schematics of pnp_array, res_array and the bandgap, which the written ones are held equal to for the hand sizing |
+| design/ | design targets and starting choices (bandgap.toml), read by `kaygap size`; the hand sizing (bandgap_hand.json), which the tests read; the ngspice runs behind the hand calculation (design/runs/, run by `make hand`) |
 | layout/ | Magic Tcl generators and their batch runner |
 | lef/ | LEF abstracts written by Magic through `make layout`; signoff's rebuilt check compares them with fresh ones |
 | kaygap/ | the Python package: table extraction and lookup, the netlist writer and the predictions |
