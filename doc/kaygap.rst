@@ -496,7 +496,7 @@ PDK_ROOT fails before any table is read. The candidates are sized in parallel,
 one a worker (``--jobs``, default one worker per candidate).
 
 The candidates below were sized and predicted by ``kaygap size
-design/bandgap.toml`` at commit HASH, on the tables of ``kaygap tables
+design/bandgap.toml`` at commit ea7f07b, on the tables of ``kaygap tables
 --sizing design/bandgap.toml`` of the same code. Each figure is the worst over
 the locked corners and temperatures (the spread at 27 °C, as 3σ/mean), with
 its margin to the limit of its row as a share of the limit.
