@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from kaygap.netlist import text as netlist_text
+from kaygap.kit import combined_library, header
+from kaygap.netlist import text as netlist_text, write
+from kaygap.runner import Deck, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -85,6 +87,18 @@ def bandgap_cell():
 def block_cells():
     """The bandgap with its arrays, as one netlist."""
     return "".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pnp_array", "res_array")) + bandgap_cell()
+
+
+def block_operating_point(sizing, folder, title, lines):
+    """The log of one ngspice op of the block that kaygap netlist writes from a sizing file, at tt and
+    1.8 V, with the given control lines run after the op."""
+    cells = write(sizing, folder / "cells" / "bandgap.spice").parent
+    files = {name: (cells / name).read_text() for name in ("pnp_array.spice", "res_array.spice", "bandgap.spice")}
+    deck = "\n".join([title, header(combined_library()).rstrip(), ".option noopiter gminsteps=0",
+                      ".include pnp_array.spice", ".include res_array.spice", ".include bandgap.spice",
+                      "vdd vdd 0 1.8", "xdut vdd 0 vref bandgap", ".control", "op", *lines, ".endc", ".end"]) + "\n"
+    run = run_deck(Deck("op", deck, seed=1, files=files), folder / "run")
+    return (run / "ngspice.log").read_text()
 
 
 @pytest.fixture(scope="session")

@@ -7,10 +7,8 @@ from collections import Counter
 
 import pytest
 
-from conftest import ROOT
-from kaygap.kit import combined_library, header
+from conftest import ROOT, block_operating_point
 from kaygap.netlist import NetlistError, pnp_text, res_text, text, write
-from kaygap.runner import Deck, run_deck
 
 SIZING = ROOT / "design/bandgap_hand.json"
 
@@ -220,25 +218,7 @@ def test_command_writes_the_netlist(tmp_path):
 # one operating point in ngspice
 
 def test_generated_block_solves_at_1v8(tmp_path):
-    write(SIZING, tmp_path / "bandgap.spice")
-    files = {name: (ROOT / f"cells/{name}").read_text() for name in ("pnp_array.spice", "res_array.spice")}
-    files["bandgap.spice"] = (tmp_path / "bandgap.spice").read_text()
-    deck = "\n".join([
-        "generated bandgap at tt, 1.8 V",
-        header(combined_library()).rstrip(),
-        ".option noopiter gminsteps=0",
-        ".include pnp_array.spice",
-        ".include res_array.spice",
-        ".include bandgap.spice",
-        "vdd vdd 0 1.8",
-        "xdut vdd 0 vref bandgap",
-        ".control",
-        "op",
-        'echo "vref=$&v(vref)"',
-        ".endc",
-        ".end",
-    ]) + "\n"
-    folder = run_deck(Deck("op", deck, seed=1, files=files), tmp_path / "run")
-    found = re.findall(r"^vref=(\S+)$", (folder / "ngspice.log").read_text(), re.M)
+    log = block_operating_point(SIZING, tmp_path, "generated bandgap at tt, 1.8 V", ['echo "vref=$&v(vref)"'])
+    found = re.findall(r"^vref=(\S+)$", log, re.M)
     assert len(found) == 1
     assert 0.45 < float(found[0]) < 0.52

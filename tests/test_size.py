@@ -5,11 +5,10 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, block_operating_point
 from kaygap.core import Tables
-from kaygap.kit import KitError, combined_library, header
-from kaygap.netlist import pnp_text, res_text, write
-from kaygap.runner import Deck, run_deck
+from kaygap.kit import KitError
+from kaygap.netlist import pnp_text, res_text
 from kaygap.predict import corner_points, read_config
 from kaygap.size import (RATIO_TOLERANCE, TIE, Design, SizeError, Sizer, misses, pick, size)
 
@@ -282,27 +281,9 @@ def test_kick_current_of_n_8_against_an_operating_point(sized, tmp_path):
     assert small["ratio"] == 8
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(small["sizing"]))
-    cells = write(path, tmp_path / "cells" / "bandgap.spice").parent
-    files = {name: (cells / name).read_text() for name in ("pnp_array.spice", "res_array.spice", "bandgap.spice")}
     probes = " ".join(f"@m.xdut.x{name}_1.msky130_fd_pr__{device}[id]"
                       for name, device in (("mk", "nfet_01v8"), ("m1", "pfet_01v8_lvt")))
-    deck = "\n".join([
-        "sized bandgap at N = 8, tt, 27 C, 1.8 V",
-        header(combined_library()).rstrip(),
-        ".option noopiter gminsteps=0",
-        ".include pnp_array.spice",
-        ".include res_array.spice",
-        ".include bandgap.spice",
-        "vdd vdd 0 1.8",
-        "xdut vdd 0 vref bandgap",
-        ".control",
-        "op",
-        f"print {probes}",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    folder = run_deck(Deck("op", deck, seed=1, files=files), tmp_path / "run")
-    log = (folder / "ngspice.log").read_text()
+    log = block_operating_point(path, tmp_path, "sized bandgap at N = 8, tt, 27 C, 1.8 V", [f"print {probes}"])
     found = dict(re.findall(r"^@m\.xdut\.x(\w+)_1\.\S+ = (\S+)$", log, re.M))
     kick = float(found["mk"])
     branch = abs(float(found["m1"])) * small["sizing"]["mos"]["m1"]["count"]
