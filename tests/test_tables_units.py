@@ -171,3 +171,19 @@ def test_units_no_longer_drawn_are_removed(tmp_path, tables):
     assert len(written) == len(mos.DEVICES) + len(units)
     with pytest.raises(TableError, match="the run was made for other units"):
         mos.assemble(folders, tmp_path / "fewer", library, units[1:])
+
+
+def test_units_of_the_design_file_are_those_of_the_hand_sizing():
+    assert mos.read_units(ROOT / "design" / "bandgap.toml") == sorted(hand_units())
+
+
+def test_design_file_with_a_device_without_a_table_is_refused(tmp_path):
+    path = tmp_path / "bandgap.toml"
+    text = (ROOT / "design" / "bandgap.toml").read_text()
+    path.write_text(text.replace('[compensation]\ndevice = "sky130_fd_pr__pfet_01v8_lvt"',
+                                 '[compensation]\ndevice = "sky130_fd_pr__pfet_g5v0d10v5"', 1))
+    with pytest.raises(TableError, match="sky130_fd_pr__pfet_g5v0d10v5 has no MOS table"):
+        mos.read_units(path)
+    path.write_text(text.replace("[pair]", "[pair", 1))
+    with pytest.raises(TableError, match="is not TOML"):
+        mos.read_units(path)
