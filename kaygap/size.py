@@ -487,6 +487,13 @@ def margins(result, design, kicks):
     return rows, budgets
 
 
+def least(rows):
+    """The row of least margin, the first by name on a tie."""
+    if not rows:
+        raise SizeError("no row to judge the candidate by")
+    return min(rows, key=lambda figure: (rows[figure], figure))
+
+
 def misses(rows, budgets, margin, sizing=None):
     """The figures that miss: a row below the design's margin, a budget below zero, and a resistor array
     that the layout cannot draw, because its strings are mirrored about one middle slot that a single odd
@@ -529,7 +536,7 @@ def candidate(design_path, tables_folder, config, ratio, root=".", kit=None):
     result = evaluate(predictor, points, specs, report=lambda line: None)
     kicks = kick_shares(predictor, points)
     rows, budgets = margins(result, design, kicks)
-    least_row = min(rows, key=lambda figure: (rows[figure], figure))
+    least_row = least(rows)
     return {"ratio": ratio, "sizing": sizing, "notes": notes, "rows": rows, "budgets": budgets, "kicks": kicks,
             "least": rows[least_row], "least_row": least_row,
             "misses": misses(rows, budgets, design.number("targets.margin"), sizing),

@@ -10,7 +10,8 @@ from kaygap.core import Tables
 from kaygap.kit import KitError
 from kaygap.netlist import pnp_text, res_text
 from kaygap.predict import corner_points, read_config
-from kaygap.size import (RATIO_TOLERANCE, TIE, Design, SizeError, Sizer, misses, pick, size)
+from kaygap.size import (HEADROOM_FIGURES, RATIO_TOLERANCE, TIE, Design, SizeError, Sizer, least, margins,
+                         misses, pick, size)
 
 DESIGN = ROOT / "design" / "bandgap.toml"
 HAND = ROOT / "design" / "bandgap_hand.json"
@@ -162,6 +163,44 @@ def test_margin_just_below_the_design_margin_misses():
     rows["noise"] = 0.1001
     assert misses(rows, {"headroom": 0.2}, 0.1) == []
     assert misses(rows, {"headroom": -0.001}, 0.1) == ["headroom"]
+
+
+def test_least_margin_row_in_either_order():
+    assert least({"noise": 0.13, "spread": 0.18}) == "noise"
+    assert least({"spread": 0.18, "noise": 0.13}) == "noise"
+    assert least({"spread": -0.5, "noise": 0.13}) == "spread"
+    with pytest.raises(SizeError, match="no row"):
+        least({})
+
+
+def budget_result(supply, margin, headroom):
+    """A result of kaygap predict with two corners, reduced to the figures that the budgets read."""
+    figures = {"supply_current": {"a": {"27": supply[0]}, "b": {"27": supply[1]}},
+               "supply_current_card": {"a": {"27": 10.0}, "b": {"27": 10.0}},
+               "phase_margin": {"a": {"27": margin[0]}, "b": {"27": margin[1]}}}
+    for figure in HEADROOM_FIGURES:
+        figures[figure] = {"a": {"27": headroom[0]}, "b": {"27": headroom[1]}}
+    verdicts = {"noise": {"limit": 300.0, "value": 270.0, "bound": "max"},
+                "psrr": {"limit": 40.0, "value": 60.0, "bound": "min"},
+                "tail_headroom": {"limit": 0.0, "value": 0.2, "bound": "min"}}
+    return {"figures": figures, "verdicts": verdicts}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_budgets_take_the_worst_corner_in_either_order(order):
+    design = Design(DESIGN)
+    pairs = [(20.0, 36.0), (70.0, 50.0), (0.3, 0.04), {"a": {"27": 1e-5}, "b": {"27": 0.02}}]
+    if order:
+        pairs = [pair[::-1] for pair in pairs[:3]] + [{"a": pairs[3]["b"], "b": pairs[3]["a"]}]
+    rows, budgets = margins(budget_result(*pairs[:3]), design, pairs[3])
+    # rows: 10 % below the noise limit, 50 % above the psrr limit; the headroom verdict is not a row
+    assert rows == {"noise": pytest.approx(0.1), "psrr": pytest.approx(0.5)}
+    assert budgets["supply_current_target"] == pytest.approx((35.0 - 36.0) / 35.0)
+    assert budgets["phase_margin_target"] == pytest.approx((50.0 - 55.0) / 55.0)
+    assert budgets["headroom"] == pytest.approx((0.04 - 0.05) / 0.05)
+    assert budgets["startup_release"] == pytest.approx((0.01 - 0.02) / 0.01)
+    assert misses(rows, budgets, 0.1) == ["headroom", "phase_margin_target", "startup_release",
+                                          "supply_current_target"]
 
 
 def test_two_odd_strings_cannot_be_laid_out():
