@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), the cases found on the landed tables, predictions and main command (R21 to R25 and U3), and those found while building the small-signal model (R26 and R27). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), the cases found on the landed tables, predictions and main command (R21 to R25 and U3), those found while building the small-signal model (R26 and R27), and those found while building kaygap size (R28 and R29). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -172,5 +172,15 @@ The findings below are those of the Design review of the architecture that held,
      - degrades predictions
      - The drain spline takes the table's gds as its slope at each grid point. The supply slope at tt, 27 °C is then +5.8e-6 V/V, and every PSRR point of the locked corners lies within 1.2 dB of the bench.
      - tests/test_predict.py (the supply slope at tt, 27 °C within 2e-6 V/V), tests/test_smallsignal.py (the signed supply gain at 10 Hz and 1 kHz).
+   * - R28
+     - kaygap size at N = 8 sets R3 to one unit, so VA − VE2 is ΔVEB of 54 mV at 27 °C. The start-up comparator, drawn for N = 24 with three units on ve2 against one on va, does not release: its kick device carries 2.7 % of the branch current at rest at tt, 27 °C (1.7 % in an ngspice operating point) and up to 30 % at ff with res high, 125 °C, and the loop gain falls to 4 to 28 dB. The DC solve of the core leaves the kick device out, so only the small-signal figures showed it.
+     - degrades the comparison of the ratios
+     - Every candidate is judged on the kick current at rest at every corner and temperature, and misses above 1 % of the branch current. The start-up is taken as drawn for every ratio and is not resized, so N = 8 is judged with a comparator that was not sized for it. N = 8 also misses the card-view supply current (41.0 µA at ff with res low, 125 °C) and keeps only 9 % of the spread limit from the DC solve, which does not depend on the start-up.
+     - tests/test_size.py (the N = 8 candidate misses startup_release, and the kick current of its schematic in an ngspice operating point lies between 0.5 and 1.0 times the prediction and above 1 %).
+   * - R29
+     - The resistor array is drawn with every string mirrored about one middle slot that a single odd string may take, and the generator stops on two odd strings. kaygap size at N = 48 gives R2a and R2b 15 units and R3 3 units.
+     - blocks the layout of a sized block
+     - A candidate with more than one odd string misses (res_array_layout). The netlist writer places each trim segment where the layout puts it, so the written res_array matches the layout for an odd string too.
+     - tests/test_size.py (two odd strings miss), tests/test_netlist.py (the trim of an odd right-hand string follows the middle unit).
 
 Declined: a native 3.3 V NMOS input pair for headroom, because the specification sizes the block for the 1.8 V devices.

@@ -618,7 +618,10 @@ in ngspice at tt and 27 °C gives 1.7 %, lower because the model's core does not
 feel the kick's own current. The loop gain falls to 4 to 28 dB, which
 is why its noise and PSRR miss by far. The start-up is taken
 as drawn for every candidate, so N = 8 is judged with a comparator that was not
-sized for it.
+sized for it. The DC solve of the core leaves the kick device out, so the
+card-view supply current of 41.0 µA at ff with res low and 125 °C, and the
+spread margin of 9 %, are those of a released core, and N = 8 misses on them
+whatever its start-up does.
 
 Predictions against the schematic
 ---------------------------------
