@@ -60,8 +60,9 @@ of the small-signal model, and 138 s with two cores (``taskset -c 2,3``,
 commit 1d39d21 held to two cores. The grid of 19 points took 33.7 s
 and 2.9 CPU minutes with 8 cores, and 97 s with two cores when the PNP table
 had no sheet axis and the extraction held 29 runs. The PNP stage alone (``kaygap
-tables --only pnp``, 8 jobs) takes 1.5 s for its 15 runs, against 0.8 s for the
-5 runs it had before.
+tables --only pnp``) took 7.4 s for its 15 runs with 6 jobs on 6 cores at
+commit ea7f07b, which added the 48-unit configuration, and 1.5 s with 8 jobs
+before it, against 0.8 s for the 5 runs it had before the sheet axis.
 
 The 9 units of design/bandgap_hand.json add 9 transistors to the 108 that the
 MOS runs of one corner hold. ``kaygap tables --sizing design/bandgap_hand.json
