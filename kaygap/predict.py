@@ -110,23 +110,25 @@ class Predictor:
         vref = [self.solve(process, sheet, vdd, temp, view)["vref"] for temp in SWEEP]
         return box_tempco(SWEEP, vref), vref
 
+    def ideal_point(self, process, sheet, temp, view="simulated"):
+        """(Iq, VEB1, R3, R4) of the core with an ideal amplifier and ideal mirrors, where Iq = dVEB/R3."""
+        core, pnp = self.core, self.tables.pnp
+        point = Point(process, sheet, 1.8, temp, view)
+        r3, r4 = core.string("r3", point), core.string("r4a", point) + core.string("r4b", point)
+        current = thermal_voltage(temp) * math.log(core.ratio) / r3
+        for _ in range(100):
+            moved = (pnp.lookup("veb", current, temp, process, 1, sheet)
+                     - pnp.lookup("veb", current, temp, process, core.ratio, sheet)) / r3 - current
+            current += moved
+            if abs(moved) < 1e-16:
+                break
+        else:
+            raise PredictError(f"the ideal core did not settle at {process}, {temp:g} C")
+        return current, pnp.lookup("veb", current, temp, process, 1, sheet), r3, r4
+
     def zero_tc_ratio(self, process, sheet, view):
         """The R2/R3 of least box tempco with an ideal amplifier and ideal mirrors, along Iq(T)."""
-        core, pnp = self.core, self.tables.pnp
-        rows = []
-        for temp in SWEEP:
-            point = Point(process, sheet, 1.8, temp, view)
-            r3, r4 = core.string("r3", point), core.string("r4a", point) + core.string("r4b", point)
-            current = thermal_voltage(temp) * math.log(core.ratio) / r3
-            for _ in range(100):
-                moved = (pnp.lookup("veb", current, temp, process, 1, sheet)
-                         - pnp.lookup("veb", current, temp, process, core.ratio, sheet)) / r3 - current
-                current += moved
-                if abs(moved) < 1e-16:
-                    break
-            else:
-                raise PredictError(f"the ideal core did not settle at {process}, {temp:g} C")
-            rows.append((current, pnp.lookup("veb", current, temp, process, 1, sheet), r3, r4))
+        rows = [self.ideal_point(process, sheet, temp, view) for temp in SWEEP]
         current, veb, r3, r4 = (np.array(column)[:, None] for column in zip(*rows))
         vtop = r4 * (current + veb / (RATIO_STEPS[None, :] * r3))
         spread = (vtop.max(axis=0) - vtop.min(axis=0)) / vtop.mean(axis=0)

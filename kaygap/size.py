@@ -5,7 +5,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from kaygap.core import Point, PredictError, Tables, thermal_voltage
+from kaygap.core import Point, PredictError, Tables
 from kaygap.kit import combined_library
 from kaygap.netlist import DEVICE
 from kaygap.predict import ROWS, TEMPS, VIEWS, Predictor, box_tempco, corner_points, evaluate, read_config
@@ -266,23 +266,6 @@ class Sizer:
         low, high = self.resistance(short), self.resistance(long)
         return short + (resistance - low) / (high - low) * (long - short)
 
-    def ideal(self, ratio, r3_units):
-        """(Iq, VEB1) at -40, 27 and 125 C at tt, with an ideal amplifier and ideal mirrors."""
-        pnp = self.tables.pnp
-        rows = {}
-        for temp in (-40.0, 27.0, 125.0):
-            point = Point("tt", "typical", 1.8, temp)
-            r3 = r3_units * self.resistance(self.unit_length, point)
-            current = thermal_voltage(temp) * math.log(ratio) / r3
-            for _ in range(100):
-                moved = (pnp.lookup("veb", current, temp, "tt", 1)
-                         - pnp.lookup("veb", current, temp, "tt", ratio)) / r3 - current
-                current += moved
-                if abs(moved) < 1e-16:
-                    break
-            rows[temp] = (current, pnp.lookup("veb", current, temp, "tt", 1))
-        return rows
-
     def counts(self, branch, vdd_less_va, compensation):
         """Unit counts of the mirrors, amplifier and tail from the gm/ID of each unit at tt, 27 C."""
         design, tables, point = self.design, self.tables, self.nominal
@@ -414,7 +397,7 @@ class Sizer:
         r2_units, trim = self.split(r3 * sum(zero_tc.values()) / 2)
 
         # R4 puts its top at the middle of VA over temperature, and the tap gives vref
-        along = self.ideal(ratio, r3_units)
+        along = {temp: ideal.ideal_point("tt", "typical", temp)[:2] for temp in (-40.0, 27.0, 125.0)}
         iq, va = along[27.0]
         r2 = r2_units * self.resistance(self.unit_length) + self.resistance(trim)
         branch = iq + va / r2
