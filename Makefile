@@ -13,7 +13,8 @@ WHEELS := /usr/share/python-wheels
 JOBS ?= $(shell nproc)
 TABLES := build/tables/manifest.json
 # the modules that build the tables; the rest of the package only reads them
-TABLE_SOURCES := $(addprefix kaygap/,kit.py runner.py raw.py store.py lookup.py tables.py mos.py pnp.py resistor.py mismatch.py netlist.py)
+TABLE_SOURCES := $(addprefix kaygap/,kit.py runner.py raw.py store.py lookup.py tables.py mos.py pnp.py resistor.py mismatch.py netlist.py \
+  design.py)
 NETLIST := build/cells/bandgap.spice
 PREDICTIONS := build/sizing/predictions.json
 

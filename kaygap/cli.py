@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from kaygap.core import PredictError
+from kaygap.design import DesignError
 from kaygap.kit import KitError
 from kaygap.netlist import NetlistError
 from kaygap.runner import RunError
@@ -63,7 +64,7 @@ def main(argv=None):
             if arguments.jobs is not None and arguments.jobs < 1:
                 parser.error("--jobs must be at least 1")
             size(arguments.design, arguments.tables, arguments.out, jobs=arguments.jobs, kit=arguments.kit)
-    except (KitError, NetlistError, PredictError, RunError, TableError) as error:
+    except (DesignError, KitError, NetlistError, PredictError, RunError, TableError) as error:
         print(f"kaygap: {error}", file=sys.stderr)
         return 1
     return 0

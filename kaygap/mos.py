@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kaygap.design import Design, DesignError
 from kaygap.kit import PROCESSES, header
 from kaygap.lookup import unit_name
 from kaygap.netlist import PREFIX, Sizing, number as spice_size
@@ -66,10 +67,9 @@ def read_units(path):
     """Every distinct (device, width, length) of the MOS groups of a sizing file, or of every group that a
     design file for kaygap size can draw, in sorted order."""
     if Path(path).suffix == ".toml":
-        from kaygap.size import Design, SizeError
         try:
             shapes = Design(path).units()
-        except SizeError as error:
+        except DesignError as error:
             raise TableError(str(error)) from None
         for device, _, _ in shapes:
             if device.removeprefix(PREFIX) not in DEVICES:

@@ -2,14 +2,17 @@ from pathlib import Path
 
 import numpy as np
 
+from kaygap.design import Design, DesignError
 from kaygap.kit import PROCESSES, SHEETS as SHEET_FILES, header
 from kaygap.lookup import interpolate
+from kaygap.netlist import Sizing
 from kaygap.raw import RawError, read_raw
 from kaygap.runner import Deck
 from kaygap.store import TableError, check_axis, check_labels, check_shapes, load as load_table, save
 
 DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 SHEETS = tuple(SHEET_FILES)
+# Q1 alone and the ratios that the tests size; a design file or a sizing adds its own
 UNITS = (1, 8, 24, 48)
 CURRENTS = np.array([float(f"{value:.6e}") for value in np.logspace(-8, -4, 21)])
 TEMP_START, TEMP_STOP, TEMP_STEP = -40, 125, 5
@@ -36,34 +39,49 @@ def number(value):
     return f"{value:.6e}"
 
 
-def netlist():
+def configurations(path=None):
+    """The unit counts of the table: UNITS and every PNP ratio of a design file's candidates or of a sizing."""
+    if path is None:
+        return UNITS
+    if Path(path).suffix == ".toml":
+        try:
+            ratios = Design(path).ratios()
+        except DesignError as error:
+            raise TableError(str(error)) from None
+    else:
+        sizing = Sizing(path)
+        ratios = [sizing.integer(sizing.table(sizing.data, "pnp", "pnp"), "ratio", "pnp.ratio")]
+    return tuple(sorted(set(UNITS) | set(ratios)))
+
+
+def netlist(units):
     lines = []
-    for count in UNITS:
+    for count in units:
         lines += [f"ie{count} 0 e{count} dc {number(CURRENTS[0])} ac 1", f"vc{count} c{count} 0 0",
                   f"vb{count} b{count} 0 0"]
         lines += [f"xu{count}_{index} c{count} b{count} e{count} {DEVICE}" for index in range(1, count + 1)]
     return lines
 
 
-def set_current(current):
-    return [f"alter ie{count} dc = {number(current)}" for count in UNITS]
+def set_current(current, units):
+    return [f"alter ie{count} dc = {number(current)}" for count in units]
 
 
-def control():
+def control(units):
     lines = [".control", "set filetype=binary", "set appendwrite"]
 
     # temperature sweeps, one per current
-    vectors = " ".join(f"v(e{count}) i(vc{count}) i(vb{count})" for count in UNITS)
+    vectors = " ".join(f"v(e{count}) i(vc{count}) i(vb{count})" for count in units)
     for current in CURRENTS:
-        lines += set_current(current)
+        lines += set_current(current, units)
         lines += [f"dc temp {TEMP_START} {TEMP_STOP} {TEMP_STEP}",
                   f"let current = v(e1)*0 + {number(current)}",
                   f"write dc.raw {vectors} current", "destroy all"]
 
     # the plots are destroyed after each write, so every noise run fills noise1 again
-    for count in UNITS:
+    for count in units:
         for current in CURRENTS:
-            lines += set_current(current)
+            lines += set_current(current, units)
             for temp in NOISE_TEMPS:
                 lines += [f"option temp = {temp:g}",
                           f"noise v(e{count}) ie{count} dec 1 {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g} 1",
@@ -79,14 +97,14 @@ def run_name(process, sheet):
     return f"pnp_{process}_{sheet}"
 
 
-def decks(library):
+def decks(library, units=UNITS):
     result = []
     for process in PROCESSES:
         # the card's is goes with sw_rdp of the res corner, and the library pairs a res corner with the same cap
         for sheet in SHEETS:
             lines = [f"{DEVICE} diode-connected units at {process}, res and cap {sheet}",
                      header(library, process, res=sheet, cap=sheet).rstrip()]
-            lines += netlist() + control() + [".end"]
+            lines += netlist(units) + control(units) + [".end"]
             result.append(Deck(run_name(process, sheet), "\n".join(lines) + "\n", outputs=("dc.raw", "noise.raw")))
     return result
 
@@ -123,14 +141,14 @@ def expect(values, wanted, what, path, tolerance=LABEL_TOLERANCE):
         raise TableError(f"{path}: {what} is {values[index]:.7g}, expected {wanted[index]:.7g}")
 
 
-def read_dc(path):
-    shape = (len(UNITS), len(CURRENTS), len(TEMPS))
+def read_dc(path, units=UNITS):
+    shape = (len(units), len(CURRENTS), len(TEMPS))
     veb, ic, ib = np.empty(shape), np.empty(shape), np.empty(shape)
     for column, (current, plot) in enumerate(zip(CURRENTS, plots(path, len(CURRENTS)))):
         where = f"dc plot {column + 1}"
         expect(vector(plot, "temp-sweep", path, len(TEMPS)), TEMPS, f"{where} temperature", path)
         expect(vector(plot, "current", path, len(TEMPS)), current, f"{where} current", path)
-        for row, count in enumerate(UNITS):
+        for row, count in enumerate(units):
             veb[row, column] = vector(plot, f"v(e{count})", path, len(TEMPS))
             ic[row, column] = vector(plot, f"i(vc{count})", path, len(TEMPS))
             ib[row, column] = vector(plot, f"i(vb{count})", path, len(TEMPS))
@@ -150,12 +168,12 @@ def flicker_names(plot, count, path):
     return names
 
 
-def read_noise(path):
-    shape = (len(UNITS), len(CURRENTS), len(NOISE_TEMPS), len(FREQUENCIES))
+def read_noise(path, units=UNITS):
+    shape = (len(units), len(CURRENTS), len(NOISE_TEMPS), len(FREQUENCIES))
     total, flicker = np.empty(shape), np.empty(shape)
-    found = iter(plots(path, len(UNITS) * len(CURRENTS) * len(NOISE_TEMPS)))
+    found = iter(plots(path, len(units) * len(CURRENTS) * len(NOISE_TEMPS)))
     points = len(FREQUENCIES)
-    for row, count in enumerate(UNITS):
+    for row, count in enumerate(units):
         for column, current in enumerate(CURRENTS):
             for layer, temp in enumerate(NOISE_TEMPS):
                 plot = next(found)
@@ -172,26 +190,26 @@ def read_noise(path):
     return total, flicker
 
 
-def assemble(folders, out, library):
+def assemble(folders, out, library, units=UNITS):
     runs = [(process, sheet) for process in PROCESSES for sheet in SHEETS]
     missing = [run_name(*run) for run in runs if run_name(*run) not in folders]
     if missing:
         raise TableError(f"no run folder for {', '.join(missing)}")
 
-    shape = (len(PROCESSES), len(SHEETS), len(UNITS), len(CURRENTS))
+    shape = (len(PROCESSES), len(SHEETS), len(units), len(CURRENTS))
     arrays = {name: np.empty(shape + (len(TEMPS),)) for name in ("veb", "ic", "ib")}
     arrays.update({name: np.empty(shape + (len(NOISE_TEMPS),)) for name in NOISE})
     for process, sheet in runs:
         index = (PROCESSES.index(process), SHEETS.index(sheet))
         folder = Path(folders[run_name(process, sheet)])
-        arrays["veb"][index], arrays["ic"][index], arrays["ib"][index] = read_dc(folder / "dc.raw")
-        total, flicker = read_noise(folder / "noise.raw")
+        arrays["veb"][index], arrays["ic"][index], arrays["ib"][index] = read_dc(folder / "dc.raw", units)
+        total, flicker = read_noise(folder / "noise.raw", units)
         arrays["noise_1k"][index], arrays["noise_10k"][index] = total[..., 0], total[..., 1]
         arrays["flicker_1k"][index], arrays["flicker_10k"][index] = flicker[..., 0], flicker[..., 1]
     arrays["beta"] = arrays["ic"] / arrays["ib"]
 
     arrays.update(corner=np.array(PROCESSES, dtype="<U8"), sheet=np.array(SHEETS, dtype="<U8"),
-                  units=np.array(UNITS), current=CURRENTS.copy(), temp=TEMPS.copy(), noise_temp=NOISE_TEMPS.copy())
+                  units=np.array(units), current=CURRENTS.copy(), temp=TEMPS.copy(), noise_temp=NOISE_TEMPS.copy())
     meta = {"kind": "pnp", "device": DEVICE, "library": str(library), "units_of": UNIT_NAMES,
             "axes": list(AXES), "noise_axes": list(NOISE_AXES),
             "sheet": "res and cap corner of the combined library, both at the same sheet",

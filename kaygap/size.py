@@ -1,37 +1,15 @@
 import copy
 import json
 import math
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kaygap.core import Point, PredictError, Tables
+from kaygap.design import SERIES, TOPOLOGY, Design
 from kaygap.kit import combined_library
-from kaygap.netlist import DEVICE
 from kaygap.predict import ROWS, TEMPS, VIEWS, Predictor, box_tempco, corner_points, evaluate, read_config
+from kaygap.store import TableError
 
-# the block's topology: section, role, what the group does, and its drain, gate, source and body
-TOPOLOGY = {
-    "m1": ("mirrors", "mirror", "mirror output into node A", "va", "vg", "vdd", "vdd"),
-    "m2": ("mirrors", "mirror", "mirror output into node B", "vb", "vg", "vdd", "vdd"),
-    "m3": ("mirrors", "mirror", "output mirror into R4", "vtop", "vg", "vdd", "vdd"),
-    "m4": ("mirrors", "mirror", "bias output into the tail diode", "vbn", "vg", "vdd", "vdd"),
-    "mla": ("amplifier", "mirror", "amplifier load, diode side", "vd", "vd", "vdd", "vdd"),
-    "mlb": ("amplifier", "mirror", "amplifier load, output side", "vg", "vd", "vdd", "vdd"),
-    "mia": ("amplifier", "pair", "input pair, node A side, body at the common source", "vg", "va", "vt", "vt"),
-    "mib": ("amplifier", "pair", "input pair, node B side, body at the common source", "vd", "vb", "vt", "vt"),
-    "mt": ("amplifier", "tail", "amplifier tail", "vt", "vbn", "vss", "vss"),
-    "mb": ("amplifier", "tail", "tail bias diode", "vbn", "vbn", "vss", "vss"),
-    "mc": ("compensation", "compensation", "gate capacitor from vg to vdd", "vdd", "vg", "vdd", "vdd"),
-    "ms": ("start-up", "startup", "pull-up stack of the start-up output", "su", "vbn", "vdd", "vdd"),
-    "msa": ("start-up", "startup", "comparator input on node A", "su", "va", "vsc", "vsc"),
-    "mse": ("start-up", "startup", "comparator input on the Q2 emitter", "vsd", "ve2", "vsc", "vsc"),
-    "msd": ("start-up", "startup", "comparator load, diode side", "vsd", "vsd", "vdd", "vdd"),
-    "mso": ("start-up", "startup", "comparator load, output side", "su", "vsd", "vdd", "vdd"),
-    "mst": ("start-up", "startup", "comparator tail", "vsc", "vbn", "vss", "vss"),
-    "mk": ("start-up", "startup", "kick device, pulls vg low while su is high", "vg", "su", "vss", "vss"),
-}
-SERIES = ("ms",)
 STRING_NETS = {"r2a": ("va", "vss"), "r2b": ("vb", "vss"), "r3": ("vb", "ve2"), "r4a": ("vtop", "vref"),
                "r4b": ("vref", "vss")}
 NETS = {"supply": "vdd", "ground": "vss", "output": "vref", "amplifier_output": "vg", "node_a": "va",
@@ -69,119 +47,13 @@ class SizeError(PredictError):
 
 
 class Miss(SizeError):
-    """A candidate that misses a figure before it is predicted at every corner."""
+    """A candidate that misses a figure before it is predicted at every corner, with the sizing that it had
+    reached, if any."""
 
-    def __init__(self, figure, problem):
+    def __init__(self, figure, problem, sizing=None):
         super().__init__(f"{figure}: {problem}")
         self.figure = figure
-
-
-# design file
-
-class Design:
-    """Checked access to design/bandgap.toml, each refusal naming the file and the key."""
-
-    def __init__(self, path):
-        self.path = Path(path)
-        if not self.path.is_file():
-            raise SizeError(f"no design file at {self.path}")
-        try:
-            self.data = tomllib.loads(self.path.read_text())
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-            raise SizeError(f"{self.path} is not TOML: {error}") from None
-        self.check()
-
-    def fail(self, name, problem):
-        raise SizeError(f"{self.path}: {name} {problem}")
-
-    def get(self, name):
-        table = self.data
-        for part in name.split("."):
-            if not isinstance(table, dict) or part not in table:
-                raise SizeError(f"{self.path}: no key {name}")
-            table = table[part]
-        return table
-
-    def number(self, name, least=0.0, most=math.inf):
-        value = self.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or not least < value < most:
-            self.fail(name, f"must be a finite number above {least:g}" + (f" and below {most:g}" if most < math.inf
-                                                                              else "") + f", not {value!r}")
-        return float(value)
-
-    def integer(self, name, least=1):
-        value = self.get(name)
-        if isinstance(value, bool) or not isinstance(value, int) or value < least:
-            self.fail(name, f"must be an integer of {least} or more, not {value!r}")
-        return value
-
-    def text(self, name):
-        value = self.get(name)
-        if not isinstance(value, str) or not value.strip():
-            self.fail(name, f"must be a name, not {value!r}")
-        return value
-
-    def device(self, name):
-        value = self.text(name)
-        if not DEVICE.fullmatch(value):
-            self.fail(name, f"must be a device of sky130_fd_pr, not {value!r}")
-        return value
-
-    def unit(self, name):
-        return {"device": self.device(f"{name}.device"), "w": self.number(f"{name}.w"),
-                "l": self.number(f"{name}.l")}
-
-    def check(self):
-        self.text("kit")
-        self.text("config")
-        for name in ("vref", "pnp_current", "supply_current", "phase_margin", "headroom"):
-            self.number(f"targets.{name}")
-        self.number("targets.margin", most=1.0)
-        self.device("pnp.device")
-        start = self.integer("pnp.ratio", least=2)
-        candidates = self.get("pnp.candidates")
-        if not isinstance(candidates, list) or not candidates:
-            self.fail("pnp.candidates", "must be a list of PNP ratios")
-        for index in range(len(candidates)):
-            value = candidates[index]
-            if isinstance(value, bool) or not isinstance(value, int) or value < 2:
-                self.fail(f"pnp.candidates[{index}]", f"must be a ratio of 2 or more, not {value!r}")
-            if round(math.sqrt(value + 1)) ** 2 != value + 1:
-                self.fail(f"pnp.candidates[{index}]", f"must fill a square array with Q1 at its centre, "
-                                                      f"so N + 1 must be a square, not {value + 1}")
-        if len(set(candidates)) != len(candidates):
-            self.fail("pnp.candidates", "gives a ratio twice")
-        if start not in candidates:
-            self.fail("pnp.ratio", f"is the starting ratio and must be one of pnp.candidates, not {start}")
-        self.device("resistor.device")
-        for name in ("width", "unit_length", "trim_least", "trim_step"):
-            self.number(f"resistor.{name}")
-        self.integer("resistor.dummies_each_end", least=0)
-        for role in ("mirror", "pair", "tail", "compensation"):
-            self.unit(role)
-        for role in ("mirror", "pair", "tail"):
-            self.number(f"{role}.gm_id", most=40.0)
-        self.number("mirror.bias", most=4.0)
-        self.number("tail.current", most=4.0)
-        least = self.integer("compensation.least")
-        if self.integer("compensation.most") < least:
-            self.fail("compensation.most", f"must not be below compensation.least ({least})")
-        startup = self.get("startup")
-        missing = [name for name, entry in TOPOLOGY.items() if entry[1] == "startup" and name not in startup]
-        if missing:
-            self.fail("startup", f"has no group {', '.join(missing)}")
-        for name in startup:
-            if name not in TOPOLOGY or TOPOLOGY[name][1] != "startup":
-                self.fail(f"startup.{name}", "is not a start-up group of the block")
-            self.unit(f"startup.{name}")
-            self.integer(f"startup.{name}.count", least=2 if name in SERIES else 1)
-
-    def units(self):
-        """Every (device, w, l) that a sizing of this design can draw, for kaygap tables."""
-        shapes = [self.unit(role) for role in ("mirror", "pair", "tail", "compensation")]
-        shapes += [self.unit(f"startup.{name}") for name in self.get("startup")]
-        return sorted({(shape["device"], shape["w"], shape["l"]) for shape in shapes})
+        self.sizing = sizing
 
 
 # sizing
@@ -368,7 +240,7 @@ class Sizer:
                     break
             else:
                 return count
-        raise Miss("phase_margin_target", f"{most} compensation units leave less than {target:g} deg")
+        raise Miss("phase_margin_target", f"{most} compensation units leave less than {target:g} deg", sizing)
 
     def check_supply(self, sizing):
         """Refuses a first sizing whose supply current at tt, 27 C already exceeds the design's target in
@@ -380,7 +252,7 @@ class Sizer:
             if current > target:
                 raise Miss("supply_current_card_target" if view == "card" else "supply_current_target",
                            f"draws {current:.2f} uA at tt, 27 C in the {view} view, above the target of "
-                           f"{target:g} uA")
+                           f"{target:g} uA", sizing)
 
     def size(self, ratio):
         """(sizing, notes) for one PNP ratio."""
@@ -514,17 +386,40 @@ def candidate(design_path, tables_folder, config, ratio, root=".", kit=None):
     try:
         sizing, notes = sizer.size(ratio)
     except Miss as miss:
-        return {"ratio": ratio, "misses": [miss.figure], "problem": f"N = {ratio} misses {miss}", "least": None}
-    predictor = Predictor(sizing, tables)
-    result = evaluate(predictor, points, specs, report=lambda line: None)
-    kicks = kick_shares(predictor, points)
-    rows, budgets = margins(result, design, kicks)
-    least_row = least(rows)
+        return failed(ratio, miss.figure, miss, miss.sizing)
+    except (PredictError, TableError) as error:
+        return failed(ratio, "sizing", error)
+    try:
+        predictor = Predictor(sizing, tables)
+        result = evaluate(predictor, points, specs, report=lambda line: None)
+        kicks = kick_shares(predictor, points)
+        rows, budgets = margins(result, design, kicks)
+        least_row = least(rows)
+    except (PredictError, TableError) as error:
+        return failed(ratio, "prediction", error, sizing, notes)
     return {"ratio": ratio, "sizing": sizing, "notes": notes, "rows": rows, "budgets": budgets, "kicks": kicks,
             "least": rows[least_row], "least_row": least_row,
             "misses": misses(rows, budgets, design.number("targets.margin"), sizing),
             "verdicts": result["verdicts"], "figures": result["figures"],
             "swings": {view: result["figures"][f"vref_swing{suffix}"] for view, suffix in zip(VIEWS, ("", "_card"))}}
+
+
+def failed(ratio, figure, error, sizing=None, notes=None):
+    """A candidate that an error stopped, missing the figure named after the step that failed."""
+    problem = str(error)
+    if not problem.startswith(f"{figure}: "):
+        problem = f"{figure}: {problem}"
+    entry = {"ratio": ratio, "misses": [figure], "problem": f"N = {ratio} misses {problem}", "least": None}
+    if sizing is not None:
+        entry["sizing"] = sizing
+    if notes is not None:
+        entry["notes"] = notes
+    return entry
+
+
+def candidate_path(out, ratio):
+    """Where the sizing of one candidate is written, beside the kept one."""
+    return out.with_name(f"{out.stem}_n{ratio}{out.suffix}")
 
 
 def size(design_path, tables_folder, out, jobs=None, report=print, root=".", kit=None):
@@ -534,9 +429,7 @@ def size(design_path, tables_folder, out, jobs=None, report=print, root=".", kit
     Tables(tables_folder, kit)
     config = design.get("config")
     read_config(Path(root) / config, root)
-    ratios = design.get("pnp.candidates")
-    start = design.get("pnp.ratio")
-    ratios = [start] + [ratio for ratio in ratios if ratio != start]
+    ratios = design.ratios()
 
     jobs = max(1, min(jobs or len(ratios), len(ratios)))
     if jobs == 1:
@@ -547,25 +440,41 @@ def size(design_path, tables_folder, out, jobs=None, report=print, root=".", kit
                        for ratio in ratios]
             found = [future.result() for future in futures]
     for entry in found:
-        report(candidate_line(entry) if "sizing" in entry else entry["problem"])
-    kept = pick(found)
-    reason = (f"kept N = {kept['ratio']}: every row keeps {design.number('targets.margin'):.0%} of its limit "
-              f"and every budget is met, and no larger ratio that does so has a least margin more than "
-              f"{TIE:.0%} above its {kept['least']:.1%} ({kept['least_row']})")
-    report(reason)
+        report(candidate_line(entry) if "verdicts" in entry else entry["problem"])
 
+    # every candidate's sizing is written, kept or not, so that a missed one can be netlisted and simulated
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    sizing = kept["sizing"]
-    sizing["source"] = f"kaygap size from {design_path}, N = {kept['ratio']} of {', '.join(map(str, ratios))}"
-    write_json(out, sizing)
-    record = {"design": str(design_path), "kept": kept["ratio"], "reason": reason,
+    for stale in out.parent.glob(f"{out.stem}_n*{out.suffix}"):
+        stale.unlink()
+    for entry in found:
+        if "sizing" in entry:
+            entry["sizing"]["source"] = f"kaygap size from {design_path}, N = {entry['ratio']}"
+            write_json(candidate_path(out, entry["ratio"]), entry["sizing"])
+
+    try:
+        kept = pick(found)
+    except SizeError as error:
+        kept, reason = None, str(error)
+    else:
+        reason = (f"kept N = {kept['ratio']}: every row keeps {design.number('targets.margin'):.0%} of its limit "
+                  f"and every budget is met, and no larger ratio that does so has a least margin more than "
+                  f"{TIE:.0%} above its {kept['least']:.1%} ({kept['least_row']})")
+        report(reason)
+    record = {"design": str(design_path), "kept": kept and kept["ratio"], "reason": reason,
               "candidates": [{name: entry[name] for name in ("ratio", "problem", "notes", "rows", "budgets", "kicks",
                                                               "least", "least_row", "misses", "verdicts", "swings",
                                                               "sizing")
                               if name in entry} for entry in found]}
     write_json(out.with_name("candidates.json"), record)
-    report(f"size: written to {out} and {out.with_name('candidates.json')}")
+    if kept is None:
+        out.unlink(missing_ok=True)
+        raise SizeError(reason)
+
+    sizing = dict(kept["sizing"])
+    sizing["source"] = f"kaygap size from {design_path}, N = {kept['ratio']} of {', '.join(map(str, ratios))}"
+    write_json(out, sizing)
+    report(f"size: written to {out} and {out.with_name('candidates.json')}, each candidate's sizing beside them")
     return record
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 from kaygap.kit import combined_library
 from kaygap.lookup import unit_name
 from kaygap.mos import read_units
+from kaygap.pnp import configurations
 from kaygap.runner import run_decks
 from kaygap.store import TableError
 
@@ -17,18 +18,22 @@ STAGES = {"mos": "kaygap.mos", "pnp": "kaygap.pnp", "res": "kaygap.resistor", "m
 def build(out, stages=None, jobs=None, kit=None, report=print, sizing=None):
     """Runs the decks of every stage asked for in one pool, then assembles each table.
 
-    A sizing file adds a table of every MOS unit that it draws to the mos stage.
+    A sizing or design file adds a table of every MOS unit that it can draw to the mos stage, and a
+    configuration of every PNP ratio that it can draw to the pnp stage.
     """
     out = Path(out)
     stages = list(stages or STAGES)
     units = []
     if sizing is not None:
-        if "mos" not in stages:
-            raise TableError(f"a sizing file ({sizing}) adds unit tables to the mos stage, which is not built here")
-        units = read_units(sizing)
+        if "mos" not in stages and "pnp" not in stages:
+            raise TableError(f"a sizing file ({sizing}) adds to the mos and pnp stages, neither of which is built here")
+        if "mos" in stages:
+            units = read_units(sizing)
+    ratios = configurations(sizing)
     library = combined_library(kit)
     modules = {name: importlib.import_module(STAGES[name]) for name in stages}
-    options = {name: {"units": units} if name == "mos" else {} for name in stages}
+    options = {name: {"units": units} if name == "mos" else {"units": ratios} if name == "pnp" else {}
+               for name in stages}
     jobs = jobs or os.cpu_count() or 1
 
     decks = {name: module.decks(library, **options[name]) for name, module in modules.items()}
@@ -45,6 +50,8 @@ def build(out, stages=None, jobs=None, kit=None, report=print, sizing=None):
         files = module.assemble(stage_folders, out, library, **options[name])
         manifest["stages"][name] = {"files": [str(Path(file).relative_to(out)) for file in files],
                                     "runs": len(decks[name])}
+        if name == "pnp":
+            manifest["stages"][name]["configurations"] = list(ratios)
         if name == "mos":
             manifest["stages"][name]["sizing"] = None if sizing is None else str(sizing)
             manifest["stages"][name]["units"] = [{"device": device, "w": width, "l": length,

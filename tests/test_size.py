@@ -10,8 +10,9 @@ from kaygap.core import Tables
 from kaygap.kit import KitError
 from kaygap.netlist import pnp_text, res_text
 from kaygap.predict import corner_points, read_config
-from kaygap.size import (HEADROOM_FIGURES, RATIO_TOLERANCE, TIE, Design, SizeError, Sizer, least, margins,
-                         misses, pick, size)
+from kaygap.design import Design, DesignError
+from kaygap.size import (HEADROOM_FIGURES, RATIO_TOLERANCE, TIE, SizeError, Sizer, candidate as size_candidate, least,
+                         margins, misses, pick, size)
 
 DESIGN = ROOT / "design" / "bandgap.toml"
 HAND = ROOT / "design" / "bandgap_hand.json"
@@ -219,7 +220,10 @@ def test_supply_budget_of_5_ua_names_the_figure(tables, tmp_path):
     message = str(error.value)
     for ratio in (8, 24, 48):
         assert f"N = {ratio} misses supply_current_target: draws" in message
+        # the first sizing, which the miss stopped, is written for a simulation of its own
+        assert json.loads((tmp_path / f"bandgap_n{ratio}.json").read_text())["pnp"]["ratio"] == ratio
     assert not (tmp_path / "bandgap.json").exists()
+    assert json.loads((tmp_path / "candidates.json").read_text())["kept"] is None
 
 
 def test_compensation_that_cannot_reach_the_target_names_the_figure(tables, tmp_path):
@@ -231,6 +235,46 @@ def test_compensation_that_cannot_reach_the_target_names_the_figure(tables, tmp_
     sizer.design.data["compensation"]["most"] = 2
     with pytest.raises(SizeError, match="phase_margin_target: 2 compensation units leave less than 89 deg"):
         sizer.compensation(sizing)
+
+
+# candidates that an error stops
+
+def test_candidate_missing_from_the_pnp_table_is_a_miss(tables):
+    entry = size_candidate(DESIGN, tables, "signoff/bandgap.toml", 35, root=ROOT)
+    assert entry["misses"] == ["sizing"]
+    assert entry["problem"] == f"N = 35 misses sizing: {tables}/pnp.npz has no configuration of 35 units, " \
+                               f"only 1, 8, 24, 48"
+    assert "sizing" not in entry and entry["least"] is None
+
+
+def test_a_failed_candidate_leaves_the_others_sized(sized, tables, tmp_path):
+    path = variant(tmp_path, ("candidates = [8, 24, 48]\n", "candidates = [24, 35]\n"))
+    path.write_text(path.read_text().replace("ratio = 8\n", "ratio = 24\n", 1))
+    lines = []
+    record = size(path, tables, tmp_path / "bandgap.json", jobs=1, report=lines.append, root=ROOT)
+    assert record["kept"] == 24
+    assert [entry["misses"] for entry in record["candidates"]] == [[], ["sizing"]]
+    assert any(line.startswith("N = 35 misses sizing: ") for line in lines)
+    written = json.loads((tmp_path / "bandgap.json").read_text())
+    kept, _ = sized
+    assert {key: value for key, value in written.items() if key != "source"} == \
+        {key: value for key, value in kept.items() if key != "source"}
+    assert json.loads((tmp_path / "bandgap_n24.json").read_text())["resistor"] == kept["resistor"]
+    assert not (tmp_path / "bandgap_n35.json").exists()
+
+
+def test_command_names_every_candidate_when_all_fail(tables, tmp_path):
+    path = variant(tmp_path, ("candidates = [8, 24, 48]\n", "candidates = [35, 63]\n"))
+    path.write_text(path.read_text().replace("ratio = 8\n", "ratio = 35\n", 1))
+    (tmp_path / "bandgap.json").write_text("{}")
+    result = kaygap(str(path), "--out", str(tmp_path / "bandgap.json"))
+    assert result.returncode == 1
+    assert result.stderr.startswith("kaygap: no candidate meets every row and budget: N = 35 misses sizing: ")
+    assert "; N = 63 misses sizing: " in result.stderr
+    # a sizing left from an earlier run is removed, so the flow cannot build from it
+    assert not (tmp_path / "bandgap.json").exists()
+    record = json.loads((tmp_path / "candidates.json").read_text())
+    assert record["kept"] is None and [entry["ratio"] for entry in record["candidates"]] == [35, 63]
 
 
 # the design file
@@ -252,21 +296,21 @@ def test_compensation_that_cannot_reach_the_target_names_the_figure(tables, tmp_
         "device_prefix", "compensation_range", "startup_group", "stack"])
 def test_design_refusal(tmp_path, change, message):
     path = variant(tmp_path, change)
-    with pytest.raises(SizeError) as error:
+    with pytest.raises(DesignError) as error:
         Design(path)
     assert message in str(error.value)
     assert str(path) in str(error.value)
 
 
 def test_missing_design_file(tmp_path):
-    with pytest.raises(SizeError, match="no design file at"):
+    with pytest.raises(DesignError, match="no design file at"):
         Design(tmp_path / "none.toml")
 
 
 def test_garbled_design_file(tmp_path):
     path = tmp_path / "bandgap.toml"
     path.write_text("[targets\nvref = ")
-    with pytest.raises(SizeError, match="is not TOML"):
+    with pytest.raises(DesignError, match="is not TOML"):
         Design(path)
 
 

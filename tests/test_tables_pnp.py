@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 from kaygap import pnp
 from kaygap.store import TableError, save
+from kaygap.tables import build
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "tables" / "pnp.npz"
@@ -58,6 +60,47 @@ def test_decks_repeat_instances_per_corner(library):
             assert not any(re.search(r"\b(m|mult)\s*=", line) for line in units)
         assert deck.text.count("dc temp -40 125 5") == len(pnp.CURRENTS)
         assert sum(line.startswith("noise ") for line in lines) == len(pnp.UNITS) * len(pnp.CURRENTS) * 3
+
+
+# configurations
+
+def test_configurations_take_every_candidate_of_a_design(tmp_path):
+    text = (ROOT / "design" / "bandgap.toml").read_text()
+    assert pnp.configurations(ROOT / "design" / "bandgap.toml") == pnp.UNITS
+    path = tmp_path / "bandgap.toml"
+    path.write_text(text.replace("candidates = [8, 24, 48]\n", "candidates = [8, 24, 35]\n", 1))
+    assert pnp.configurations(path) == (1, 8, 24, 35, 48)
+    sizing = json.loads((ROOT / "design" / "bandgap_hand.json").read_text())
+    sizing["pnp"]["ratio"] = 63
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    assert pnp.configurations(path) == (1, 8, 24, 48, 63)
+    assert pnp.configurations() == pnp.UNITS
+
+
+def test_configurations_refuse_a_garbled_design(tmp_path):
+    path = tmp_path / "bandgap.toml"
+    path.write_text("[pnp\n")
+    with pytest.raises(TableError, match="is not TOML"):
+        pnp.configurations(path)
+
+
+def test_build_draws_every_candidate_of_the_design(tmp_path, monkeypatch):
+    text = (ROOT / "design" / "bandgap.toml").read_text()
+    path = tmp_path / "bandgap.toml"
+    path.write_text(text.replace("candidates = [8, 24, 48]\n", "candidates = [8, 24, 35]\n", 1))
+    drawn = []
+
+    def capture(decks, *arguments, **options):
+        drawn.extend(decks)
+        raise RuntimeError("captured")
+    monkeypatch.setattr("kaygap.tables.run_decks", capture)
+    with pytest.raises(RuntimeError, match="captured"):
+        build(tmp_path / "out", ["pnp"], sizing=path, report=lambda line: None)
+    assert len(drawn) == 15
+    for deck in drawn:
+        for count in (1, 8, 24, 35, 48):
+            assert sum(line.startswith(f"xu{count}_") for line in deck.text.splitlines()) == count
 
 
 # built table against hand figures

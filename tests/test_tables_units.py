@@ -156,8 +156,8 @@ def test_bad_sizing_files_fail_before_ngspice(tmp_path, no_ngspice):
         build(tmp_path / "out", ["mos"], sizing=broken)
     with pytest.raises(NetlistError, match="no sizing file at"):
         build(tmp_path / "out", ["mos"], sizing=tmp_path / "absent.json")
-    with pytest.raises(TableError, match="adds unit tables to the mos stage, which is not built here"):
-        build(tmp_path / "out", ["pnp"], sizing=HAND)
+    with pytest.raises(TableError, match="adds to the mos and pnp stages, neither of which is built here"):
+        build(tmp_path / "out", ["res"], sizing=HAND)
 
 
 def test_units_no_longer_drawn_are_removed(tmp_path, tables):
