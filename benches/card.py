@@ -39,7 +39,8 @@ PARTS = {
     "temp": ("temp.sp", "temp.py", ("tc_ppm", "vref_swing"), "post", None),
     "supply": ("supply.sp", "operating.py", ("idd",), "ngspice", None),
     # the plain body has its own thermal noise, so the injectors would count it twice
-    "noise": ("noise.sp", "noise.py", ("vn_10k",), "post", re.compile(r"xbody_", re.IGNORECASE)),
+    "noise": ("noise.sp", "noise.py", ("vn_10k",), "post",
+              re.compile(r"\.include\s+\$ROOT/build/cells/body_noise\.spice\s*$", re.IGNORECASE)),
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -116,9 +117,12 @@ def deck_body(name, dropped, cells):
         lines = [line for line in lines if not dropped.match(line)]
     lines = [line for line in lines if line.strip().lower() != ".end"]
 
-    # every instance left must be a cell of the netlist, so no injector of another name stays
+    # every instance left must be a cell of the netlist, so no injector of another name stays, and an include
+    # left is one that only signoff resolves
     for line in logical_lines("\n".join(lines)):
         words = line.split()
+        if words[0].lower() == ".include":
+            raise BenchError(f"{name} includes a file that the card view does not read: {line}")
         if words[0][0].lower() == "x":
             nodes, _ = split_options(words)
             if nodes[-1].lower() not in cells:

@@ -9,8 +9,7 @@ vsup vdd 0 {vdd} ac 1
 * string, so no DC current is added. The injector is flat over temperature, as
 * ngspice drops the card's tempco from the body it stands in for. The card view
 * of the resistors is simulated by benches/card.py.
-.param xhigh_width = 2.85 unit_length = 28 trim_length = 19.5
-.func xhigh_body(length) {sw_sky130_fd_pr__res_xhigh_po_rs*(length-0.0592)/(xhigh_width-0.056+2*sw_polycd)}
+.func xhigh_body(width, length) {sw_sky130_fd_pr__res_xhigh_po_rs*(length-0.0592)/(width-0.056+2*sw_polycd)}
 
 .subckt body_noise a b rbody=1
 rbody tap 0 r={rbody}
@@ -18,11 +17,9 @@ vsense tap 0 0
 fcopy a b vsense 1
 .ends body_noise
 
-xbody_r2a xdut.va 0 body_noise rbody={12*xhigh_body(unit_length)+xhigh_body(trim_length)}
-xbody_r2b xdut.vb 0 body_noise rbody={12*xhigh_body(unit_length)+xhigh_body(trim_length)}
-xbody_r3 xdut.vb xdut.ve2 body_noise rbody={2*xhigh_body(unit_length)}
-xbody_r4a xdut.vtop vref body_noise rbody={2*xhigh_body(unit_length)}
-xbody_r4b vref 0 body_noise rbody={5*xhigh_body(unit_length)}
+* one injector across each string of the sizing that the flow built, written
+* by kaygap netlist beside the schematic
+.include $ROOT/build/cells/body_noise.spice
 
 .control
 * keepopinfo keeps the operating point that .noise solved for itself, and

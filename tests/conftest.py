@@ -6,13 +6,17 @@ from pathlib import Path
 import pytest
 
 from kaygap.kit import combined_library, header
-from kaygap.netlist import text as netlist_text, write
+from kaygap.netlist import injector_text, text as netlist_text, write
 from kaygap.runner import Deck, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # the hand sizing is the tests' input, whatever sizing the main job built
-os.environ["KAYGAP_SIZING"] = str(ROOT / "design" / "bandgap_hand.json")
+HAND = ROOT / "design" / "bandgap_hand.json"
+os.environ["KAYGAP_SIZING"] = str(HAND)
+
+# where the noise bench reads its injectors, which signoff resolves from the project's root
+INJECTORS = "$ROOT/build/cells/body_noise.spice"
 
 # the same ngspice settings as the sign-off runs
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -72,10 +76,15 @@ def corner_header(process, res="typical", cap="typical", temp=27, vdd=1.8):
                       ".option noopiter gminsteps=0", f".temp {temp}", f".param vdd={vdd}"]) + "\n"
 
 
-def bench_deck(folder, bench, header, cells):
-    """A deck of benches/ behind its title, the header and the cells, which go to cells.spice in the folder."""
-    title, body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
+def bench_deck(folder, bench, header, cells, sizing=HAND, source=None):
+    """A deck of benches/ (or the deck at source) behind its title, the header and the cells, which go to
+    cells.spice in the folder. The noise bench's injectors are written from the sizing file to body_noise.spice
+    in the folder, where signoff would read them from the build."""
+    title, body = (source or ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)
     (folder / "cells.spice").write_text(cells)
+    if INJECTORS in body:
+        (folder / "body_noise.spice").write_text(injector_text(sizing))
+        body = body.replace(INJECTORS, "body_noise.spice")
     return f"{title}\n{header}.include cells.spice\n{body}"
 
 

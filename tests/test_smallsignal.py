@@ -353,7 +353,7 @@ def test_loop_off_the_corners_against_the_loop_bench(off_corner, bounds, tmp_pat
 # the noise bench without its injectors, where the bodies are noiseless as ngspice makes them
 def test_noise_without_bodies_against_a_bench_without_injectors(predictor, bounds, tmp_path):
     deck = bench_deck(tmp_path, "noise", corner_header("tt"), block_cells())
-    bare = "\n".join(line for line in deck.splitlines() if not line.lower().startswith("xbody_")) + "\n"
+    bare = "\n".join(line for line in deck.splitlines() if line != ".include body_noise.spice") + "\n"
     assert bare.count("\n") < deck.count("\n")
     code, log = ngspice(tmp_path, bare, timeout=600)
     assert code == 0, log
