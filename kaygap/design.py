@@ -101,9 +101,10 @@ class Design:
             value = candidates[index]
             if isinstance(value, bool) or not isinstance(value, int) or value < 2:
                 self.fail(f"pnp.candidates[{index}]", f"must be a ratio of 2 or more, not {value!r}")
-            if round(math.sqrt(value + 1)) ** 2 != value + 1:
+            side = round(math.sqrt(value + 1))
+            if side ** 2 != value + 1 or side % 2 == 0:
                 self.fail(f"pnp.candidates[{index}]", f"must fill a square array with Q1 at its centre, "
-                                                      f"so N + 1 must be a square, not {value + 1}")
+                                                      f"so N + 1 must be the square of an odd number, not {value + 1}")
         if len(set(candidates)) != len(candidates):
             self.fail("pnp.candidates", "gives a ratio twice")
         if start not in candidates:

@@ -240,41 +240,41 @@ def test_compensation_that_cannot_reach_the_target_names_the_figure(tables, tmp_
 # candidates that an error stops
 
 def test_candidate_missing_from_the_pnp_table_is_a_miss(tables):
-    entry = size_candidate(DESIGN, tables, "signoff/bandgap.toml", 35, root=ROOT)
+    entry = size_candidate(DESIGN, tables, "signoff/bandgap.toml", 80, root=ROOT)
     assert entry["misses"] == ["sizing"]
-    assert entry["problem"] == f"N = 35 misses sizing: {tables}/pnp.npz has no configuration of 35 units, " \
+    assert entry["problem"] == f"N = 80 misses sizing: {tables}/pnp.npz has no configuration of 80 units, " \
                                f"only 1, 8, 24, 48"
     assert "sizing" not in entry and entry["least"] is None
 
 
 def test_a_failed_candidate_leaves_the_others_sized(sized, tables, tmp_path):
-    path = variant(tmp_path, ("candidates = [8, 24, 48]\n", "candidates = [24, 35]\n"))
+    path = variant(tmp_path, ("candidates = [8, 24, 48]\n", "candidates = [24, 80]\n"))
     path.write_text(path.read_text().replace("ratio = 8\n", "ratio = 24\n", 1))
     lines = []
     record = size(path, tables, tmp_path / "bandgap.json", jobs=1, report=lines.append, root=ROOT)
     assert record["kept"] == 24
     assert [entry["misses"] for entry in record["candidates"]] == [[], ["sizing"]]
-    assert any(line.startswith("N = 35 misses sizing: ") for line in lines)
+    assert any(line.startswith("N = 80 misses sizing: ") for line in lines)
     written = json.loads((tmp_path / "bandgap.json").read_text())
     kept, _ = sized
     assert {key: value for key, value in written.items() if key != "source"} == \
         {key: value for key, value in kept.items() if key != "source"}
     assert json.loads((tmp_path / "bandgap_n24.json").read_text())["resistor"] == kept["resistor"]
-    assert not (tmp_path / "bandgap_n35.json").exists()
+    assert not (tmp_path / "bandgap_n80.json").exists()
 
 
 def test_command_names_every_candidate_when_all_fail(tables, tmp_path):
-    path = variant(tmp_path, ("candidates = [8, 24, 48]\n", "candidates = [35, 63]\n"))
-    path.write_text(path.read_text().replace("ratio = 8\n", "ratio = 35\n", 1))
+    path = variant(tmp_path, ("candidates = [8, 24, 48]\n", "candidates = [80, 120]\n"))
+    path.write_text(path.read_text().replace("ratio = 8\n", "ratio = 80\n", 1))
     (tmp_path / "bandgap.json").write_text("{}")
     result = kaygap(str(path), "--out", str(tmp_path / "bandgap.json"))
     assert result.returncode == 1
-    assert result.stderr.startswith("kaygap: no candidate meets every row and budget: N = 35 misses sizing: ")
-    assert "; N = 63 misses sizing: " in result.stderr
+    assert result.stderr.startswith("kaygap: no candidate meets every row and budget: N = 80 misses sizing: ")
+    assert "; N = 120 misses sizing: " in result.stderr
     # a sizing left from an earlier run is removed, so the flow cannot build from it
     assert not (tmp_path / "bandgap.json").exists()
     record = json.loads((tmp_path / "candidates.json").read_text())
-    assert record["kept"] is None and [entry["ratio"] for entry in record["candidates"]] == [35, 63]
+    assert record["kept"] is None and [entry["ratio"] for entry in record["candidates"]] == [80, 120]
 
 
 # the design file
@@ -282,6 +282,9 @@ def test_command_names_every_candidate_when_all_fail(tables, tmp_path):
 @pytest.mark.parametrize("change, message", [
     (("ratio = 8\n", ""), "no key pnp.ratio"),
     (("candidates = [8, 24, 48]", "candidates = [8, 10, 24]"), "pnp.candidates[1] must fill a square array"),
+    (("candidates = [8, 24, 48]", "candidates = [8, 24, 35]"), "pnp.candidates[2] must fill a square array with Q1 "
+                                                               "at its centre, so N + 1 must be the square of an odd "
+                                                               "number, not 36"),
     (("candidates = [8, 24, 48]", "candidates = [24, 48]"), "pnp.ratio is the starting ratio"),
     (("candidates = [8, 24, 48]", "candidates = [8, 8, 24]"), "pnp.candidates gives a ratio twice"),
     (("gm_id = 5.73", "gm_id = -5.73"), "mirror.gm_id must be a finite number above 0"),
@@ -292,7 +295,7 @@ def test_command_names_every_candidate_when_all_fail(tables, tmp_path):
     (("least = 1\nmost = 12", "least = 4\nmost = 2"), "compensation.most must not be below"),
     (("[startup.mk]", "[startup.mq]"), "startup has no group mk"),
     (("count = 4\n", "count = 1\n"), "startup.ms.count must be an integer of 2 or more"),
-], ids=["no_ratio", "not_square", "start_not_candidate", "twice", "negative_gm_id", "margin", "width_text",
+], ids=["no_ratio", "not_square", "even_side", "start_not_candidate", "twice", "negative_gm_id", "margin", "width_text",
         "device_prefix", "compensation_range", "startup_group", "stack"])
 def test_design_refusal(tmp_path, change, message):
     path = variant(tmp_path, change)

@@ -68,13 +68,13 @@ def test_configurations_take_every_candidate_of_a_design(tmp_path):
     text = (ROOT / "design" / "bandgap.toml").read_text()
     assert pnp.configurations(ROOT / "design" / "bandgap.toml") == pnp.UNITS
     path = tmp_path / "bandgap.toml"
-    path.write_text(text.replace("candidates = [8, 24, 48]\n", "candidates = [8, 24, 35]\n", 1))
-    assert pnp.configurations(path) == (1, 8, 24, 35, 48)
+    path.write_text(text.replace("candidates = [8, 24, 48]\n", "candidates = [8, 24, 80]\n", 1))
+    assert pnp.configurations(path) == (1, 8, 24, 48, 80)
     sizing = json.loads((ROOT / "design" / "bandgap_hand.json").read_text())
-    sizing["pnp"]["ratio"] = 63
+    sizing["pnp"]["ratio"] = 120
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(sizing))
-    assert pnp.configurations(path) == (1, 8, 24, 48, 63)
+    assert pnp.configurations(path) == (1, 8, 24, 48, 120)
     assert pnp.configurations() == pnp.UNITS
 
 
@@ -88,7 +88,7 @@ def test_configurations_refuse_a_garbled_design(tmp_path):
 def test_build_draws_every_candidate_of_the_design(tmp_path, monkeypatch):
     text = (ROOT / "design" / "bandgap.toml").read_text()
     path = tmp_path / "bandgap.toml"
-    path.write_text(text.replace("candidates = [8, 24, 48]\n", "candidates = [8, 24, 35]\n", 1))
+    path.write_text(text.replace("candidates = [8, 24, 48]\n", "candidates = [8, 24, 80]\n", 1))
     drawn = []
 
     def capture(decks, *arguments, **options):
@@ -99,7 +99,7 @@ def test_build_draws_every_candidate_of_the_design(tmp_path, monkeypatch):
         build(tmp_path / "out", ["pnp"], sizing=path, report=lambda line: None)
     assert len(drawn) == 15
     for deck in drawn:
-        for count in (1, 8, 24, 35, 48):
+        for count in (1, 8, 24, 48, 80):
             assert sum(line.startswith(f"xu{count}_") for line in deck.text.splitlines()) == count
 
 
