@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), the cases found on the landed tables, predictions and main command (R21 to R25 and U3), those found while building the small-signal model (R26 and R27), and those found while building kaygap size (R28 and R29). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), the cases found on the landed tables, predictions and main command (R21 to R25 and U3), those found while building the small-signal model (R26 and R27), those found while building kaygap size (R28 and R29), and those of the fourth review of the landed sizer and benches (R30 to R34). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -182,5 +182,25 @@ The findings below are those of the Design review of the architecture that held,
      - blocks the layout of a sized block
      - A candidate with more than one odd string misses (res_array_layout). The netlist writer places each trim segment where the layout puts it, so the written res_array matches the layout for an odd string too.
      - tests/test_size.py (two odd strings miss), tests/test_netlist.py (the trim of an odd right-hand string follows the middle unit).
+   * - R30
+     - The noise bench held the body-noise injectors of the hand sizing (R2 12 units and the trim, R3 2 units, R4 2 and 5 units) while the flow built from kaygap size. A design with Iq of 1 µA sizes to R3 4 units, R2 26 units and 11 µm, R4 4 and 10 units, and the bench then read 330.5 nV/√Hz at tt, 27 °C against 306.7 with injectors matched to its strings and 306.4 from kaygap predict.
+     - a wrong noise row for any moved sizing
+     - kaygap netlist writes the injectors (build/cells/body_noise.spice) from the sizing that it writes the schematic from, and the noise bench includes them. No bench deck instantiates anything but the block.
+     - tests/test_body_noise.py: the design of tests/cases/design_iq_1ua.toml sized by kaygap size, its noise bench at tt, 27 °C within 0.5 % of kaygap predict, and the same bench with the hand injectors of tests/faults/hand_injectors.patch, applied to a copy of the deck, outside 0.5 % (306.7 and 330.5 against 306.4 nV/√Hz in a run of the same steps at commit ff1fe30); the injectors of the hand and of the moved sizing against the strings of the sizing file and of res_array; no deck of benches/ instantiates a device of its own.
+   * - R31
+     - kaygap size reported success while missing its own targets. A vref target of 0.42 V gave 0.387 V, and a PNP current of 3.0 µA gave 4.15 µA, because R3 and the tap of R4 are whole units of about 20 kΩ and the designed vref is never compared with the target.
+     - a wrong design point from a run that says it met everything
+     - Not built yet. Vref and Iq tolerances in the design file, each candidate judged on them, and R3 and the R4 tap resolved finer than one unit.
+     - not built yet; the item stands on signoff/pending (kaygap:size_targets).
+   * - R32
+     - A design whose candidates included a ratio that the PNP table lacks (35) made kaygap size exit without writing anything, the good N = 24 sizing included.
+     - loses a sizing run
+     - kaygap tables draws the PNP configuration of every candidate of the design file. An error inside one candidate is that candidate's miss (sizing or prediction), every candidate that reached a sizing is written as bandgap_nN.json beside candidates.json, and a run where none meets removes the kept sizing of an earlier run. The design file also refuses a ratio whose array has an even side (35 gives 6 x 6), which the PNP layout cannot centre on Q1.
+     - tests/test_size.py (a ratio missing from the table misses sizing while N = 24 is kept and equals the sizing of design/bandgap.toml; a design whose every candidate fails exits 1 and names each; a design of 35 refused), tests/test_tables_pnp.py (the table's configurations follow a design and a sizing file, and the PNP decks draw every candidate).
+   * - R33
+     - kaygap/mos.py, the MOS table builder, imported kaygap/size.py to read the design file's unit list, so the lowest layer stood above the sizer, the predictor and the core.
+     - tangles the layers
+     - The design-file reader is kaygap/design.py, which imports only the sizing-file reader, and the table builders and the sizer import it.
+     - tests/test_layers.py (no table module reaches size, predict, core or smallsignal through its imports, lazy ones included).
 
 Declined: a native 3.3 V NMOS input pair for headroom, because the specification sizes the block for the 1.8 V devices.

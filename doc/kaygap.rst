@@ -12,16 +12,18 @@ each writes its result under build/.
      - Reads
      - Writes
    * - ``kaygap tables --sizing design/bandgap.toml``
-     - the combined model library of the kit, and the MOS units that the
-       design file can draw
+     - the combined model library of the kit, and the MOS units and PNP
+       ratios that the design file can draw
      - build/tables/
    * - ``kaygap size design/bandgap.toml``
      - the design file, build/tables/, signoff/bandgap.toml and the limits it
        includes
-     - build/sizing/bandgap.json and build/sizing/candidates.json
+     - build/sizing/bandgap.json, build/sizing/candidates.json and each
+       candidate's sizing as build/sizing/bandgap_nN.json
    * - ``kaygap netlist --sizing FILE``
      - a sizing file
-     - build/cells/bandgap.spice, pnp_array.spice and res_array.spice
+     - build/cells/bandgap.spice, pnp_array.spice, res_array.spice and the
+       noise bench's body_noise.spice
    * - ``kaygap predict --sizing FILE``
      - a sizing file, build/tables/, signoff/bandgap.toml and the limits it
        includes
@@ -427,8 +429,8 @@ the locked file that it includes.
        every figure must keep (margin)
    * - pnp
      - the PNP unit, the starting ratio N = 8 and the candidates 8, 24 and 48;
-       N + 1 must be a square, because Q1 sits at the centre of a square array
-       inside a ring of dummies
+       N + 1 must be the square of an odd number, because Q1 sits at the
+       centre of a square array inside a ring of dummies
    * - resistor
      - the res_xhigh_po device, unit width and length, the shortest trim
        segment and the trim step, and the dummies at each end of the array
@@ -484,12 +486,23 @@ released), or when the resistor array cannot be laid out, because the layout
 mirrors every string about one middle slot that a single odd string may take.
 Of the candidates that miss nothing, the smallest N is kept whose least margin
 lies within one point of the greatest, since a larger array must buy margin.
-When none meets, the command fails and names every candidate's misses.
+When none meets, the command fails and names every candidate's misses, and no
+build/sizing/bandgap.json is left behind.
+
+An error inside one candidate is that candidate's miss, and the others are
+sized and judged as usual. An error while sizing (a PNP ratio that the table
+lacks, a core that does not settle, counts that do not settle) misses
+``sizing``, and one while predicting the sized block misses ``prediction``.
+Every candidate that reached a sizing has it written as
+build/sizing/bandgap_nN.json, kept or not, so that a missed candidate can be
+netlisted and simulated. A candidate stopped by its supply-current or
+phase-margin target is written with the sizing it had reached. The candidates
+are recorded in candidates.json whether or not one is kept.
 
 A design file is refused, with the file and the key named, when it is missing
 or not TOML, lacks a key, gives a number that is not finite and positive (or a
 margin of 1 or more), a device outside sky130_fd_pr, a candidate ratio whose
-N + 1 is not a square or that is given twice, a starting ratio that is not a
+N + 1 is not the square of an odd number or that is given twice, a starting ratio that is not a
 candidate, a compensation range that is empty, or a start-up group that is
 missing, unknown or a stack of fewer than two units. A kit that is not under
 PDK_ROOT fails before any table is read. The candidates are sized in parallel,

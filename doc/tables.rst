@@ -196,7 +196,8 @@ PNP table
 
 The table of pnp_05v5_W3p40L3p40 holds VEB, IC, IB and beta of diode-connected
 units (base and collector at ground) for 1, 8, 24 and 48 units in parallel as
-repeated instances, at emitter currents from 10 nA to 100 µA (5 points a
+repeated instances, and for every other candidate ratio of the design file or
+the ratio of the sizing file that ``--sizing`` names, at emitter currents from 10 nA to 100 µA (5 points a
 decade, the total of the group), from -40 to 125 °C in 5 K steps, at each
 process corner and at each sheet corner (res and cap both typical, low or
 high, the pairs that the combined library offers). The emitter noise voltage at
