@@ -105,13 +105,14 @@ def check_design(vref):
         fail(refused)
 
 
-def check_settled(name, column, sweep, unit):
+def check_settled(name, column, sweep, unit=""):
     held, drift = read_table(name, [column, "drift"])
     if held != sweep:
         fail(f"{name} does not hold the points of the sweep")
     for point, span in zip(held, drift):
         if not 0 <= span <= SETTLED:
-            fail(f"vref spans {span:g} V over the end of the hold at {point:g} {unit}, so the point has not settled")
+            where = f" at {point:g} {unit}" if unit else ""
+            fail(f"vref spans {span:g} V over the end of the hold{where}, so the point has not settled")
 
 
 def check_operating_point(name="operating.txt"):

@@ -68,7 +68,7 @@ def test_supply_deck(tmp_path):
 def test_mc_deck(tmp_path):
     log = run_bench(tmp_path, "mc", divider("2.7267k", "1k"))
     assert printed(log, "vref") == pytest.approx(1.8 / 3.7267, rel=1e-6)
-    assert run_post("operating", tmp_path).returncode == 0
+    assert run_post("mc", tmp_path).returncode == 0
 
 
 def test_noise_deck(tmp_path, library):

@@ -27,7 +27,7 @@ def run_deck(folder, bench):
     return run_ngspice(folder, bench_deck(folder, bench, corner_header("tt"), dead_cells()))
 
 
-@pytest.mark.parametrize("bench, post", [("supply", "operating"), ("mc", "operating"), ("noise", "noise"),
+@pytest.mark.parametrize("bench, post", [("supply", "operating"), ("mc", "mc"), ("noise", "noise"),
                                          ("psrr", "psrr"), ("line", "line")])
 def test_posts_refuse_the_dead_core(tmp_path, bench, post):
     run_deck(tmp_path, bench)
