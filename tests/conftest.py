@@ -50,8 +50,9 @@ def library():
     return path
 
 
-def corner_header(process, res="typical", cap="typical", temp=27, vdd=1.8):
-    """Model includes of the combined library at one corner, the solver options of signoff/bandgap.toml."""
+def corner_header(process, res="typical", cap="typical", temp=27, vdd=1.8, seed=None):
+    """Model includes of the combined library at one corner, the solver options of signoff/bandgap.toml.
+    A seed draws the mismatch sample that signoff draws with it."""
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
     combined = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
@@ -65,11 +66,13 @@ def corner_header(process, res="typical", cap="typical", temp=27, vdd=1.8):
     for name in files:
         if not (combined / name).is_file():
             pytest.fail(f"no {name} in the combined model library")
-    switches = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
-                                                               ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    switches = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", int(seed is not None)), ("MC_PR_SWITCH", 0),
+                                                               ("corner_factor", 1), ("process_mc_factor", 1),
+                                                               ("mismatch_factor", 1))]
+    options = "noopiter gminsteps=0" if seed is None else f"seed={seed} noopiter gminsteps=0"
     return "\n".join([f"* {process} res {res} cap {cap} temp={temp} vdd={vdd}", *switches,
                       *(f".include {combined / name}" for name in files),
-                      ".option noopiter gminsteps=0", f".temp {temp}", f".param vdd={vdd}"]) + "\n"
+                      f".option {options}", f".temp {temp}", f".param vdd={vdd}"]) + "\n"
 
 
 def bench_deck(folder, bench, header, cells):
