@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), the cases found on the landed tables, predictions and main command (R21 to R25 and U3), those found while building the small-signal model (R26 and R27), and those found while building kaygap size (R28 and R29). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
+The findings below are those of the Design review of the architecture that held, the cases of the second reading of the plan (S1 and S2), and the cases found on the landed schematic and its benches (R17 to R20, U1 and U2), the cases found on the landed tables, predictions and main command (R21 to R25 and U3), those found while building the small-signal model (R26 and R27), those found while building kaygap size (R28 and R29), and the false points of the mc bench (R34). Each row gives the case that failed, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the item stands on signoff/pending. The schematic sizing that answers them is in the hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -182,5 +182,10 @@ The findings below are those of the Design review of the architecture that held,
      - blocks the layout of a sized block
      - A candidate with more than one odd string misses (res_array_layout). The netlist writer places each trim segment where the layout puts it, so the written res_array matches the layout for an odd string too.
      - tests/test_size.py (two odd strings miss), tests/test_netlist.py (the trim of an odd right-hand string follows the middle unit).
+   * - R34
+     - The mc bench solved each sample with a lone op by source stepping. With 200 samples from seed 25001 it missed 6 of 600 at ss_rhigh, sf and ff_rlow, with vb at −12101 V (sample 100 at ss_rhigh), vb at 2.76 and 2.79 V, vref at 1.118 V and two ngspice errors. A sizing with Iq at 4 µA missed sample 14 at tt in the same way (ve2 at −3.16e8 V). The locked seeds passed, so only a 200-sample run showed it. Gmin stepping is no cure, because it lands on false points as well (samples 120 at ss_rhigh and 129 at sf).
+     - blocks a 200-sample comparison of the spread
+     - Each sample is powered up by a 50 µs optran ramp and held for 20 µs, as every point of the temp and line benches, and the post refuses a vref that spans more than 1 µV over the last 10 µs. No .nodeset is placed on the core, so a core that does not start still fails on its designed value. With 200 samples from seed 31001 at each of the seven locked corners no sample fails (the lone op failed 3 of 1400), and every sample that the lone op solved is met within 1 µV. A run takes 1.1 s instead of 0.44 s.
+     - tests/test_mc_bench.py (samples 100 at ss_rhigh, 107 at ff_rlow and 166 at sf of seed 25001 against the gmin-stepping point within 2 µV, the lone op on the same samples, a drift just inside and just outside 1 µV, a power-up or hold that fails, a missing or garbled file), tests/test_dead_core.py.
 
 Declined: a native 3.3 V NMOS input pair for headroom, because the specification sizes the block for the 1.8 V devices.
