@@ -4,8 +4,8 @@ vsup vdd 0 {vdd}
 
 .control
 * The sample is powered up by a 50 us optran ramp and held for 20 us, as every
-* point of temp.sp. A lone op by source stepping lands about one sample in a
-* hundred on a point outside the rails, on a false point inside them or on an
+* point of temp.sp. A lone op by source stepping lands about one sample in
+* 200 on a point outside the rails, on a false point inside them or on an
 * ngspice error. A hold that fails ends the run before operating.txt is written.
 let held_vref = 0
 let held_vdd = 0
