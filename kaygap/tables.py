@@ -29,7 +29,7 @@ def build(out, stages=None, jobs=None, kit=None, report=print, sizing=None):
             raise TableError(f"a sizing file ({sizing}) adds to the mos and pnp stages, neither of which is built here")
         if "mos" in stages:
             units = read_units(sizing)
-    ratios = configurations(sizing)
+    ratios = configurations(sizing) if "pnp" in stages else ()
     library = combined_library(kit)
     modules = {name: importlib.import_module(STAGES[name]) for name in stages}
     options = {name: {"units": units} if name == "mos" else {"units": ratios} if name == "pnp" else {}

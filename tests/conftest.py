@@ -93,7 +93,7 @@ def bench_deck(folder, bench, header, cells, sizing=HAND, source=None):
 
 def bandgap_cell():
     """The bandgap subcircuit that kaygap netlist writes from the hand sizing, as signoff reads it."""
-    return netlist_text(ROOT / "design" / "bandgap_hand.json")
+    return netlist_text(HAND)
 
 
 def block_cells():

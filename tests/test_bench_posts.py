@@ -295,15 +295,12 @@ def test_missing_operating_point(tmp_path, bench):
     assert_fails(run_post(bench, tmp_path))
 
 
-@pytest.mark.parametrize("bench", BENCHES)
-@pytest.mark.parametrize("damage", ["header", "field", "nan", "short_row", "empty"])
-def test_garbled_file(tmp_path, bench, damage):
-    name, header, rows = BENCHES[bench]
-    write_operating(tmp_path)
-    write_table(tmp_path, name, header, rows)
-    if bench in SETTLING_HEADERS:
-        write_settling(tmp_path, bench, [row[0] for row in rows])
-    lines = (tmp_path / name).read_text().splitlines()
+DAMAGES = ["header", "field", "nan", "short_row", "empty"]
+
+
+def garble(path, damage):
+    """Damages a written table in one of the ways of DAMAGES."""
+    lines = path.read_text().splitlines()
     if damage == "header":
         lines[0] = "x" + lines[0].lstrip()
     elif damage == "field":
@@ -315,7 +312,18 @@ def test_garbled_file(tmp_path, bench, damage):
         lines[1] = " ".join(lines[1].split()[:-1])
     else:
         lines = lines[:1]
-    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_garbled_file(tmp_path, bench, damage):
+    name, header, rows = BENCHES[bench]
+    write_operating(tmp_path)
+    write_table(tmp_path, name, header, rows)
+    if bench in SETTLING_HEADERS:
+        write_settling(tmp_path, bench, [row[0] for row in rows])
+    garble(tmp_path / name, damage)
     assert_fails(run_post(bench, tmp_path))
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT, block_cells, corner_header, ngspice, run_post
-from test_bench_posts import OPERATING_HEADER, write_operating, write_table
+from test_bench_posts import DAMAGES, OPERATING_HEADER, garble, write_operating, write_table
 from test_settled_sweeps import STAND_IN_HEADER, stand_in
 
 # the mc deck before the power-up, a lone op by source stepping
@@ -166,22 +166,11 @@ def test_post_needs_both_files(tmp_path, name):
 
 
 @pytest.mark.parametrize("name", ["operating.txt", "mc_settling.txt"])
-@pytest.mark.parametrize("damage", ["header", "field", "nan", "short_row", "empty"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_post_garbled_file(tmp_path, name, damage):
     write_operating(tmp_path, vref=0.483)
     write_settling(tmp_path)
-    lines = (tmp_path / name).read_text().splitlines()
-    if damage == "header":
-        lines[0] = "x" + lines[0].lstrip()
-    elif damage == "field":
-        lines[1] = lines[1].replace("e", "x", 1)
-    elif damage == "nan":
-        lines[1] = " ".join(lines[1].split()[:-1] + ["nan"])
-    elif damage == "short_row":
-        lines[1] = " ".join(lines[1].split()[:-1])
-    else:
-        lines = lines[:1]
-    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    garble(tmp_path / name, damage)
     result = run_post("mc", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
