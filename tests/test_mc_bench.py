@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import ROOT, block_cells, corner_header, ngspice, run_post
+from conftest import ROOT, bench_deck, block_cells, corner_header, ngspice, run_post
 from test_bench_posts import DAMAGES, OPERATING_HEADER, garble, write_operating, write_table
 from test_settled_sweeps import STAND_IN_HEADER, stand_in
 
@@ -24,12 +24,6 @@ MATCH = 2e-6
 SETTLING_HEADER = ["point", "drift"]
 
 
-def deck(folder, path, header, cells):
-    title, body = path.read_text().split("\n", 1)
-    (folder / "cells.spice").write_text(cells)
-    return f"{title}\n{header}.include cells.spice\n{body}"
-
-
 def sample_header(sample, gmin=False):
     process, sheet, seed = SAMPLES[sample][:3]
     header = corner_header(process, sheet, sheet, seed=seed)
@@ -44,7 +38,7 @@ def operating_point(folder):
 
 def run_sample(folder, path, sample, gmin=False):
     folder.mkdir()
-    code, log = ngspice(folder, deck(folder, path, sample_header(sample, gmin), block_cells()))
+    code, log = ngspice(folder, bench_deck(folder, "mc", sample_header(sample, gmin), block_cells(), source=path))
     assert code == 0, log
     return log
 
@@ -93,7 +87,7 @@ def test_lone_op_misses_the_sample(tmp_path, sample):
 # stand-in cells
 
 def run_stand_in(folder, cells):
-    return ngspice(folder, deck(folder, POWER_UP, STAND_IN_HEADER, cells))
+    return ngspice(folder, bench_deck(folder, "mc", STAND_IN_HEADER, cells))
 
 
 # vref ramps through the hold, and the post accepts a span of 1 uV over its last 10 us
