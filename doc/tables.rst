@@ -274,10 +274,10 @@ Resistor table
 --------------
 
 Segments of res_xhigh_po of width 0.69, 1.41 and 2.85 µm, each at lengths of
-7, 14, 28 and 56 µm and fed by 1 µA, are swept from -40 to 125 °C at res
+7, 14, 28, 56 and 84 µm and fed by 1 µA, are swept from -40 to 125 °C at res
 typical, low and high. At each width, temperature and sheet corner the fit
 R = 2 Rhead + ρ (L - 0.0592 µm) over length separates the heads from the body,
-with the length reduction read from the card. The fit residual is below 2.3e-7
+with the length reduction read from the card. The fit residual is below 4.3e-7
 of the resistance.
 
 The table carries two views of the body.

@@ -18,7 +18,9 @@ HEAD_PARAMETER = "sw_poly_head_res"
 SHEETS = ("typical", "low", "high")
 VIEWS = ("simulated", "card")
 WIDTHS = (0.69, 1.41, 2.85)
-LENGTHS = (7.0, 14.0, 28.0, 56.0)
+# up to three units of 28 um, because a trim segment that takes a unit from a string with an odd count reaches
+# two units above the least trim
+LENGTHS = (7.0, 14.0, 28.0, 56.0, 84.0)
 TEMP_START, TEMP_STOP, TEMP_STEP = -40, 125, 5
 TEMPS = np.arange(TEMP_START, TEMP_STOP + TEMP_STEP / 2, TEMP_STEP, dtype=float)
 

@@ -40,7 +40,7 @@ def test_decks_cover_every_sheet_and_segment(kit):
     for deck in decks:
         segments = [line for line in deck.text.splitlines() if line.startswith("xn")]
         sources = [line for line in deck.text.splitlines() if line.startswith("in")]
-        assert len(segments) == len(sources) == 12
+        assert len(segments) == len(sources) == 15
         assert all(line.endswith("dc 1e-06") for line in sources)
         assert "dc temp -40 125 5" in deck.text
 
@@ -110,8 +110,8 @@ def test_lookup_at_temperature_limits(table):
 
 def test_lookup_at_length_limits(table):
     table.resistance(2.85, 7.0, 27)
-    table.resistance(2.85, 56.0, 27)
-    for length in (6.99, 56.01):
+    table.resistance(2.85, 84.0, 27)
+    for length in (6.99, 84.01):
         with pytest.raises(TableError, match="outside the fitted lengths"):
             table.resistance(2.85, length, 27)
 
