@@ -49,8 +49,8 @@ def load_design(path):
         strings = sizing.table(resistor, "strings", "resistor.strings")
         for name in STRINGS:
             entry = sizing.table(strings, name, f"resistor.strings.{name}")
-            sizing.integer(entry, "units", f"resistor.strings.{name}.units")
-            sizing.flag(entry, "trim", f"resistor.strings.{name}.trim")
+            trim = sizing.trim(entry, f"resistor.strings.{name}.trim", resistor["trim_length"])
+            sizing.integer(entry, "units", f"resistor.strings.{name}.units", least=1 if trim is None else 0)
         sizing.integer(sizing.table(data, "pnp", "pnp"), "ratio", "pnp.ratio", least=2)
         groups = sizing.table(data, "mos", "mos")
         for name in MIRRORS + AMPLIFIER + STARTUP:
@@ -200,17 +200,26 @@ class Core:
 
     # resistors
 
+    def trim(self, name):
+        """The trim length of a string, None where it has none: true is the shared trim of the R2 pair, and a
+        number is the string's own length."""
+        value = self.strings[name]["trim"]
+        if value is False:
+            return None
+        return self.trim_length if value is True else float(value)
+
     def segments(self, name):
         """The segment lengths of a string: its units, then its trim segment where it has one."""
-        entry = self.strings[name]
-        return [self.unit_length] * entry["units"] + ([self.trim_length] if entry["trim"] else [])
+        trim = self.trim(name)
+        return [self.unit_length] * self.strings[name]["units"] + ([trim] if trim is not None else [])
 
     def string(self, name, point):
         entry = self.strings[name]
         table = self.tables.resistor
         value = entry["units"] * table.resistance(self.res_width, self.unit_length, point.temp, point.sheet, point.view)
-        if entry["trim"]:
-            value += table.resistance(self.res_width, self.trim_length, point.temp, point.sheet, point.view)
+        trim = self.trim(name)
+        if trim is not None:
+            value += table.resistance(self.res_width, trim, point.temp, point.sheet, point.view)
         return value
 
     def resistors(self, point, mismatch):

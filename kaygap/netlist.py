@@ -73,6 +73,22 @@ class Sizing:
             self.fail(name, f"must be true or false, not {value!r}")
         return value
 
+    def trim(self, entry, name, shared):
+        """The trim length of one string: none for false, the shared resistor.trim_length for true (the matched
+        R2 pair), or the string's own length in um."""
+        value = self.get(entry, "trim", name)
+        if value is False:
+            return None
+        if value is True:
+            return shared
+        try:
+            finite = math.isfinite(value)
+        except (TypeError, OverflowError):
+            finite = False
+        if not isinstance(value, (int, float)) or not finite or value <= 0:
+            self.fail(name, f"must be false, true (resistor.trim_length) or a length in um, not {value!r}")
+        return value
+
     def size(self, table, key, name):
         value = self.get(table, key, name)
         try:
@@ -207,27 +223,31 @@ def strings_of(sizing):
 
     The layout splits every string into two mirrored halves and puts the trim segments of a pair of
     strings on either side of the middle slot, which an odd string takes, so the first trim of a pair
-    follows the left half and the second follows the middle unit as well.
+    follows the left half and the second follows the middle unit as well. The trim segments are paired in
+    the order of the strings, so their count must be even.
     """
     resistor = sizing.table(sizing.data, "resistor", "resistor")
     device = sizing.device(resistor, "device", "resistor.device")
     unit = sizing.size(resistor, "unit_length", "resistor.unit_length")
-    trim = sizing.size(resistor, "trim_length", "resistor.trim_length")
+    shared = sizing.size(resistor, "trim_length", "resistor.trim_length")
     dummies = sizing.integer(resistor, "dummies_each_end", "resistor.dummies_each_end", least=0)
     strings = sizing.table(resistor, "strings", "resistor.strings")
-    trimmed = [name for name, entry in strings.items()
-               if sizing.flag(entry, "trim", f"resistor.strings.{name}.trim")]
+    trims = {name: sizing.trim(entry, f"resistor.strings.{name}.trim", shared) for name, entry in strings.items()}
+    trimmed = [name for name, length in trims.items() if length is not None]
+    if len(trimmed) % 2:
+        sizing.fail("resistor.strings", f"must have trim segments in pairs, not on {', '.join(trimmed)}")
     found = []
     for name, entry in strings.items():
         key = f"resistor.strings.{name}"
         sizing.identifier(name, key, "string")
-        units = sizing.integer(entry, "units", f"{key}.units")
+        # a trimmed string shorter than a unit and the least trim is its trim segment alone
+        units = sizing.integer(entry, "units", f"{key}.units", least=0 if name in trimmed else 1)
         start = sizing.net(sizing.get(entry, "from", f"{key}.from"), f"{key}.from")
         end = sizing.net(sizing.get(entry, "to", f"{key}.to"), f"{key}.to")
         segments = [(str(index), unit) for index in range(1, units + 1)]
         if name in trimmed:
             place = units // 2 + (units % 2 if trimmed.index(name) % 2 else 0)
-            segments.insert(place, ("trim", trim))
+            segments.insert(place, ("trim", trims[name]))
         found.append((name, start, end, segments))
     return device, unit, dummies, found
 

@@ -47,7 +47,17 @@ foreach name [dict keys $strings] {
     for {set j 0} {$j < $units / 2} {incr j} {
         lappend half_units [list $name $j [expr {$units / 2}]]
     }
-    if {[dict get $strings $name trim]} {
+    # a trim of true is the shared length of the matched R2 pair, a number
+    # is the string's own length
+    set trim [dict get $strings $name trim]
+    if {$trim eq "true"} {
+        set trim_of($name) $trim_length
+        lappend trim_strings $name
+    } elseif {$trim ne "false"} {
+        if {![string is double -strict $trim] || $trim <= 0} {
+            error "res_array: $name has a trim of $trim, not true, false or a length"
+        }
+        set trim_of($name) $trim
         lappend trim_strings $name
     }
 }
@@ -90,12 +100,17 @@ set count [llength $row]
 set middle [expr {($count - 1) / 2.0}]
 puts "res_array: [join [lmap segment $row {join $segment :}] { }]"
 
-# device cells
+# segment lengths, and one device cell for each length
+set segment_length {}
+foreach segment $row {
+    lassign $segment name kind
+    lappend segment_length [expr {double($kind eq "trim" ? $trim_of($name) : $unit_length)}]
+}
 set base [list w $width guard 0]
-foreach {kind length} [list unit $unit_length trim $trim_length] {
+foreach length [lsort -real -unique $segment_length] {
     set parameters [magic::gencell_defaults $device sky130 [concat $base [list l $length]]]
     set parameters [sky130::${device}_check $parameters]
-    set devicecell($kind) [magic::gencell_makecell sky130::$device {*}$parameters]
+    set devicecell($length) [magic::gencell_makecell sky130::$device {*}$parameters]
 }
 
 # pad centre and outer end of a segment, from the generator's geometry
@@ -107,15 +122,13 @@ box values 0 0 0 0
 
 # place segments
 set segment_x {}
-set segment_length {}
 set seen [dict create]
 for {set i 0} {$i < $count} {incr i} {
     lassign [lindex $row $i] name kind
     set x [on_grid [expr {($i - $middle) * $pitch}]]
     lappend segment_x $x
-    lappend segment_length [expr {$kind eq "trim" ? $trim_length : $unit_length}]
     dict incr seen $name
-    set instance [getcell $devicecell($kind) child 0 0 parent ${x}um 0um]
+    set instance [getcell $devicecell([lindex $segment_length $i]) child 0 0 parent ${x}um 0um]
     select cell $instance
     identify ${name}_[dict get $seen $name]
     select clear
@@ -187,7 +200,7 @@ foreach net $ports {
 }
 
 # channel and ring heights, measured outward from the middle line
-set outer_end [end_y [expr {max($unit_length, $trim_length)}]]
+set outer_end [end_y [tcl::mathfunc::max {*}$segment_length]]
 set first_track [expr {$outer_end + $channel_gap + $track_width / 2.0}]
 foreach side {top bottom} {
     set ring_y($side) [expr {$first_track + ($tracks($side) - 1) * $track_pitch \
@@ -270,5 +283,5 @@ puts "res_array: [llength $row] segments, [magic::i2u [box width]] by [magic::i2
 gds write $root/build/gds/$cell.gds
 lef write $root/build/lef/$cell.lef
 cd $root/build/mag
-writeall force $cell $devicecell(unit) $devicecell(trim)
+writeall force $cell {*}[lmap length [array names devicecell] {set devicecell($length)}]
 quit -noprompt

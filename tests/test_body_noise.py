@@ -114,7 +114,8 @@ def sizing_strings(path):
     resistor = json.loads(Path(path).read_text())["resistor"]
     expected = {}
     for name, string in resistor["strings"].items():
-        segments = [resistor["unit_length"]] * string["units"] + [resistor["trim_length"]] * string["trim"]
+        trim = {True: [resistor["trim_length"]], False: []}.get(string["trim"], [string["trim"]])
+        segments = [resistor["unit_length"]] * string["units"] + trim
         expected[name] = ({bench_net(string["from"]), bench_net(string["to"])}, sorted(segments))
     return expected
 

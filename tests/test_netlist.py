@@ -104,6 +104,56 @@ def test_trim_of_an_odd_right_string_follows_the_middle_unit(tmp_path):
     assert chain(netlist, "r2b")[7] == ("trim", 19.5)
 
 
+def own_trims(data, r3=14.5, r4b=32.0):
+    data["resistor"]["strings"]["r3"]["trim"] = r3
+    data["resistor"]["strings"]["r4b"]["trim"] = r4b
+
+
+def test_own_trims_of_r3_and_r4b_take_their_lengths(tmp_path):
+    # the R2 pair keeps the shared length; r3's trim pairs with r4b's, r3 on the left, r4b on the right
+    netlist = res_text(sizing_file(tmp_path, own_trims))
+    assert chain(netlist, "r3") == [("1", 28.0), ("trim", 14.5), ("2", 28.0)]
+    assert chain(netlist, "r4b") == [("1", 28.0), ("2", 28.0), ("3", 28.0), ("trim", 32.0), ("4", 28.0),
+                                     ("5", 28.0)]
+    assert chain(netlist, "r2a")[6] == chain(netlist, "r2b")[6] == ("trim", 19.5)
+    assert "trim" not in [label for label, _ in chain(netlist, "r4a")]
+
+
+def test_string_shorter_than_a_unit_is_its_trim_alone(tmp_path):
+    def change(data):
+        own_trims(data, r3=27.5)
+        data["resistor"]["strings"]["r3"]["units"] = 0
+    netlist = res_text(sizing_file(tmp_path, change))
+    assert chain(netlist, "r3") == [("trim", 27.5)]
+    assert re.search(r"^xr3_trim vb ve2 vss sky130_fd_pr__res_xhigh_po_2p85 l=27.5$", netlist, re.M)
+
+
+def test_untrimmed_string_of_no_units_is_refused(tmp_path):
+    path = sizing_file(tmp_path, lambda data: data["resistor"]["strings"]["r4a"].update(units=0))
+    with pytest.raises(NetlistError, match="resistor.strings.r4a.units must be a positive integer, not 0"):
+        res_text(path)
+
+
+@pytest.mark.parametrize("trim, message", [
+    ("yes", "resistor.strings.r3.trim must be false, true (resistor.trim_length) or a length in um, not 'yes'"),
+    (-2.0, "resistor.strings.r3.trim must be false, true (resistor.trim_length) or a length in um, not -2.0"),
+    (0, "resistor.strings.r3.trim must be false, true (resistor.trim_length) or a length in um, not 0"),
+    (None, "resistor.strings.r3.trim must be false, true (resistor.trim_length) or a length in um, not None"),
+], ids=["text", "negative", "zero", "null"])
+def test_garbled_own_trim_is_refused(tmp_path, trim, message):
+    path = sizing_file(tmp_path, lambda data: own_trims(data, r3=trim))
+    with pytest.raises(NetlistError) as caught:
+        res_text(path)
+    assert message in str(caught.value)
+
+
+def test_unpaired_trim_is_refused(tmp_path):
+    # the layout places trim segments in pairs about the middle slot, so a third one has no partner
+    path = sizing_file(tmp_path, lambda data: data["resistor"]["strings"]["r3"].update(trim=14.5))
+    with pytest.raises(NetlistError, match="resistor.strings must have trim segments in pairs, not on r2a, r2b, r3"):
+        res_text(path)
+
+
 def test_write_puts_the_arrays_beside_the_block(tmp_path):
     out = write(SIZING, tmp_path / "cells" / "bandgap.spice")
     assert out.read_text() == text(SIZING)

@@ -38,8 +38,8 @@ def bounds():
 def printed(tables, tmp_path_factory):
     """One run of kaygap predict on the hand sizing, as CI runs it."""
     out = tmp_path_factory.mktemp("predict") / "predictions.json"
-    result = subprocess.run([sys.executable, "-m", "kaygap", "predict", "--tables", str(tables), "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    result = subprocess.run([sys.executable, "-m", "kaygap", "predict", "--sizing", str(SIZING), "--tables", str(tables),
+                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
     return result.stdout, json.loads(out.read_text())
 
@@ -258,7 +258,8 @@ def test_garbled_design_file(tables, tmp_path):
     (lambda design: design["resistor"]["strings"].pop("r3"), "resistor.strings.r3"),
     (lambda design: design["mos"].pop("mt"), "mt"),
     (lambda design: design["pnp"].update(ratio=1), "pnp.ratio"),
-    (lambda design: design["resistor"]["strings"]["r2a"].update(units=0), "r2a.units"),
+    (lambda design: design["resistor"]["strings"]["r4a"].update(units=0), "r4a.units"),
+    (lambda design: design["resistor"]["strings"]["r4a"].update(trim="long"), "r4a.trim"),
     (lambda design: design["resistor"].update(trim_length=-1), "trim_length"),
 ])
 def test_design_file_missing_a_key(tmp_path, edit, key):
