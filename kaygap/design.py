@@ -92,6 +92,8 @@ class Design:
         for name in ("vref", "pnp_current", "supply_current", "phase_margin", "headroom"):
             self.number(f"targets.{name}")
         self.number("targets.margin", most=1.0)
+        for name in ("vref_tolerance", "pnp_current_tolerance"):
+            self.number(f"targets.{name}", most=1.0)
         self.device("pnp.device")
         start = self.integer("pnp.ratio", least=2)
         candidates = self.get("pnp.candidates")

@@ -73,8 +73,10 @@ def unit_current(tables, shape, gm_id, vds, point):
                         f"at a drain-source voltage of {vds:g} V") from None
 
 
-def sizing_of(design, ratio, counts, strings, trim, vref):
-    """The sizing file's contents, with the keys of design/bandgap_hand.json."""
+def sizing_of(design, ratio, counts, strings, trim, vref, trims=None):
+    """The sizing file's contents, with the keys of design/bandgap_hand.json. The R2 pair shares the trim
+    length trim; trims gives R3 and R4b their own."""
+    trims = trims or {}
     resistor = design.get("resistor")
     mos = {}
     for name, (section, role, about, drain, gate, source, body) in TOPOLOGY.items():
@@ -93,7 +95,8 @@ def sizing_of(design, ratio, counts, strings, trim, vref):
                      "unit_length": float(resistor["unit_length"]), "trim_length": float(trim),
                      "dummies_each_end": int(resistor["dummies_each_end"]),
                      "strings": {name: {"from": STRING_NETS[name][0], "to": STRING_NETS[name][1],
-                                        "units": int(units), "trim": name in ("r2a", "r2b")}
+                                        "units": int(units),
+                                        "trim": name in ("r2a", "r2b") or trims.get(name, False)}
                                  for name, units in strings.items()}},
         "mos": mos,
         "vref_design": round(float(vref), 3),
@@ -117,20 +120,62 @@ class Sizer:
         point = point or self.nominal
         return self.tables.resistor.resistance(self.width, length, point.temp, point.sheet, point.view)
 
-    # core
+    # resistor strings
 
-    def r3_units(self, ratio):
-        """R3 in whole units from Iq = dVEB/R3 at the target current."""
+    def r3_wanted(self, ratio):
+        """R3 from Iq = dVEB/R3 at the target current, tt, 27 C."""
         pnp, current = self.tables.pnp, self.design.number("targets.pnp_current")
         step = pnp.lookup("veb", current, 27.0, "tt", 1) - pnp.lookup("veb", current, 27.0, "tt", ratio)
-        return max(1, math.floor(step / current / self.resistance(self.unit_length) + 0.5))
+        return step / current
 
-    def split(self, r2):
-        """R2 as whole units and a trim segment between trim_least and one unit longer."""
-        least = self.resistance(self.trim_least)
-        units = max(1, math.floor((r2 - least) / self.resistance(self.unit_length)))
-        rest = r2 - units * self.resistance(self.unit_length)
-        return units, self.trim_for(rest)
+    def split(self, resistance, name, even=False):
+        """A resistance as whole units and a trim segment between trim_least and one unit longer; a string
+        shorter than one unit and the least trim is its trim segment alone.
+
+        With even, an odd count gives one unit to its trim, which then lies up to two units above trim_least, so
+        that the string leaves the middle slot of the array to the one string that may be odd.
+        """
+        unit = self.resistance(self.unit_length)
+        units = math.floor((resistance - self.resistance(self.trim_least)) / unit)
+        if units < 0:
+            raise Miss("resistor_range", f"{name} of {resistance / 1e3:.2f} kohm is shorter than a trim segment of "
+                                         f"{self.trim_least:g} um")
+        if even and units % 2:
+            units -= 1
+        return units, self.trim_for(resistance - units * unit)
+
+    def trimmed(self, resistance, name, even=False):
+        """(units, trim length) of a string that must land on a resistance, the trim on the design's step."""
+        units, trim = self.split(resistance, name, even)
+        return units, round(trim / self.trim_step) * self.trim_step
+
+    def tap(self, current, middle, strings):
+        """R4 for an output current: R4b with a trim segment so that the tap gives the target vref, and R4a in
+        whole units so that the top of R4 lies nearest to middle. Of R2, R3, R4a and R4b only one string may have
+        an odd unit count, so R4b gives up a unit to its trim and R4a takes the nearest even count once another
+        string is odd."""
+        unit = self.resistance(self.unit_length)
+        odd = any(strings[name] % 2 for name in ("r2a", "r3"))
+        units, trim = self.trimmed(self.design.number("targets.vref") / current, "R4b", even=odd)
+        wanted = (middle / current - units * unit - self.resistance(trim)) / unit
+        if odd or units % 2:
+            top = max(2, 2 * math.floor(wanted / 2 + 0.5))
+        else:
+            top = max(1, math.floor(wanted + 0.5))
+        return top, units, trim
+
+    def place_tap(self, sizing, middle):
+        """R4a, R4b and R4b's trim from the output current solved at tt, 27 C, again until they stay, because
+        the top of R4 moves the output mirror's drain voltage and so its current."""
+        strings = sizing["resistor"]["strings"]
+        for _ in range(PASSES):
+            state = Predictor(sizing, self.tables).solve(*NOMINAL)
+            top, units, trim = self.tap(state["i3"], middle,
+                                        {name: entry["units"] for name, entry in strings.items()})
+            if (top, units, trim) == (strings["r4a"]["units"], strings["r4b"]["units"], strings["r4b"]["trim"]):
+                return state
+            strings["r4a"]["units"], strings["r4b"]["units"], strings["r4b"]["trim"] = top, units, trim
+        raise SizeError(f"the tap of R4 did not settle in {PASSES} passes")
 
     def trim_for(self, resistance):
         """The trim length of a resistance, by the table's linear form in length."""
@@ -169,7 +214,8 @@ class Sizer:
         """The R2 length at which both views reach the same worst tempco, as units and a trim segment.
 
         The simulated view's tempco falls as R2 grows towards its optimum and the card view's rises, so their
-        difference is solved for over one unit of trim, and a crossing outside it moves a unit in or out.
+        difference is solved for over one unit of trim, and a crossing outside it moves a unit in or out. An odd
+        count then gives a unit to the trim, as split does with even.
         """
         predictor = Predictor(sizing, self.tables)
         strings = sizing["resistor"]["strings"]
@@ -204,9 +250,10 @@ class Sizer:
             if long - short < BALANCE:
                 break
         balance = (short + long) / 2
+        balance = self.fold(strings, predictor, balance)
         trim = round(balance / self.trim_step) * self.trim_step
         units = strings["r2a"]["units"]
-        r3 = strings["r3"]["units"] * self.resistance(self.unit_length)
+        r3 = predictor.core.string("r3", self.nominal)
         target = (units * self.resistance(self.unit_length) + self.resistance(balance)) / r3
         ratio = (units * self.resistance(self.unit_length) + self.resistance(trim)) / r3
         if abs(ratio / target - 1) > RATIO_TOLERANCE:
@@ -216,10 +263,18 @@ class Sizer:
         predictor.core.trim_length = trim
         return trim, {"balance": balance, "ratio_target": target, "ratio": ratio, "worst_tempco": worst}
 
+    def fold(self, strings, predictor, trim):
+        """The R2 trim length once an odd count of R2 has given a unit to it: R2a and R2b cannot both take the
+        middle slot of the array, so their shared trim then lies up to two units above trim_least."""
+        if strings["r2a"]["units"] % 2 == 0:
+            return trim
+        self.move_unit(strings, predictor, -1)
+        return self.trim_for(self.resistance(trim) + self.resistance(self.unit_length))
+
     def move_unit(self, strings, predictor, step):
         units = strings["r2a"]["units"] + step
-        if units < 1:
-            raise SizeError("R2 would need fewer than one unit to balance the two views' tempco")
+        if units < 0:
+            raise SizeError("R2 would need less than its trim segment alone to balance the two views' tempco")
         for name in ("r2a", "r2b"):
             strings[name]["units"] = units
         predictor.core.strings = strings
@@ -257,16 +312,17 @@ class Sizer:
     def size(self, ratio):
         """(sizing, notes) for one PNP ratio."""
         design, tables = self.design, self.tables
-        r3_units = self.r3_units(ratio)
-        r3 = r3_units * self.resistance(self.unit_length)
+        r3_units, r3_trim = self.trimmed(self.r3_wanted(ratio), "R3")
+        trims = {"r3": r3_trim, "r4b": self.trim_least}
+        r3 = r3_units * self.resistance(self.unit_length) + self.resistance(r3_trim)
+        vref = design.number("targets.vref")
 
         # zero-TC ratio of the ideal core along Iq(T), both views, and R2 from their mean
         provisional = sizing_of(design, ratio, dict.fromkeys(TOPOLOGY, 1),
-                                {"r2a": 1, "r2b": 1, "r3": r3_units, "r4a": 1, "r4b": 1}, self.trim_least,
-                                design.number("targets.vref"))
+                                {"r2a": 1, "r2b": 1, "r3": r3_units, "r4a": 1, "r4b": 1}, self.trim_least, vref, trims)
         ideal = Predictor(provisional, tables)
         zero_tc = {view: ideal.zero_tc_ratio("tt", "typical", view) for view in VIEWS}
-        r2_units, trim = self.split(r3 * sum(zero_tc.values()) / 2)
+        r2_units, trim = self.split(r3 * sum(zero_tc.values()) / 2, "R2", even=True)
 
         # R4 puts its top at the middle of VA over temperature, and the tap gives vref
         along = {temp: ideal.ideal_point("tt", "typical", temp)[:2] for temp in (-40.0, 27.0, 125.0)}
@@ -274,18 +330,16 @@ class Sizer:
         r2 = r2_units * self.resistance(self.unit_length) + self.resistance(trim)
         branch = iq + va / r2
         middle = (along[-40.0][1] + along[125.0][1]) / 2
-        r4_units = max(2, math.floor(middle / branch / self.resistance(self.unit_length) + 0.5))
-        top = branch * r4_units * self.resistance(self.unit_length)
-        tap = min(r4_units - 1, max(1, math.floor(design.number("targets.vref") / top * r4_units + 0.5)))
-        strings = {"r2a": r2_units, "r2b": r2_units, "r3": r3_units, "r4a": r4_units - tap, "r4b": tap}
+        strings = {"r2a": r2_units, "r2b": r2_units, "r3": r3_units}
+        strings["r4a"], strings["r4b"], trims["r4b"] = self.tap(branch, middle, strings)
 
         # counts and trim until neither moves; the compensation follows the loop it closes
         compensation = design.get("compensation.least")
         counts = self.counts(branch, 1.8 - va, compensation)
-        self.check_supply(sizing_of(design, ratio, counts, strings, trim, design.number("targets.vref")))
+        self.check_supply(sizing_of(design, ratio, counts, strings, trim, vref, trims))
         notes = {}
         for _ in range(PASSES):
-            sizing = sizing_of(design, ratio, counts, strings, trim, design.number("targets.vref"))
+            sizing = sizing_of(design, ratio, counts, strings, trim, vref, trims)
             trim, notes = self.place_trim(sizing)
             strings = {name: entry["units"] for name, entry in sizing["resistor"]["strings"].items()}
             sizing["resistor"]["trim_length"] = trim
@@ -296,11 +350,25 @@ class Sizer:
             counts = moved
         else:
             raise SizeError(f"N = {ratio}: the unit counts did not settle in {PASSES} passes")
+        # the tap first, which leaves the loop as it was, so that a compensation miss carries the final R4
+        state = self.place_tap(sizing, middle)
         sizing["mos"]["mc"]["count"] = self.compensation(sizing)
-        state = Predictor(sizing, tables).solve(*NOMINAL)
         sizing["vref_design"] = round(state["vref"], 3)
-        notes.update(zero_tc_ideal=zero_tc, r3_units=r3_units, branch_current=state["i1"], iq=state["iq1"])
+        sizing["targets"] = landing(design, state)
+        notes.update(zero_tc_ideal=zero_tc, r3_wanted=self.r3_wanted(ratio), branch_current=state["i1"],
+                     iq=state["iq1"])
         return sizing, notes
+
+
+def landing(design, state):
+    """Vref and the current of each PNP branch at tt, 27 C beside the design's targets and tolerances."""
+    found = {}
+    for name, reached in (("vref", [state["vref"]]), ("pnp_current", [state["iq1"], state["iq2"]])):
+        target, tolerance = design.number(f"targets.{name}"), design.number(f"targets.{name}_tolerance", most=1.0)
+        error = max((value / target - 1 for value in reached), key=abs)
+        found[name] = {"target": target, "reached": reached[0] if len(reached) == 1 else reached,
+                       "error": error, "tolerance": tolerance}
+    return found
 
 
 # judging the candidates
@@ -340,6 +408,22 @@ def margins(result, design, kicks):
     worst = max(value for corner in kicks.values() for value in corner.values())
     budgets["startup_release"] = (KICK_SHARE - worst) / KICK_SHARE
     return rows, budgets
+
+
+def target_budgets(targets):
+    """The margin of Vref and of the PNP branch current against their tolerances, as a share of each
+    tolerance, negative where the sizing lands outside it."""
+    return {f"{name}_target": (targets[name]["tolerance"] - abs(targets[name]["error"])) / targets[name]["tolerance"]
+            for name in ("vref", "pnp_current")}
+
+
+def landing_text(targets):
+    """Vref and Iq reached beside their targets, as kaygap size prints them."""
+    vref, current = targets["vref"], targets["pnp_current"]
+    reached = current["reached"] if isinstance(current["reached"], list) else [current["reached"]]
+    return (f"vref {vref['reached']:.4f} V for {vref['target']:g} V ({vref['error']:+.2%}, tolerance "
+            f"{vref['tolerance']:.1%}), Iq {' and '.join(f'{value * 1e6:.3f}' for value in reached)} uA for "
+            f"{current['target'] * 1e6:g} uA ({current['error']:+.2%}, tolerance {current['tolerance']:.1%})")
 
 
 def least(rows):
@@ -386,7 +470,16 @@ def candidate(design_path, tables_folder, config, ratio, root=".", kit=None):
     try:
         sizing, notes = sizer.size(ratio)
     except Miss as miss:
-        return failed(ratio, miss.figure, miss, miss.sizing)
+        entry = failed(ratio, miss.figure, miss, miss.sizing)
+        if miss.sizing is not None:
+            # the Vref and Iq of the sizing that the candidate had reached when it missed
+            try:
+                entry["targets"] = landing(design, Predictor(miss.sizing, tables).solve(*NOMINAL))
+            except (PredictError, TableError) as error:
+                entry["problem"] += f"; its vref and Iq do not solve: {error}"
+            else:
+                entry["problem"] += f"; at the sizing it had reached, {landing_text(entry['targets'])}"
+        return entry
     except (PredictError, TableError) as error:
         return failed(ratio, "sizing", error)
     try:
@@ -394,11 +487,12 @@ def candidate(design_path, tables_folder, config, ratio, root=".", kit=None):
         result = evaluate(predictor, points, specs, report=lambda line: None)
         kicks = kick_shares(predictor, points)
         rows, budgets = margins(result, design, kicks)
+        budgets.update(target_budgets(sizing["targets"]))
         least_row = least(rows)
     except (PredictError, TableError) as error:
         return failed(ratio, "prediction", error, sizing, notes)
     return {"ratio": ratio, "sizing": sizing, "notes": notes, "rows": rows, "budgets": budgets, "kicks": kicks,
-            "least": rows[least_row], "least_row": least_row,
+            "least": rows[least_row], "least_row": least_row, "targets": sizing["targets"],
             "misses": misses(rows, budgets, design.number("targets.margin"), sizing),
             "verdicts": result["verdicts"], "figures": result["figures"],
             "swings": {view: result["figures"][f"vref_swing{suffix}"] for view, suffix in zip(VIEWS, ("", "_card"))}}
@@ -462,9 +556,9 @@ def size(design_path, tables_folder, out, jobs=None, report=print, root=".", kit
                   f"{TIE:.0%} above its {kept['least']:.1%} ({kept['least_row']})")
         report(reason)
     record = {"design": str(design_path), "kept": kept and kept["ratio"], "reason": reason,
-              "candidates": [{name: entry[name] for name in ("ratio", "problem", "notes", "rows", "budgets", "kicks",
-                                                              "least", "least_row", "misses", "verdicts", "swings",
-                                                              "sizing")
+              "candidates": [{name: entry[name] for name in ("ratio", "problem", "notes", "targets", "rows", "budgets",
+                                                              "kicks", "least", "least_row", "misses", "verdicts",
+                                                              "swings", "sizing")
                               if name in entry} for entry in found]}
     write_json(out.with_name("candidates.json"), record)
     if kept is None:
@@ -485,10 +579,11 @@ def candidate_line(entry):
     verdicts = entry["verdicts"]
     shown = ", ".join(f"{figure} {verdicts[figure]['value']:.4g}" for figure in ROWS)
     state = "misses " + ", ".join(entry["misses"]) if entry["misses"] else "meets every row and budget"
-    return (f"N = {entry['ratio']}: R3 {strings['r3']['units']} units, R2 {strings['r2a']['units']} units + "
-            f"{entry['sizing']['resistor']['trim_length']:g} um (K {notes['ratio']:.4f}), R4 "
-            f"{strings['r4a']['units']} + {strings['r4b']['units']} units, mirrors {mos['m1']['count']}, "
-            f"pair {mos['mia']['count']}, Ccomp {mos['mc']['count']}; {shown}; least margin "
+    return (f"N = {entry['ratio']}: R3 {strings['r3']['units']} units + {strings['r3']['trim']:g} um, R2 "
+            f"{strings['r2a']['units']} units + {entry['sizing']['resistor']['trim_length']:g} um "
+            f"(K {notes['ratio']:.4f}), R4 {strings['r4a']['units']} + {strings['r4b']['units']} units + "
+            f"{strings['r4b']['trim']:g} um, mirrors {mos['m1']['count']}, pair {mos['mia']['count']}, Ccomp "
+            f"{mos['mc']['count']}; {landing_text(entry['targets'])}; {shown}; least margin "
             f"{entry['least']:.1%} ({entry['least_row']}); {state}")
 
 

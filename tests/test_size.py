@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT, block_operating_point
 from kaygap.core import Tables
 from kaygap.kit import KitError
-from kaygap.netlist import pnp_text, res_text
+from kaygap.netlist import pnp_text
 from kaygap.predict import corner_points, read_config
 from kaygap.design import Design, DesignError
 from kaygap.size import (HEADROOM_FIGURES, RATIO_TOLERANCE, TIE, SizeError, Sizer, candidate as size_candidate, least,
@@ -30,8 +30,9 @@ def ratio_of(sizing, tables):
     def string(name):
         entry = resistor["strings"][name]
         value = entry["units"] * table.resistance(resistor["width"], resistor["unit_length"], 27.0)
-        if entry["trim"]:
-            value += table.resistance(resistor["width"], resistor["trim_length"], 27.0)
+        if entry["trim"] is not False:
+            trim = resistor["trim_length"] if entry["trim"] is True else entry["trim"]
+            value += table.resistance(resistor["width"], trim, 27.0)
         return value
     return string("r2a") / string("r3"), string("r3")
 
@@ -48,6 +49,10 @@ def sized(tables):
     return json.loads((folder / "bandgap.json").read_text()), record
 
 
+def by_ratio(record, ratio):
+    return next(entry for entry in record["candidates"] if entry["ratio"] == ratio)
+
+
 def variant(tmp_path, change):
     """A copy of the design file with one line changed."""
     text = DESIGN.read_text()
@@ -58,39 +63,42 @@ def variant(tmp_path, change):
     return path
 
 
-# the hand design reproduced
+# the hand design against its candidate N = 24
 
-def test_keeps_n_24_with_the_hand_ratio_and_r3(sized, tables):
+def test_keeps_n_48_with_every_string_even(sized):
     sizing, record = sized
-    assert record["kept"] == 24
-    ratio, r3 = ratio_of(sizing, tables)
-    hand_ratio, hand_r3 = ratio_of(hand(), tables)
-    assert ratio == pytest.approx(hand_ratio, rel=0.005)
-    assert r3 == pytest.approx(hand_r3, rel=0.02)
+    assert record["kept"] == sizing["pnp"]["ratio"] == 48
+    assert all(entry["units"] % 2 == 0 for entry in sizing["resistor"]["strings"].values())
 
 
-def test_every_count_and_string_equals_the_hand_sizing(sized):
-    sizing, _ = sized
+def test_n_24_keeps_the_hand_counts_and_r2_and_trims_r3_to_the_target_current(sized, tables):
+    _, record = sized
+    sizing = by_ratio(record, 24)["sizing"]
     expected = hand()
     assert {name: group["count"] for name, group in sizing["mos"].items()} == \
         {name: group["count"] for name, group in expected["mos"].items()}
-    assert sizing["resistor"] == expected["resistor"]
-    assert sizing["pnp"] == expected["pnp"]
-    assert sizing["vref_design"] == expected["vref_design"]
-    assert set(sizing) == set(expected)
+    strings, hand_strings = sizing["resistor"]["strings"], expected["resistor"]["strings"]
+    assert strings["r2a"]["units"] == strings["r2b"]["units"] == hand_strings["r2a"]["units"] == 12
+    # the hand's R3 of two whole units sets 2.07 uA; one unit and a trim of about a unit sets 2.0 uA
+    ratio, r3 = ratio_of(sizing, tables)
+    hand_ratio, hand_r3 = ratio_of(expected, tables)
+    assert r3 / hand_r3 == pytest.approx(2.07 / 2.0, abs=0.01)
+    assert ratio == pytest.approx(hand_ratio, rel=0.01)
+    assert sizing["targets"]["pnp_current"]["reached"][0] == pytest.approx(2.0e-6, rel=0.005)
+    assert set(sizing) == set(expected) | {"targets"}
 
 
-def test_written_arrays_equal_the_hand_cells(sized, tmp_path):
-    sizing, _ = sized
-    path = tmp_path / "bandgap.json"
-    path.write_text(json.dumps(sizing))
-    assert pnp_text(path) == (ROOT / "cells" / "pnp_array.spice").read_text()
-    assert res_text(path) == (ROOT / "cells" / "res_array.spice").read_text()
-
-
-def test_trim_leaves_both_views_the_same_margin(sized):
+def test_n_24_draws_the_hand_pnp_cell(sized, tmp_path):
     _, record = sized
-    notes = next(entry for entry in record["candidates"] if entry["ratio"] == 24)["notes"]
+    path = tmp_path / "bandgap.json"
+    path.write_text(json.dumps(by_ratio(record, 24)["sizing"]))
+    assert pnp_text(path) == (ROOT / "cells" / "pnp_array.spice").read_text()
+
+
+@pytest.mark.parametrize("ratio", [24, 48])
+def test_trim_leaves_both_views_the_same_margin(sized, ratio):
+    _, record = sized
+    notes = by_ratio(record, ratio)["notes"]
     worst = notes["worst_tempco"]
     # half a micrometre of trim moves each view by about 2 ppm/C, in opposite directions
     assert abs(worst["simulated"] - worst["card"]) < 2.0
@@ -103,14 +111,16 @@ def test_trim_leaves_both_views_the_same_margin(sized):
 def test_every_candidate_is_recorded_with_its_reason(sized):
     _, record = sized
     assert [entry["ratio"] for entry in record["candidates"]] == [8, 24, 48]
-    assert record["reason"].startswith("kept N = 24")
     small = record["candidates"][0]
     # with R3 of one unit, the start-up drawn for the block does not release at N = 8
     assert "startup_release" in small["misses"]
     assert not record["candidates"][1]["misses"]
-    large = record["candidates"][2]
-    assert "res_array_layout" in large["misses"]
+    # with R3 trimmed to the target current, N = 48 draws every string even and meets every row
+    assert not record["candidates"][2]["misses"]
+    assert record["reason"].startswith("kept N = 48")
     for entry in record["candidates"]:
+        for name in ("vref", "pnp_current"):
+            assert abs(entry["targets"][name]["error"]) <= entry["targets"][name]["tolerance"]
         assert set(entry["rows"]) >= {"tempco", "tempco_card", "noise", "noise_card", "spread", "psrr",
                                       "phase_margin", "line", "supply_current", "supply_current_card"}
 
@@ -256,7 +266,8 @@ def test_a_failed_candidate_leaves_the_others_sized(sized, tables, tmp_path):
     assert [entry["misses"] for entry in record["candidates"]] == [[], ["sizing"]]
     assert any(line.startswith("N = 80 misses sizing: ") for line in lines)
     written = json.loads((tmp_path / "bandgap.json").read_text())
-    kept, _ = sized
+    _, full = sized
+    kept = by_ratio(full, 24)["sizing"]
     assert {key: value for key, value in written.items() if key != "source"} == \
         {key: value for key, value in kept.items() if key != "source"}
     assert json.loads((tmp_path / "bandgap_n24.json").read_text())["resistor"] == kept["resistor"]
@@ -289,13 +300,19 @@ def test_command_names_every_candidate_when_all_fail(tables, tmp_path):
     (("candidates = [8, 24, 48]", "candidates = [8, 8, 24]"), "pnp.candidates gives a ratio twice"),
     (("gm_id = 5.73", "gm_id = -5.73"), "mirror.gm_id must be a finite number above 0"),
     (("margin = 0.1 ", "margin = 1.5 "), "targets.margin must be a finite number above 0 and below 1"),
+    (("vref_tolerance = 0.01", "vref_tolerance = 1.5"), "targets.vref_tolerance must be a finite number above 0 "
+                                                         "and below 1"),
+    (("pnp_current_tolerance = 0.02", "pnp_current_tolerance = 0"), "targets.pnp_current_tolerance must be a finite "
+                                                                   "number above 0"),
+    (("pnp_current_tolerance = 0.02\n", ""), "no key targets.pnp_current_tolerance"),
     (("width = 2.85", 'width = "wide"'), "resistor.width must be a finite number"),
     (("device = \"sky130_fd_pr__nfet_01v8_lvt\"\nw = 20", "device = \"nfet_01v8_lvt\"\nw = 20"),
      "pair.device must be a device of sky130_fd_pr"),
     (("least = 1\nmost = 12", "least = 4\nmost = 2"), "compensation.most must not be below"),
     (("[startup.mk]", "[startup.mq]"), "startup has no group mk"),
     (("count = 4\n", "count = 1\n"), "startup.ms.count must be an integer of 2 or more"),
-], ids=["no_ratio", "not_square", "even_side", "start_not_candidate", "twice", "negative_gm_id", "margin", "width_text",
+], ids=["no_ratio", "not_square", "even_side", "start_not_candidate", "twice", "negative_gm_id", "margin",
+        "vref_tolerance", "iq_tolerance_zero", "no_iq_tolerance", "width_text",
         "device_prefix", "compensation_range", "startup_group", "stack"])
 def test_design_refusal(tmp_path, change, message):
     path = variant(tmp_path, change)

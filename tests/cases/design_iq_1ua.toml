@@ -10,6 +10,14 @@ supply_current = 35.0     # uA at every corner and temperature, both resistor vi
 phase_margin = 55.0       # deg at every corner and temperature
 headroom = 0.05           # V, least tail, output and mirror headroom, also at 1.62 V
 margin = 0.1              # share of each row's limit that every figure must keep
+# the sizing must land within these shares of vref and of the current in each PNP branch at tt, 27 C.
+# Vref feeds the supply monitor, whose trip at 1.62 V moves 16 mV for each per cent of vref, a sixth of its
+# 100 mV hysteresis; 1 % is also the bound within which the prediction of vref must agree with ngspice.
+# Iq sets the PNP shot and flicker noise (the flicker voltage goes as Iq to the power -0.35) and half the
+# supply current; 2 % moves the noise by under 1 % and the supply current by about 1 %, and it holds one
+# 0.5 um step of R3's trim, about 0.9 % of R3 at N = 24, either way of the target.
+vref_tolerance = 0.01
+pnp_current_tolerance = 0.02
 
 [pnp]
 device = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
