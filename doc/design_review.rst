@@ -76,7 +76,7 @@ The findings below are those of the Design review of the architecture that held,
      - At sf and -40 °C the PNP's beta halves and its flicker noise rises 1.5 times, so noise reached 300 to 346 nV/√Hz.
      - blocks noise row
      - vref is the tap of R4 at k = 5/7 (R4a 2 units, R4b 5 units).
-     - noise bench at sf and -40 °C (row noise). kaygap size writes the same tap for N = 24 (R4a 2, R4b 5 units) from the vref target. Corner pruning is not built yet (kaygap:corners).
+     - noise bench at sf and -40 °C (row noise). kaygap size writes the tap from the vref target at the closed-loop output current, R4b with a trim segment of its own (R4a 2 units, R4b 4 units and 32 µm for the kept N = 48). Corner pruning is not built yet (kaygap:corners).
    * - R14
      - A PNP table against current and temperature alone cannot see the beta change of R13.
      - blocks the pruning check
@@ -190,8 +190,8 @@ The findings below are those of the Design review of the architecture that held,
    * - R31
      - kaygap size reported success while missing its own targets. A vref target of 0.42 V gave 0.387 V, and a PNP current of 3.0 µA gave 4.15 µA, because R3 and the tap of R4 are whole units of about 20 kΩ and the designed vref is never compared with the target.
      - a wrong design point from a run that says it met everything
-     - Not built yet. Vref and Iq tolerances in the design file, each candidate judged on them, and R3 and the R4 tap resolved finer than one unit.
-     - not built yet; the item stands on signoff/pending (kaygap:size_targets).
+     - design/bandgap.toml gives targets.vref_tolerance (1 %) and targets.pnp_current_tolerance (2 %) with their reasons, and every candidate misses vref_target or pnp_current_target by name outside them; kaygap size prints the vref and Iq reached beside their targets for every candidate, a candidate stopped early included. R3 and R4b have trim segments of their own (trim as a length in the sizing file), R2 is kept even, R4 is placed on the closed-loop output current, and the netlist writer and res_array follow. The block of design/bandgap.toml now keeps N = 48 at vref 0.4794 V and Iq 2.003 µA.
+     - tests/test_size_targets.py (vref and Iq just past and just inside each tolerance, both signs; the branch further from its target in both orders; the printed line by hand; split, trim, tap and the R2 fold by hand), tests/test_size_cases_vref.py and tests/test_size_cases_iq.py (the cases at vref 0.42, 0.52 and 0.60 V and at Iq 2.5, 3.0 and 4.0 µA land within their tolerances and miss only the rows listed; R3, R2 and R4 of each against ΔVEB/Iq, the zero-TC ratios and vref/I3; the written schematic of the 0.60 V sizing in an ngspice operating point against the predicted vref within the locked bound), tests/test_size.py (N = 48 kept with every string even; N = 24 against the hand sizing), tests/test_netlist.py (own trims written, garbled and unpaired trims refused).
    * - R32
      - A design whose candidates included a ratio that the PNP table lacks (35) made kaygap size exit without writing anything, the good N = 24 sizing included.
      - loses a sizing run

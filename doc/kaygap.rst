@@ -32,8 +32,10 @@ each writes its result under build/.
 ``make`` runs them in this order. ``make netlist``, ``make predict`` and the
 layout generators read the sizing file that the Makefile's ``SIZING`` names,
 build/sizing/bandgap.json by default, and the benches that signoff starts read
-it through ``KAYGAP_SIZING``. The hand sizing design/bandgap_hand.json is the
-input of the unit tests, and ``kaygap size`` must reproduce it.
+it through ``KAYGAP_SIZING``. The hand sizing design/bandgap_hand.json (N =
+24) is the input of the unit tests, and the N = 24 candidate of ``kaygap size``
+must reproduce its unit counts and R2, with R3 and the tap of R4 landed on
+their targets by trim segments where the hand rounded them to whole units.
 
 Sizing file
 -----------
@@ -53,7 +55,11 @@ MOS device is a group of identical units.
    * - resistor
      - the res_xhigh_po device, unit width, unit length and trim length, and
        the strings r2a, r2b, r3, r4a and r4b with their nets, unit count and
-       whether they hold the trim segment
+       trim: false for none, true for a segment of the shared trim length
+       (the matched pair R2a and R2b), or a number, the length in µm of the
+       string's own trim segment (R3 and R4b). A trimmed string may have no
+       whole unit, and the trim segments come in pairs, because the array
+       places them on either side of its middle slot
    * - mos
      - one entry per group: device, unit w and l (µm), count, the drain,
        gate, source and body nets, ``series`` for a stack, the section of the
@@ -63,6 +69,11 @@ MOS device is a group of identical units.
        order
    * - nets, vref_design
      - the names of the block's nets and the designed vref
+   * - targets
+     - written by ``kaygap size``: the vref and the current of each PNP
+       branch reached at tt and 27 °C, each beside its target, its signed
+       error (the branch further from its target for the current) and its
+       tolerance
 
 The group names (m1, m2, m3, m4, mla, mlb, mia, mib, mt, mb, mc, ms, msa,
 mse, msd, mso, mst, mk) are those of the topology in cells/bandgap.spice, and
@@ -90,7 +101,9 @@ A sizing file is refused, with the file and the key named, when it is missing
 or not JSON, gives a key twice, lacks a key, gives a count that is not a
 positive integer, a size that is not a positive finite number, a device
 outside sky130_fd_pr, a net with whitespace, a group name that is not a
-lower-case identifier, or a stack of fewer than two units.
+lower-case identifier, a stack of fewer than two units, a trim that is not
+false, true or a positive length, a string of no unit without a trim, or an
+odd count of trimmed strings.
 
 Operating point
 ---------------
@@ -423,8 +436,9 @@ the locked file that it includes.
      - the kit whose library built the tables, and the signoff configuration
        whose corners and rows apply
    * - targets
-     - vref at tt and 27 °C, the PNP branch current Iq at tt and 27 °C, the
-       supply-current budget and the phase-margin target at every corner and
+     - vref at tt and 27 °C and the PNP branch current Iq at tt and 27 °C,
+       each with the tolerance within which the sizing must land on it (the
+       reasons stand beside them in the file), the supply-current budget and the phase-margin target at every corner and
        temperature, the least headroom, and the share of each row's limit that
        every figure must keep (margin)
    * - pnp
@@ -446,15 +460,20 @@ Every candidate N is sized by the steps below, which follow the hand
 calculation. Each step reads the tables at tt and 27 °C unless it says
 otherwise.
 
-#. R3 is the whole number of units nearest ΔVEB/Iq, with ΔVEB the difference
-   of VEB between one unit and N units at the target Iq.
+#. R3 is ΔVEB/Iq, with ΔVEB the difference of VEB between one unit and N
+   units at the target Iq, as whole units and a trim segment of its own
+   between the shortest trim and one unit longer, its length rounded to the
+   trim step. An R3 shorter than one unit and the shortest trim is its trim
+   segment alone, and one shorter than the shortest trim misses
+   ``resistor_range``.
 #. The zero-TC ratio K of the ideal core is taken along Iq(T) in both
    resistor views (`Figures`_), and the first R2 is the mean of the two times
-   R3, as whole units and a trim segment between the shortest trim and one
-   unit longer.
-#. R4 puts its top at the middle of VEB1 between −40 and 125 °C of the ideal
-   core, in whole units, and the tap R4b is the whole number of units nearest
-   the vref target.
+   R3, as an even count of whole units and a trim segment: R2a and R2b cannot
+   both take the array's middle slot, so an odd count gives its last unit to
+   the trim, which then lies up to two units above the shortest trim.
+#. A first R4 puts its top at the middle of VEB1 between −40 and 125 °C of
+   the ideal core, and its tap R4b gives the vref target at the ideal branch
+   current, as in the last step below.
 #. The current of one unit at its role's gm/ID is read from the unit table
    (the mirror at VSD = 1.8 V − VA, the pair at VDS = 0.6 V, the tail at
    0.3 V). M1 to M3 carry the branch current at that density, M4 is the bias
@@ -473,14 +492,25 @@ otherwise.
    balance.
 #. The counts are computed again from the closed-loop operating point, and
    the trim again, until the counts no longer move.
+#. R4 is placed on the closed loop: R4b is vref/I3 at the output current
+   I3 solved at tt and 27 °C, as whole units and a trim segment of its own,
+   and R4a the whole count nearest to putting the top of R4 at the middle of
+   VEB1, at least one unit. Only one string may have an odd count, so when R3
+   is odd R4b gives its odd unit to its trim and R4a takes the nearest even
+   count, at least two. The top moves the output mirror's drain and so I3,
+   and the tap is placed again until it stays.
 #. The compensation is the least count whose worst phase margin over every
    corner and temperature meets the target.
-#. The designed vref is the predicted vref at tt and 27 °C, to 1 mV.
+#. The designed vref is the predicted vref at tt and 27 °C, to 1 mV, and the
+   vref and the current of each PNP branch at tt and 27 °C are written
+   beside their targets under ``targets`` of the sizing.
 
 Each candidate is then predicted at every corner by the same code as
 ``kaygap predict``. It misses when a row keeps less than the design's margin
-of its limit, when the supply current, phase margin or least headroom misses
-its target, when the kick device of the start-up carries more than 1 % of the
+of its limit, when the vref or the PNP branch current at tt and 27 °C lies
+outside its tolerance of its target (``vref_target``, ``pnp_current_target``;
+the current of the branch further from the target counts), when the supply
+current, phase margin or least headroom misses its target, when the kick device of the start-up carries more than 1 % of the
 branch current at rest at any corner and temperature (the start-up has not
 released), or when the resistor array cannot be laid out, because the layout
 mirrors every string about one middle slot that a single odd string may take.
@@ -496,12 +526,15 @@ lacks, a core that does not settle, counts that do not settle) misses
 Every candidate that reached a sizing has it written as
 build/sizing/bandgap_nN.json, kept or not, so that a missed candidate can be
 netlisted and simulated. A candidate stopped by its supply-current or
-phase-margin target is written with the sizing it had reached. The candidates
-are recorded in candidates.json whether or not one is kept.
+phase-margin target is written with the sizing it had reached, and its line
+gives the vref and Iq of that sizing beside their targets. ``kaygap size``
+prints the vref and Iq reached beside their targets for every candidate, kept
+or not. The candidates are recorded in candidates.json whether or not one is
+kept.
 
 A design file is refused, with the file and the key named, when it is missing
 or not TOML, lacks a key, gives a number that is not finite and positive (or a
-margin of 1 or more), a device outside sky130_fd_pr, a candidate ratio whose
+margin or tolerance of 1 or more), a device outside sky130_fd_pr, a candidate ratio whose
 N + 1 is not the square of an odd number or that is given twice, a starting ratio that is not a
 candidate, a compensation range that is empty, or a start-up group that is
 missing, unknown or a stack of fewer than two units. A kit that is not under
@@ -509,10 +542,12 @@ PDK_ROOT fails before any table is read. The candidates are sized in parallel,
 one a worker (``--jobs``, default one worker per candidate).
 
 The candidates below were sized and predicted by ``kaygap size
-design/bandgap.toml`` at commit ea7f07b, on the tables of ``kaygap tables
---sizing design/bandgap.toml`` of the same code. Each figure is the worst over
-the locked corners and temperatures (the spread at 27 °C, as 3σ/mean), with
-its margin to the limit of its row as a share of the limit.
+design/bandgap.toml`` with the code of commit 1f9c93e, on the tables of
+``kaygap tables --sizing design/bandgap.toml`` of the same code. Each figure is
+the worst over the locked corners and temperatures (the spread at 27 °C, as
+3σ/mean), with its margin to the limit of its row as a share of the limit; vref
+and Iq are those at tt and 27 °C, with their error against the targets of
+0.48 V and 2 µA.
 
 .. list-table::
    :header-rows: 1
@@ -521,120 +556,238 @@ its margin to the limit of its row as a share of the limit.
      - N = 8
      - N = 24
      - N = 48
-   * - R3 (units)
-     - 1
-     - 2
-     - 3
+   * - R3 (units + trim)
+     - 1 + 10 µm
+     - 1 + 30 µm
+     - 2 + 14.5 µm
    * - R2 (units + trim)
-     - 9 + 14.5 µm
-     - 12 + 19.5 µm
-     - 15 + 25 µm
+     - 12 + 32.5 µm
+     - 12 + 33 µm
+     - 12 + 33 µm
    * - K = R2/R3
-     - 9.5190
-     - 6.3486
-     - 5.2977
-   * - R4a + R4b (units)
-     - 1 + 4
-     - 2 + 5
-     - 2 + 6
+     - 9.6863
+     - 6.3624
+     - 5.2315
+   * - R4a + R4b (units + trim)
+     - 2 + 4 + 32.5 µm
+     - 2 + 4 + 32.5 µm
+     - 2 + 4 + 32 µm
+   * - vref at tt, 27 °C (V)
+     - 0.4804 (+0.08%)
+     - 0.4806 (+0.12%)
+     - 0.4794 (-0.13%)
    * - Iq at tt, 27 °C (µA)
-     - 2.710
-     - 2.070
-     - 1.675
+     - 1.993 (-0.33%)
+     - 1.999 (-0.06%)
+     - 2.003 (+0.14%)
    * - branch current (µA)
-     - 6.400
-     - 4.809
-     - 3.846
+     - 4.632
+     - 4.634
+     - 4.638
    * - M1 to M3, M4 (units)
-     - 11, 6
      - 8, 4
-     - 6, 3
+     - 8, 4
+     - 8, 4
    * - load, pair (units a side)
-     - 4, 8
      - 3, 6
-     - 2, 3
+     - 3, 6
+     - 3, 6
    * - tail, diode (units)
-     - 4, 3
      - 3, 2
-     - 2, 2
+     - 3, 2
+     - 3, 2
    * - compensation (units)
-     - 2
+     - 1
      - 6
-     - 2
+     - 8
    * - tempco (ppm/°C)
-     - 36.85 (+26 %)
-     - 36.42 (+27 %)
-     - 36.48 (+27 %)
+     - 36.36 (+27%)
+     - 36.35 (+27%)
+     - 35.43 (+29%)
    * - tempco card (ppm/°C)
-     - 38.04 (+24 %)
-     - 37.2 (+26 %)
-     - 35.66 (+29 %)
+     - 34.96 (+30%)
+     - 37.01 (+26%)
+     - 36.05 (+28%)
    * - supply current (µA)
-     - 32.54 (+19 %)
-     - 24.45 (+39 %)
-     - 18.46 (+54 %)
+     - 23.56 (+41%)
+     - 23.57 (+41%)
+     - 23.58 (+41%)
    * - supply current card (µA)
-     - 41.04 (-3 %)
-     - 30.8 (+23 %)
-     - 23.24 (+42 %)
+     - 29.69 (+26%)
+     - 29.69 (+26%)
+     - 29.69 (+26%)
    * - line (mV/V)
-     - 0.4223 (+92 %)
-     - 0.4548 (+91 %)
-     - 0.3508 (+93 %)
+     - 0.4281 (+91%)
+     - 0.4066 (+92%)
+     - 0.3946 (+92%)
    * - 3σ spread (%)
-     - 1.82 (+9 %)
-     - 1.631 (+18 %)
-     - 1.689 (+16 %)
+     - 1.914 (+4%)
+     - 1.636 (+18%)
+     - 1.549 (+23%)
    * - noise (nV/√Hz)
-     - 1736 (-479 %)
-     - 260 (+13 %)
-     - 261.7 (+13 %)
+     - 2144.4 (-615%)
+     - 263.5 (+12%)
+     - 231.2 (+23%)
    * - noise card (nV/√Hz)
-     - 2068 (-589 %)
-     - 256.7 (+14 %)
-     - 245 (+18 %)
+     - 2501.8 (-734%)
+     - 259.9 (+13%)
+     - 225.8 (+25%)
    * - psrr (dB)
-     - 4.028 (-90 %)
-     - 67.89 (+70 %)
-     - 69.65 (+74 %)
+     - 2.71 (-93%)
+     - 68.77 (+72%)
+     - 69.14 (+73%)
    * - phase margin (°)
-     - 57.51 (+28 %)
-     - 56.8 (+26 %)
-     - 56.62 (+26 %)
+     - 55.64 (+24%)
+     - 56.54 (+26%)
+     - 56.38 (+25%)
    * - vref at 125 °C less −40 °C, simulated view (mV)
-     - -2.66 to -1.95
-     - -2.40 to -1.83
-     - -2.15 to -1.69
+     - -2.45 to -1.86
+     - -2.40 to -1.82
+     - -2.32 to -1.75
    * - vref at 125 °C less −40 °C, card view (mV)
-     - +2.91 to +3.23
-     - +2.47 to +2.97
-     - +2.31 to +2.73
+     - +2.32 to +2.77
+     - +2.44 to +2.94
+     - +2.36 to +2.85
    * - kick current at rest, worst (share of branch)
-     - 3.0e-01
-     - 1.5e-05
-     - 1.0e-05
+     - 4.2e-01
+     - 1.6e-05
+     - 7.9e-06
    * - misses
-     - noise, noise_card, psrr, res_array_layout, spread, startup_release, supply_current_card, supply_current_card_target
+     - noise, noise_card, psrr, spread, startup_release
      - none
-     - res_array_layout
+     - none
 
-N = 24 is kept, and its sizing equals the hand sizing of design/bandgap_hand.json
-in every count, string, trim length and the designed vref. Its least margin is
-13.3 % on the noise row at sf and 125 °C, and N = 48 keeps 12.8 % on the same
-row, so the larger array buys no margin. N = 48 also cannot be laid out as
-sized, because R2a, R2b and R3 all have odd unit counts. At N = 8 the single
-unit of R3 puts VA − VE2 at ΔVEB of 54 mV at 27 °C, and the start-up's
-comparator, drawn for N = 24 with three units on ve2 against one on va, holds
-the kick device on at 2.7 % of the branch current at tt and 27 °C and up to
-30 % at ff with res high and 125 °C. An operating point of the N = 8 schematic
-in ngspice at tt and 27 °C gives 1.7 %, lower because the model's core does not
-feel the kick's own current. The loop gain falls to 4 to 28 dB, which
-is why its noise and PSRR miss by far. The start-up is taken
-as drawn for every candidate, so N = 8 is judged with a comparator that was not
-sized for it. The DC solve of the core leaves the kick device out, so the
-card-view supply current of 41.0 µA at ff with res low and 125 °C, and the
-spread margin of 9 %, are those of a released core, and N = 8 misses on them
-whatever its start-up does.
+N = 48 is kept: N = 24 meets every row and budget with a least margin of
+12.2 % on the noise row, and N = 48 keeps 22.5 %, on the spread row, more
+than one point above it, so the larger array buys margin. Both land within
+0.15 % of the vref target and 0.2 % of the Iq target. R3 now lands on ΔVEB/Iq
+with a trim segment, which lowers the branch current of N = 24 from 4.81 to
+4.63 µA and moves its noise margin from 13.3 % to 12.2 % (both against
+``kaygap size`` at commit ddac349), and N = 48, whose R3 of three whole units
+gave 1.675 µA at that commit and odd R2 and R3 strings that the array could
+not draw, is now sized at 2.0 µA with every string even. The units of the
+MOS groups of N = 24 equal those of the hand sizing of design/bandgap_hand.json.
+At N = 8, VA − VE2 is ΔVEB, about 54 mV at 27 °C, and the start-up's
+comparator, drawn for N = 24 with three units on ve2 against one on va, holds the kick device on at up to 42 % of the branch
+current at rest; the loop gain falls, which is why its noise and PSRR miss by
+far. The start-up is taken as drawn for every candidate, so N = 8 is judged
+with a comparator that was not sized for it.
+
+The block of design/bandgap.toml before and after: before is the sizing that
+``kaygap size`` wrote at commit ddac349 (N = 24, R3 and the tap of R4 in whole
+units), after is that of commit 1f9c93e (N = 48). The predictions are those of
+``kaygap size`` at each commit, the worst over the locked corners as above,
+with the vref and Iq of each sizing at tt and 27 °C solved by ``kaygap
+predict``'s solver. The schematic figures are the worst that ``signoff run
+signoff/bandgap.toml`` printed for the schematic of each sizing, run outside CI
+on this machine (the after run the whole configuration, the before run
+``--only spec``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - predicted, before
+     - predicted, after
+     - schematic, before
+     - schematic, after
+     - limit or target
+   * - N, R3, R2, R4a + R4b
+     - 24; 2 units; 12 + 19.5 µm; 2 + 5 units
+     - 48; 2 + 14.5 µm; 12 + 33 µm; 2 + 4 + 32 µm
+     - —
+     - —
+     - —
+   * - vref at tt, 27 °C (V)
+     - 0.4832 (+0.66 %)
+     - 0.4794 (−0.13 %)
+     - —
+     - —
+     - 0.48 ± 1 %
+   * - Iq at tt, 27 °C (µA)
+     - 2.070 (+3.5 %)
+     - 2.003 (+0.14 %)
+     - —
+     - —
+     - 2 ± 2 %
+   * - tempco (ppm/°C)
+     - 36.42
+     - 35.43
+     - 36.69
+     - 35.85
+     - max 50
+   * - tempco card (ppm/°C)
+     - 37.20
+     - 36.05
+     - 36.92
+     - 35.83
+     - max 50
+   * - supply current (µA)
+     - 24.45
+     - 23.58
+     - 24.46
+     - 23.59
+     - max 40
+   * - supply current card (µA)
+     - 30.80
+     - 29.69
+     - 30.81
+     - 29.70
+     - max 40
+   * - line (mV/V)
+     - 0.455
+     - 0.395
+     - 0.460
+     - 0.398
+     - max 5
+   * - spread, σ/mean (%)
+     - 0.544
+     - 0.516
+     - 0.489
+     - 0.462
+     - max 0.667
+   * - noise (nV/√Hz)
+     - 260.0
+     - 231.2
+     - 260.0
+     - 231.2
+     - max 300
+   * - noise card (nV/√Hz)
+     - 256.7
+     - 225.8
+     - 256.9
+     - 226.0
+     - max 300
+   * - psrr (dB)
+     - 67.89
+     - 69.14
+     - 67.92
+     - 69.16
+     - min 40
+   * - phase margin (°)
+     - 56.80
+     - 56.38
+     - 56.40
+     - 55.84
+     - min 45
+   * - start-up time (µs)
+     - —
+     - —
+     - 9.77
+     - 10.59
+     - max 20
+   * - starts, starts with mismatch
+     - —
+     - —
+     - 1, 1
+     - 1, 1
+     - min 1
+
+The sizing before lands 3.5 % above the Iq target, outside the tolerance that
+is now judged, because its R3 was two whole units. The schematic's spread is
+σ/mean of the 40 samples of the mc row at tt, and the predicted one is that of
+the model at 27 °C. Every row of the schematic of either sizing meets its
+limit; the extracted rows are not run while the block has no layout.
 
 Predictions against the schematic
 ---------------------------------
