@@ -1,4 +1,6 @@
 * current-mode bandgap reference, N = 24, vref from a tap of R4
+* drawn flat for the runs of the hand calculation; kaygap netlist writes the same devices as the
+* subcells of cells/mirror.spice, ota.spice, ccomp.spice and startup.spice
 .subckt bandgap vdd vss vref
 
 * core

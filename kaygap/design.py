@@ -27,6 +27,11 @@ TOPOLOGY = {
 }
 SERIES = ("ms",)
 
+# the subcell of the layout that draws each group
+CELL_OF = {"m1": "mirror", "m2": "mirror", "m3": "mirror", "m4": "mirror", "mla": "mirror", "mlb": "mirror",
+           "mia": "ota", "mib": "ota", "mt": "ota", "mb": "ota", "mc": "ccomp",
+           **dict.fromkeys(("ms", "msa", "mse", "msd", "mso", "mst", "mk"), "startup")}
+
 
 class DesignError(Exception):
     pass

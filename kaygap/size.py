@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kaygap.core import Point, PredictError, Tables
-from kaygap.design import SERIES, TOPOLOGY, Design
+from kaygap.design import CELL_OF, SERIES, TOPOLOGY, Design
 from kaygap.kit import combined_library
 from kaygap.predict import ROWS, TEMPS, VIEWS, Predictor, box_tempco, corner_points, evaluate, read_config
 from kaygap.store import TableError
@@ -82,7 +82,7 @@ def sizing_of(design, ratio, counts, strings, trim, vref, trims=None):
     for name, (section, role, about, drain, gate, source, body) in TOPOLOGY.items():
         shape = design.unit(f"startup.{name}" if role == "startup" else role)
         count = design.get(f"startup.{name}.count") if role == "startup" else counts[name]
-        mos[name] = {"section": section, "about": about, "device": shape["device"], "w": shape["w"],
+        mos[name] = {"section": section, "cell": CELL_OF[name], "about": about, "device": shape["device"], "w": shape["w"],
                      "l": shape["l"], "count": int(count), "drain": drain, "gate": gate, "source": source,
                      "body": body}
         if name in SERIES:

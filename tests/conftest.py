@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from kaygap.kit import combined_library, header
-from kaygap.netlist import injector_text, text as netlist_text, write
+from kaygap.netlist import block_files, injector_text, subcell_texts, text as netlist_text, write
 from kaygap.runner import Deck, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,8 +92,9 @@ def bench_deck(folder, bench, header, cells, sizing=HAND, source=None):
 
 
 def bandgap_cell():
-    """The bandgap subcircuit that kaygap netlist writes from the hand sizing, as signoff reads it."""
-    return netlist_text(HAND)
+    """The bandgap subcircuit that kaygap netlist writes from the hand sizing with its subcells, as signoff
+    reads them."""
+    return netlist_text(HAND) + "".join(subcell_texts(HAND).values())
 
 
 def block_cells():
@@ -105,10 +106,9 @@ def block_operating_point(sizing, folder, title, lines):
     """The log of one ngspice op of the block that kaygap netlist writes from a sizing file, at tt and
     1.8 V, with the given control lines run after the op."""
     cells = write(sizing, folder / "cells" / "bandgap.spice").parent
-    files = {name: (cells / name).read_text() for name in ("pnp_array.spice", "res_array.spice", "bandgap.spice")}
+    files = {name: (cells / name).read_text() for name in block_files(sizing)}
     deck = "\n".join([title, header(combined_library()).rstrip(), ".option noopiter gminsteps=0",
-                      ".include pnp_array.spice", ".include res_array.spice", ".include bandgap.spice",
-                      "vdd vdd 0 1.8", "xdut vdd 0 vref bandgap", ".control", "op", *lines, ".endc", ".end"]) + "\n"
+                      *(f".include {name}" for name in files), "vdd vdd 0 1.8", "xdut vdd 0 vref bandgap", ".control", "op", *lines, ".endc", ".end"]) + "\n"
     run = run_deck(Deck("op", deck, seed=1, files=files), folder / "run")
     return (run / "ngspice.log").read_text()
 

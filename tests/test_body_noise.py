@@ -12,7 +12,7 @@ import pytest
 from conftest import HAND, ROOT, bench_deck, corner_header, ngspice, run_ngspice
 from kaygap.core import Tables, load_design
 from kaygap.design import Design
-from kaygap.netlist import injector_text, res_text, write
+from kaygap.netlist import block_files, injector_text, res_text, write
 from kaygap.predict import Predictor, corner_points, read_config
 from kaygap.size import Sizer
 
@@ -166,7 +166,7 @@ def test_no_bench_deck_holds_a_device_of_its_own():
 def moved_noise(folder, sizing, source=None):
     """vn_10k of the noise bench at tt, 27 C on the block written from the sizing, its injectors too."""
     cells = write(sizing, folder / "cells" / "bandgap.spice").parent
-    netlist = "".join((cells / name).read_text() for name in ("pnp_array.spice", "res_array.spice", "bandgap.spice"))
+    netlist = "".join((cells / name).read_text() for name in block_files(sizing))
     deck = bench_deck(folder, "noise", corner_header("tt"), netlist, sizing=sizing, source=source)
     code, log = ngspice(folder, deck)
     assert code == 0, log

@@ -8,7 +8,7 @@ from collections import Counter
 import pytest
 
 from conftest import ROOT, block_operating_point
-from kaygap.netlist import NetlistError, pnp_text, res_text, text, write
+from kaygap.netlist import NetlistError, pnp_text, res_text, subcell_texts, text, write
 
 SIZING = ROOT / "design/bandgap_hand.json"
 
@@ -24,6 +24,17 @@ def instances(netlist):
         plain = [field for field in fields if "=" not in field]
         found.append((plain[0], tuple(plain[1:-1]), plain[-1], sizes.get("w"), sizes.get("l")))
     return found
+
+
+def written(path):
+    """The block and its subcells as one netlist."""
+    return text(path) + "".join(subcell_texts(path).values())
+
+
+def devices(path):
+    """The instances of the block and its subcells, the subcell instances themselves aside."""
+    subcells = set(subcell_texts(path))
+    return [device for device in instances(written(path)) if device[2] not in subcells]
 
 
 def sizing_file(folder, change=None):
@@ -44,7 +55,7 @@ def refusal(path):
 # equality of the hand schematic
 
 def test_devices_match_the_hand_schematic():
-    generated = instances(text(SIZING))
+    generated = devices(SIZING)
     hand = instances((ROOT / "cells/bandgap.spice").read_text())
     assert Counter(device[1:] for device in generated) == Counter(device[1:] for device in hand)
     assert Counter(device[2] for device in generated) == Counter(device[2] for device in hand)
@@ -53,13 +64,13 @@ def test_devices_match_the_hand_schematic():
 
 def test_one_device_less_is_seen(tmp_path):
     path = sizing_file(tmp_path, lambda data: data["mos"]["mt"].update(count=2))
-    generated = instances(text(path))
+    generated = devices(path)
     hand = instances((ROOT / "cells/bandgap.spice").read_text())
     assert Counter(device[1:] for device in generated) != Counter(device[1:] for device in hand)
 
 
 def test_array_instances_match_the_hand_schematic():
-    generated = {device[0]: device[1:3] for device in instances(text(SIZING))}
+    generated = {device[0]: device[1:3] for device in instances(written(SIZING))}
     hand = {device[0]: device[1:3] for device in instances((ROOT / "cells/bandgap.spice").read_text())}
     assert generated["xpnp"] == hand["xpnp"] == (("va", "ve2", "vss"), "pnp_array")
     assert generated["xres"] == hand["xres"] == (("va", "vb", "ve2", "vtop", "vref", "vss"), "res_array")
@@ -154,15 +165,58 @@ def test_unpaired_trim_is_refused(tmp_path):
         res_text(path)
 
 
-def test_write_puts_the_arrays_beside_the_block(tmp_path):
+def test_write_puts_the_arrays_and_subcells_beside_the_block(tmp_path):
     out = write(SIZING, tmp_path / "cells" / "bandgap.spice")
     assert out.read_text() == text(SIZING)
     assert (out.parent / "pnp_array.spice").read_text() == pnp_text(SIZING)
     assert (out.parent / "res_array.spice").read_text() == res_text(SIZING)
+    for cell, netlist in subcell_texts(SIZING).items():
+        assert (out.parent / f"{cell}.spice").read_text() == netlist
+
+
+# the subcells of the layout
+
+SUBCELLS = {"mirror": ("vdd vss vg va vb vtop vd vbn", {"m1", "m2", "m3", "m4", "mla", "mlb"}),
+            "ota": ("vdd vss vg va vb vd vbn", {"mia", "mib", "mt", "mb"}),
+            "ccomp": ("vdd vss vg", {"mc"}),
+            "startup": ("vdd vss vg va ve2 vbn", {"ms", "msa", "mse", "msd", "mso", "mst", "mk"})}
+
+
+def test_subcells_equal_the_hand_subcells_and_take_their_groups():
+    texts = subcell_texts(SIZING)
+    assert list(texts) == ["mirror", "ota", "ccomp", "startup"]
+    for cell, netlist in texts.items():
+        hand = (ROOT / "cells" / f"{cell}.spice").read_text()
+        assert netlist.splitlines()[1:] == hand.splitlines()[1:], cell
+        ports, groups = SUBCELLS[cell]
+        assert f".subckt {cell} {ports}\n" in netlist
+        assert {device[0].rpartition("_")[0][1:] for device in instances(netlist)} == groups
+
+
+def test_block_instantiates_each_subcell_on_its_ports():
+    top = {device[0]: device[1:3] for device in instances(text(SIZING))}
+    for cell, (ports, _) in SUBCELLS.items():
+        assert top[f"x{cell}"] == (tuple(ports.split()), cell)
+    assert len(top) == 2 + len(SUBCELLS)
+
+
+def test_inner_net_of_a_subcell_is_no_port(tmp_path):
+    # vt reaches only the pair and the tail, and stays inside the ota; once the start-up senses it, it is a port
+    assert " vt " not in subcell_texts(SIZING)["ota"].splitlines()[1] + " "
+    path = sizing_file(tmp_path, set_key("msa", "gate", "vt"))
+    assert subcell_texts(path)["ota"].splitlines()[1] == ".subckt ota vdd vss vg va vb vd vt vbn"
+    assert subcell_texts(path)["startup"].splitlines()[1] == ".subckt startup vdd vss vg ve2 vt vbn"
+
+
+def test_group_moved_to_another_subcell_moves_its_units(tmp_path):
+    path = sizing_file(tmp_path, set_key("mk", "cell", "ccomp"))
+    texts = subcell_texts(path)
+    assert "xmk_1 vg su vss vss" in texts["ccomp"] and "xmk_1" not in texts["startup"]
+    assert texts["ccomp"].splitlines()[1] == ".subckt ccomp vdd vss vg su"
 
 
 def test_no_multipliers():
-    for line in text(SIZING).splitlines():
+    for line in written(SIZING).splitlines():
         assert not re.search(r"\b(m|mult)\s*=", line, re.IGNORECASE), line
 
 
@@ -175,14 +229,14 @@ def test_first_line_names_the_sizing_file():
 
 def test_shortest_series_stack(tmp_path):
     path = sizing_file(tmp_path, lambda data: data["mos"]["ms"].update(count=2))
-    stack = [device for device in instances(text(path)) if device[0].startswith("xms_")]
+    stack = [device for device in instances(written(path)) if device[0].startswith("xms_")]
     assert stack == [("xms_1", ("ms1", "vbn", "vdd", "vdd"), "sky130_fd_pr__pfet_01v8", "0.5", "20"),
                      ("xms_2", ("su", "vbn", "ms1", "vdd"), "sky130_fd_pr__pfet_01v8", "0.5", "20")]
 
 
 def test_small_sizes_are_written_in_full(tmp_path):
     path = sizing_file(tmp_path, lambda data: data["mos"]["mk"].update(w=0.42, l=0.15))
-    assert "xmk_1 vg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" in text(path)
+    assert "xmk_1 vg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" in written(path)
 
 
 # refusals
@@ -212,9 +266,12 @@ def drop_key(group, key):
     (lambda data: data["mos"].update(M9=copy.deepcopy(data["mos"]["mk"])), "mos.M9 must be a lower-case identifier"),
     (lambda data: data["cells"]["res"]["nets"].__setitem__(1, "v b"), "cells.res.nets[1] must be a net name"),
     (lambda data: data.pop("cells"), "no key cells"),
+    (drop_key("m1", "cell"), "no key mos.m1.cell"),
+    (set_key("m1", "cell", "Mirror"), "mos.m1.cell must be a lower-case identifier"),
+    (set_key("m1", "cell", "res_array"), "mos.m1.cell names res_array, a cell that the writer draws apart"),
 ], ids=["missing_key", "count_0", "count_1.5", "count_true", "w_negative", "w_0", "w_string_nan", "device_prefix",
         "net_space", "net_empty", "series_count_1", "series_not_bool", "inner_net_taken", "group_name", "cell_net",
-        "no_cells"])
+        "no_cells", "no_subcell", "subcell_name", "subcell_reserved"])
 def test_refusal(tmp_path, change, message):
     path = sizing_file(tmp_path, change)
     error = refusal(path)
