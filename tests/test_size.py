@@ -384,10 +384,11 @@ def test_kick_current_of_n_8_against_an_operating_point(sized, tmp_path):
     assert small["ratio"] == 8
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(small["sizing"]))
-    probes = " ".join(f"@m.xdut.x{name}_1.msky130_fd_pr__{device}[id]"
+    mos = small["sizing"]["mos"]
+    probes = " ".join(f"@m.xdut.x{mos[name]['cell']}.x{name}_1.msky130_fd_pr__{device}[id]"
                       for name, device in (("mk", "nfet_01v8"), ("m1", "pfet_01v8_lvt")))
     log = block_operating_point(path, tmp_path, "sized bandgap at N = 8, tt, 27 C, 1.8 V", [f"print {probes}"])
-    found = dict(re.findall(r"^@m\.xdut\.x(\w+)_1\.\S+ = (\S+)$", log, re.M))
+    found = dict(re.findall(r"^@m\.xdut\.x\w+\.x(\w+)_1\.\S+ = (\S+)$", log, re.M))
     kick = float(found["mk"])
     branch = abs(float(found["m1"])) * small["sizing"]["mos"]["m1"]["count"]
     # the model solves the start-up at rest on a core that does not feel the kick's own current, which pulls

@@ -371,8 +371,10 @@ def test_noise_without_bodies_against_a_bench_without_injectors(predictor, bound
 # a source by a factor of 3.6.
 CONTRIBUTIONS = {"q1 flicker": r"onoise_q\.xdut\.xpnp\.xq1\.\S+_1overf",
                  "q2 flicker": r"onoise_q\.xdut\.xpnp\.xq2_\d+\.\S+_1overf",
-                 "m1 thermal": r"onoise\.m\.xdut\.xm1_\d+\.\S+\.id", "m2 thermal": r"onoise\.m\.xdut\.xm2_\d+\.\S+\.id",
-                 "m3 thermal": r"onoise\.m\.xdut\.xm3_\d+\.\S+\.id", "mia thermal": r"onoise\.m\.xdut\.xmia_\d+\.\S+\.id",
+                 "m1 thermal": r"onoise\.m\.xdut\.xmirror\.xm1_\d+\.\S+\.id",
+                 "m2 thermal": r"onoise\.m\.xdut\.xmirror\.xm2_\d+\.\S+\.id",
+                 "m3 thermal": r"onoise\.m\.xdut\.xmirror\.xm3_\d+\.\S+\.id",
+                 "mia thermal": r"onoise\.m\.xdut\.xota\.xmia_\d+\.\S+\.id",
                  "r3 body": r"onoise_r\.xbody_r3\.rbody", "r2b body": r"onoise_r\.xbody_r2b\.rbody"}
 
 
