@@ -132,7 +132,7 @@ foreach row $rows {
 }
 
 # unit geometry, for the device turned by 90 degrees (gate length along y)
-set pitch [expr {$w + 1.6}]
+set pitch [expr {$w + 1.25}]
 set gate_strip_inner [expr {$w / 2.0 + 0.205}]
 set gate_strip_outer [expr {$w / 2.0 + 0.435}]
 set gate_strip_end [expr {$l / 2.0 - 0.02}]
@@ -209,9 +209,10 @@ set well_bottom [expr {$ring_bottom - $well_margin}]
 set substrate_x [expr {$well_x + $substrate_gap + 0.085}]
 set substrate_top [expr {$well_top + $substrate_gap + 0.085}]
 set substrate_bottom [expr {$well_bottom - $substrate_gap - 0.085}]
-set edge_x [expr {$substrate_x + $ring_metal / 2.0}]
-set edge_top [expr {$substrate_top + $ring_metal / 2.0}]
-set edge_bottom [expr {$substrate_bottom - $ring_metal / 2.0}]
+# the outline takes in the tap implant, 0.21 um beyond the ring's centre line
+set edge_x [expr {$substrate_x + 0.3}]
+set edge_top [expr {$substrate_top + 0.3}]
+set edge_bottom [expr {$substrate_bottom - 0.3}]
 
 # device cell
 set parameters [magic::gencell_defaults $device sky130 [list w $w l $l nf 1 guard 0 topc 1 botc 1 full_metal 1]]
@@ -393,7 +394,7 @@ property FIXED_BBOX [box values]
 set units [concat {*}$rows]
 set dummies [expr {[llength [lsearch -all $units dummy]] + 2 * [llength $rows]}]
 puts "mirror: [expr {[llength $units] + 2 * [llength $rows] - $dummies}] units and $dummies dummies,\
-        [magic::i2u [box width]] by [magic::i2u [box height]] um"
+        [format %.2f [magic::i2u [box width]]] by [format %.2f [magic::i2u [box height]]] um"
 gds write $root/build/gds/$cell.gds
 lef write $root/build/lef/$cell.lef
 cd $root/build/mag
