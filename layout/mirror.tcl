@@ -133,9 +133,7 @@ foreach row $rows {
 
 # unit geometry, for the device turned by 90 degrees (gate length along y)
 set pitch [expr {$w + 1.25}]
-set gate_strip_inner [expr {$w / 2.0 + 0.205}]
 set gate_strip_outer [expr {$w / 2.0 + 0.435}]
-set gate_strip_end [expr {$l / 2.0 - 0.02}]
 set strip_inner [expr {$l / 2.0 + 0.03}]
 set strip_outer [expr {$l / 2.0 + 0.26}]
 set diffusion_end [expr {$l / 2.0 + 0.29}]
