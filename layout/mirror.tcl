@@ -7,6 +7,12 @@ set groups [concat $outputs m4 $loads]
 set ports {vdd vss vg va vb vtop vd vbn}
 
 # groups and their shared unit
+set assigned [lmap name [dict keys $mos] {
+    expr {[dict exists $mos $name cell] && [dict get $mos $name cell] eq $cell ? $name : [continue]}
+}]
+if {[lsort $assigned] ne [lsort $groups]} {
+    error "mirror: the sizing puts [join $assigned {, }] in $cell, but the cell draws [join $groups {, }]"
+}
 foreach name $groups {
     if {![dict exists $mos $name]} {
         error "mirror: the sizing has no group $name"

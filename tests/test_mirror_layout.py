@@ -97,3 +97,11 @@ def test_generator_refuses_counts_without_a_common_centroid(tmp_path, counts, me
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "build" / "gds" / "mirror.gds").exists()
+
+
+def test_generator_refuses_a_group_that_the_sizing_puts_elsewhere(tmp_path):
+    sizing = json.loads(json.dumps(HAND))
+    sizing["mos"]["m4"]["cell"] = "ota"
+    result = run_generator(tmp_path, sizing)
+    assert result.returncode != 0
+    assert "the sizing puts m1, m2, m3, mla, mlb in mirror" in result.stderr
