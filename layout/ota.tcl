@@ -363,6 +363,9 @@ foreach unit [lsort -index 0 $placed] {
 }
 
 # outputs
+# set the units before reading the box: after magic::gencell, box values
+# reads in lambda, and FIXED_BBOX taken so comes out at twice the size
+units internal
 select top cell
 property FIXED_BBOX [box values]
 puts "ota: pair $first_row / $second_row, tail $tail_row, [magic::i2u [box width]] by [magic::i2u [box height]] um"
