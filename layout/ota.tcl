@@ -363,8 +363,8 @@ foreach unit [lsort -index 0 $placed] {
 }
 
 # outputs
-# set the units before reading the box: after magic::gencell, box values
-# reads in lambda, and FIXED_BBOX taken so comes out at twice the size
+# set the units before reading the box: magic::gencell leaves them changed,
+# and FIXED_BBOX then came out at twice the size of the cell
 units internal
 select top cell
 property FIXED_BBOX [box values]
