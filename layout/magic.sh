@@ -8,6 +8,8 @@ root=$(pwd)
 rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 [ -f "$rc" ] || { echo "magic.sh: no magicrc at $rc" >&2; exit 1; }
 mkdir -p build/layout/$cell build/gds build/lef build/mag
+# magic exits 0 after a script error, so a view left from an earlier run must not pass for a new one
+rm -f build/gds/$cell.gds build/lef/$cell.lef
 
 # magic writes .ext files beside the cells it reads, so it runs inside build/
 cd build/layout/$cell
