@@ -317,7 +317,7 @@ lassign [draw_row $tail_units $tail_y 1 [list $tail_drain $bias_drain] [list $bi
 set tail_x [expr {$tail_reach + 1.2}]
 ring [expr {-$tail_x}] $tail_y $tail_x [expr {$tail_y + $tail_ring}] $tap_rules
 
-# tail tracks: vt rises to the pair's ring at x = 0, vbn joins on the right
+# tail tracks: vt rises to the pair at x = 0, vbn joins on the right
 set bias_x [expr {$tail_x + $outer_gap}]
 set bias_ys {}
 foreach span $track_spans {
@@ -334,9 +334,14 @@ foreach span $track_spans {
 }
 rect m3 [expr {$bias_x - 0.3}] [expr {[tcl::mathfunc::min {*}$bias_ys] - 0.2}] \
     [expr {$bias_x + 0.3}] [expr {[tcl::mathfunc::max {*}$bias_ys] + 0.2}]
-rect m3 -0.3 [expr {$vt_y - 0.2}] 0.3 [expr {-$pair_ring + 0.2}]
-via1 0 [expr {-$pair_ring}]
-via2 0 [expr {-$pair_ring}]
+
+# vt lands on the strip between the pair rows, which carries the source
+# current, and on the ring it passes
+rect m3 -0.3 [expr {$vt_y - 0.2}] 0.3 0.2
+foreach y [list [expr {-$pair_ring}] 0] {
+    via1 0 $y
+    via2 0 $y
+}
 
 # ports in schematic order
 proc pin {net layer x y} {
