@@ -3,6 +3,18 @@ source $env(KAYGAP_ROOT)/layout/sizing.tcl
 set mos [dict get $sizing mos]
 set ports {vdd vss vg va vb vd vbn}
 
+# the sizing names the groups of each subcell; this layout draws exactly these
+set drawn {mia mib mt mb}
+set assigned {}
+dict for {name unit} $mos {
+    if {[dict exists $unit cell] && [dict get $unit cell] eq $cell} {
+        lappend assigned $name
+    }
+}
+if {[llength $assigned] && [lsort $assigned] ne [lsort $drawn]} {
+    error "ota: the sizing puts [join $assigned {, }] in $cell, and this layout draws [join $drawn {, }]"
+}
+
 proc group {name} {
     global mos
     if {![dict exists $mos $name]} {

@@ -126,3 +126,11 @@ def test_odd_pair_count_stops_with_its_group_and_count(tmp_path):
     assert result.returncode != 0
     assert "mia has 5 units" in result.stderr
     assert not (tmp_path / "build" / "gds" / "ota.gds").exists()
+
+
+def test_a_group_the_layout_does_not_draw_stops_it(tmp_path):
+    sizing = json.loads(json.dumps(HAND))
+    sizing["mos"]["mc"]["cell"] = "ota"
+    result = run_generator(tmp_path, sizing)
+    assert result.returncode != 0
+    assert "puts mia, mib, mt, mb, mc in ota" in result.stderr
