@@ -45,6 +45,10 @@ foreach key {device w l source body} {
         error "ota: mia and mib differ in $key"
     }
 }
+set common [dict get $side_a source]
+if {[dict get $side_a body] ne $common} {
+    error "ota: the pair's body must be its common source $common"
+}
 
 set first_row {}
 for {set i 0} {$i < $pair_count} {incr i} {
@@ -55,10 +59,19 @@ set second_row [lmap name $first_row {expr {$name eq "mia" ? "mib" : "mia"}}]
 # tail plan: mt and mb spread over one row, dummies at both ends
 set tail [group mt]
 set bias [group mb]
-foreach key {device w l source} {
+foreach key {device w l source body} {
     if {[dict get $tail $key] ne [dict get $bias $key]} {
         error "ota: mt and mb differ in $key"
     }
+}
+if {[dict get $tail drain] ne $common} {
+    error "ota: mt must feed the pair's common source $common"
+}
+if {[dict get $tail source] ne "vss" || [dict get $tail body] ne "vss"} {
+    error "ota: mt and mb must have source and body at vss"
+}
+if {[dict get $bias gate] ne [dict get $tail gate] || [dict get $bias drain] ne [dict get $tail gate]} {
+    error "ota: mb must be the diode of mt's gate"
 }
 set keyed {}
 foreach name {mt mb} {
@@ -72,6 +85,7 @@ set tail_row [lmap unit [lsort -real -index 0 $keyed] {lindex $unit 1}]
 # layout rules beyond the device generator (um)
 set cell_gap 1.0
 set diffusion_gap 2.8
+set drain_to_track 0.8
 set track_pitch 1.0
 set track_width 0.4
 set riser_width 0.4
@@ -124,9 +138,10 @@ box values 0 0 0 0
 # 1 and down for -1. Drain tracks lie between the strip and the devices, gate
 # tracks beyond the gate contacts, and the ring side lies past them. Sources
 # and dummies reach the strip on metal1; drains and gates reach their tracks
-# on metal1 and drop a via onto metal2 there. Returns the ring offset.
+# on metal1 and drop a via onto metal2 there. Returns the offset of the ring
+# side and the half width of the row.
 proc draw_row {units y0 sign drain_tracks gate_tracks} {
-    global mos diffusion_gap track_pitch track_width riser_width strip_width \
+    global mos diffusion_gap drain_to_track track_pitch track_width riser_width \
         gate_to_track track_to_ring gate_extension gate_to_contact contact_offset \
         cell_margin cell_top cell_gap placed track_spans
 
@@ -138,12 +153,14 @@ proc draw_row {units y0 sign drain_tracks gate_tracks} {
     set middle [expr {([llength $units] - 1) / 2.0}]
     set gate_offset [expr {$diffusion_gap + $w + $gate_to_contact}]
 
-    foreach track $drain_tracks offset [list [expr {$diffusion_gap - 0.8}] [expr {$diffusion_gap - 0.8 - $track_pitch}]] {
-        if {$track ne ""} {set offset_of(drain,$track) $offset}
+    set offset [expr {$diffusion_gap - $drain_to_track + $track_pitch}]
+    foreach track $drain_tracks {
+        set offset [expr {$offset - $track_pitch}]
+        set offset_of(drain,$track) $offset
     }
-    set offset $gate_offset
+    set offset [expr {$gate_offset + $gate_to_track - $track_pitch}]
     foreach track $gate_tracks {
-        set offset [expr {$offset + ($track eq [lindex $gate_tracks 0] ? $gate_to_track : $track_pitch)}]
+        set offset [expr {$offset + $track_pitch}]
         set offset_of(gate,$track) $offset
     }
     set ring_offset [expr {$offset + $track_to_ring}]
@@ -196,11 +213,10 @@ proc draw_row {units y0 sign drain_tracks gate_tracks} {
     set reach [expr {$middle * $pitch + $width / 2.0}]
     foreach {kind tracks} [list drain $drain_tracks gate $gate_tracks] {
         foreach track $tracks {
-            if {$track eq ""} continue
             lappend track_spans [list $track [expr {$y0 + $sign * $offset_of($kind,$track)}] $reach]
         }
     }
-    return [list $ring_offset [expr {$reach}]]
+    return [list $ring_offset $reach]
 }
 
 proc numbered {names} {
@@ -234,7 +250,6 @@ set drain_a [dict get $side_a drain]
 set drain_b [dict get $side_b drain]
 set gate_a [dict get $side_a gate]
 set gate_b [dict get $side_b gate]
-set common [dict get $side_a source]
 lassign [draw_row [with_dummies [numbered $first_row] mia] 0 1 \
     [list $drain_a $drain_b] [list $gate_a $gate_b]] pair_ring pair_reach
 lassign [draw_row [with_dummies [numbered $second_row] mia] 0 -1 \
@@ -317,10 +332,6 @@ set tail_units [with_dummies [numbered $tail_row] mt]
 set tail_drain [dict get $tail drain]
 set bias_drain [dict get $bias drain]
 set bias_gate [dict get $tail gate]
-if {[dict get $bias gate] ne $bias_gate || $bias_drain ne $bias_gate} {
-    error "ota: mb must be the diode of mt's gate"
-}
-set ground [dict get $tail source]
 set tail_w [dict get $tail w]
 set tail_ring [expr {$diffusion_gap + $tail_w + $gate_to_contact + $gate_to_track + $track_to_ring}]
 set tail_y [expr {-$well_edge - $outer_gap - $tail_ring}]
@@ -373,15 +384,16 @@ foreach net [list $gate_a $drain_a $gate_b $drain_b] {
 }
 pin $bias_gate m3 $bias_x [expr {[tcl::mathfunc::min {*}$bias_ys] + 0.5}]
 
-# placement record for the tests and the reference manual
+# placement record
 foreach unit [lsort -index 0 $placed] {
     lassign $unit name x y
     puts "ota: place $name [format %.3f $x] [format %.3f $y]"
 }
 
 # outputs
-# set the units before reading the box: magic::gencell leaves them changed,
-# and FIXED_BBOX then came out at twice the size of the cell
+#
+# The units are set before the box is read: magic::gencell leaves them
+# changed, and FIXED_BBOX then came out at twice the size of the cell.
 units internal
 select top cell
 property FIXED_BBOX [box values]
