@@ -103,8 +103,10 @@ each of va, vb, vg and vd has as many units on a near track as on a far one.
 The tracks leave on metal3 risers, va and vg on the left and vb and vd on the
 right at mirrored positions. In the extracted netlist the wiring capacitance
 of va to vt is 28.48 fF and of vb to vt 28.47 fF, and va to vg and vb to vd
-are both 11.41 fF. vt runs on metal3 from the tail's drain track to the
-middle of the vt strip.
+are both 11.41 fF, while vg and vd differ by 1.4 % to vt (22.16 and
+22.47 fF). vt runs on metal3 from the tail's drain track to the middle of the
+vt strip. The junction of the isolated p-well and the deep n-well adds
+430 fF from vt to vdd, which the extracted netlist carries.
 
 Dummies and rings
 ~~~~~~~~~~~~~~~~~
