@@ -1,6 +1,6 @@
 DESIGN ?= design/bandgap.toml
 SIZING ?= build/sizing/bandgap.json
-CELLS := pnp_array res_array mirror
+CELLS := pnp_array res_array mirror ota
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
