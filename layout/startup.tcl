@@ -39,7 +39,6 @@ if {[dict get $unit(msa) device] ne [dict get $unit(mse) device]} {
 }
 
 # layout rules beyond the device generator (um)
-set grid 0.005
 set via_half 0.13
 set track_half 0.18
 set trunk_half 0.2
@@ -403,13 +402,13 @@ drop vbn [expr {[dict get $trunk_x vbn] - 0.6}] [expr {$ms_y0 + $ms_pitch / 2.0}
 # trunks; ports reach the bottom (vg, va) or the top (ve2, vbn) of the cell
 set ends [dict create vg bottom va bottom ve2 top vbn top]
 dict for {net ys} $reach {
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.19}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
     if {[dict exists $ends $net]} {
         if {[dict get $ends $net] eq "bottom"} {set low $cell_bottom} else {set high $well_top}
     }
     set tx [dict get $trunk_x $net]
-    rect m3 [expr {$tx - $trunk_half}] [expr {$low - 0.19}] [expr {$tx + $trunk_half}] [expr {$high + 0.19}]
+    rect m3 [expr {$tx - $trunk_half}] $low [expr {$tx + $trunk_half}] $high
 }
 foreach net {vg va ve2 vbn} {
     set tx [dict get $trunk_x $net]
