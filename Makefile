@@ -1,6 +1,6 @@
 DESIGN ?= design/bandgap.toml
 SIZING ?= build/sizing/bandgap.json
-CELLS := pnp_array res_array mirror ota
+CELLS := pnp_array res_array mirror ota startup
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
