@@ -1,6 +1,6 @@
 DESIGN ?= design/bandgap.toml
 SIZING ?= build/sizing/bandgap.json
-CELLS := pnp_array res_array
+CELLS := pnp_array res_array ccomp
 
 GDS := $(CELLS:%=build/gds/%.gds)
 

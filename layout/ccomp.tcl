@@ -11,6 +11,9 @@ foreach key {device w l count gate drain source body} {
         error "ccomp: mos group $group has no $key"
     }
 }
+if {[dict exists $unit cell] && [dict get $unit cell] ne $cell} {
+    error "ccomp: mos group $group belongs to the cell [dict get $unit cell], not $cell"
+}
 set device [dict get $unit device]
 set w [dict get $unit w]
 set l [dict get $unit l]
