@@ -66,7 +66,7 @@ def test_generator_labels_the_ports_in_order(tmp_path):
 @pytest.mark.parametrize("mos, message", [
     ({"mc": dict(HAND["mc"], count=0)}, "mos group mc has a count of 0"),
     ({key: group for key, group in HAND.items() if key != "mc"}, "the sizing has no mos group mc"),
-])
+], ids=["count_zero", "no_group"])
 def test_generator_refuses_a_sizing_without_units(tmp_path, mos, message):
     result = run_generator(tmp_path, mos)
     assert result.returncode != 0
