@@ -55,13 +55,13 @@ The findings below are those of the Design review of the architecture that held,
    * - R9
      - The tail of an NMOS pair keeps only 0.13 V at ss, 125 °C with the body at vss.
      - degrades margin
-     - The pair's body is tied to its common source (vt). The p-well over deep n-well is drawn with the whole block.
-     - schematic body connection in cells/bandgap.spice. kaygap predict reports tail, output and mirror headroom at every corner and at 1.62 V, and kaygap size holds each candidate's least headroom to the design's target. The crossing run is not built yet (kaygap:crossings).
+     - The pair's body is tied to its common source (vt). layout/ota.tcl draws the pair in its own p-well over deep n-well, tied to vt, inside an n-tap ring on vdd, and signoff's LVS of the ota cell sees the pair's body at vt.
+     - schematic body connection in cells/bandgap.spice and cells/ota.spice; lvs of the ota cell in signoff/bandgap.toml; tests/test_ota_layout.py. kaygap predict reports tail, output and mirror headroom at every corner and at 1.62 V, and kaygap size holds each candidate's least headroom to the design's target. The crossing run is not built yet (kaygap:crossings).
    * - R10
      - The kit's mult= on pnp_05v5 and res_xhigh_po only scales mismatch.
      - blocks tempco if used
      - Every repeated device is a repeated instance.
-     - tests/test_pnp_array.py and tests/test_res_array.py. The netlist writer's test is not built yet.
+     - tests/test_pnp_array.py, tests/test_res_array.py and tests/test_netlist.py (test_no_multipliers over the block and its subcells); the four subcell generators draw one device of the kit's generator per unit (tests/test_mirror_layout.py, test_ota_layout.py, test_startup_layout.py, test_ccomp_layout.py).
    * - R11
      - One pnp_05v5_W3p40L3p40 at 2 µA shows 32 nV/√Hz at 10 kHz, three times its shot noise, which the budget left out.
      - degrades noise margin

@@ -17,7 +17,7 @@ Both commands first make a Python virtual environment in build/venv from require
 
 `kaygap tables` (or `python -m kaygap tables`) extracts gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, tables of the MOS units that a sizing file draws or a design file can draw (`--sizing`), a PNP table of pnp_05v5_W3p40L3p40 per process and sheet corner, a res_xhigh_po table in its simulated and card views, and mismatch coefficients, from the kit's combined model library under PDK_ROOT into build/tables. `--jobs` sets the ngspice runs at once (default: the core count), and `--only` builds some stages alone. doc/tables.rst describes the tables and their lookup. `make tables` rebuilds them for the design file DESIGN (design/bandgap.toml by default) whenever a module that builds them or the design changes. The extraction is 39 ngspice runs; on this machine, at commit 5bbf378, it took 46 s of wall time and 4.4 CPU minutes with 8 cores (`--jobs 8`), and 138 s with 2 cores (`--jobs 2`).
 
-`kaygap size` sizes the bandgap from design/bandgap.toml: for each PNP ratio of the design (N = 8, 24 and 48) it sets R3, R2 and the tap of R4, each as whole units and a trim segment, from the bandgap equations and the tables, counts the units of the mirrors, amplifier, tail and compensation from their gm/ID, predicts every figure at every corner, holds the vref and PNP current reached at tt, 27 °C against the design's targets and tolerances, prints both beside their targets for every candidate, and keeps one ratio. It writes the sizing to build/sizing/bandgap.json, every candidate's figures and the reason for the one kept to build/sizing/candidates.json, and every candidate's sizing, kept or not, to build/sizing/bandgap_nN.json; a candidate that an error stops is a miss of its own; doc/kaygap.rst gives the method. `kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice and its arrays pnp_array.spice and res_array.spice beside it from a sizing file, one instance a unit, and signoff reads those files. Beside them it writes body_noise.spice, the body-noise injectors of the noise bench for the same resistor strings, which benches/noise.sp includes. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco, the signed swing of vref from -40 to 125 °C and supply current in both resistor views, line sensitivity, spread, offset gain, headroom at the corner's supply and at 1.62 V, and from a small-signal model of the block the noise at 10 kHz (with and without the resistor bodies, and in the card view), PSRR at 1 kHz and the phase margin with its crossing, with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
+`kaygap size` sizes the bandgap from design/bandgap.toml: for each PNP ratio of the design (N = 8, 24 and 48) it sets R3, R2 and the tap of R4, each as whole units and a trim segment, from the bandgap equations and the tables, counts the units of the mirrors, amplifier, tail and compensation from their gm/ID, predicts every figure at every corner, holds the vref and PNP current reached at tt, 27 °C against the design's targets and tolerances, prints both beside their targets for every candidate, and keeps one ratio. It writes the sizing to build/sizing/bandgap.json, every candidate's figures and the reason for the one kept to build/sizing/candidates.json, and every candidate's sizing, kept or not, to build/sizing/bandgap_nN.json; a candidate that an error stops is a miss of its own; doc/kaygap.rst gives the method. `kaygap netlist` writes the bandgap schematic build/cells/bandgap.spice and, beside it, its arrays pnp_array.spice and res_array.spice and its subcells mirror.spice, ota.spice, ccomp.spice and startup.spice from a sizing file, one instance a unit, each MOS group in the subcell that its key `cell` names; signoff reads those files. Beside them it writes body_noise.spice, the body-noise injectors of the noise bench for the same resistor strings, which benches/noise.sp includes. `kaygap predict` solves the block's operating point from the tables at every corner of signoff/bandgap.toml, prints vref, tempco, the signed swing of vref from -40 to 125 °C and supply current in both resistor views, line sensitivity, spread, offset gain, headroom at the corner's supply and at 1.62 V, and from a small-signal model of the block the noise at 10 kHz (with and without the resistor bodies, and in the card view), PSRR at 1 kHz and the phase margin with its crossing, with a column per corner, judges each against its row, and writes build/sizing/predictions.json. doc/kaygap.rst gives the method and the predictions beside the schematic figures of signoff.
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the tools, runs `make` and then `make test`, and reports the wall and CPU time of each and of the whole run.
 
@@ -29,9 +29,9 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the 
 
 | Path | Contents |
 |---|---|
-| cells/ | hand-drawn schematics of pnp_array, res_array and the bandgap, which the written ones are held equal to for the hand sizing |
+| cells/ | hand-drawn schematics of pnp_array, res_array, the subcells mirror, ota, ccomp and startup, and the bandgap (flat, for the runs of the hand calculation), which the written ones are held equal to for the hand sizing |
 | design/ | design targets and starting choices (bandgap.toml), read by `kaygap size`; the hand sizing (bandgap_hand.json), which the tests read; the ngspice runs behind the hand calculation (design/runs/, run by `make hand`) |
-| layout/ | Magic Tcl generators and their batch runner |
+| layout/ | Magic Tcl generators of the arrays and subcells, and their batch runner; doc/layout.rst describes them |
 | lef/ | LEF abstracts written by Magic through `make layout`; signoff's rebuilt check compares them with fresh ones |
 | kaygap/ | the Python package: table extraction and lookup, the netlist writer and the predictions |
 | benches/ | ngspice testbenches and their post scripts |
