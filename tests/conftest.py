@@ -1,4 +1,6 @@
+import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -120,3 +122,15 @@ def tables():
     if not (folder / "manifest.json").is_file():
         pytest.fail(f"no tables in {folder}; run make tables")
     return folder
+
+
+def run_layout(folder, cell, sizing):
+    """layout/magic.sh on a copy of layout/ in folder, with the sizing written beside it; a missing magic or
+    PDK_ROOT fails the test."""
+    assert shutil.which("magic"), "magic is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    shutil.copytree(ROOT / "layout", folder / "layout")
+    (folder / "design").mkdir()
+    (folder / "design" / "sizing.json").write_text(json.dumps(sizing))
+    return subprocess.run(["bash", "layout/magic.sh", cell, "design/sizing.json"], cwd=folder,
+                          capture_output=True, text=True, timeout=300)

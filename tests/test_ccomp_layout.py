@@ -1,28 +1,17 @@
 import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import run_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND = json.loads((ROOT / "design" / "bandgap_hand.json").read_text())["mos"]
 
 
 def run_generator(folder, mos):
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    shutil.copytree(ROOT / "layout", folder / "layout")
-    (folder / "design").mkdir()
-    (folder / "design" / "sizing.json").write_text(json.dumps({"mos": mos}))
-    return subprocess.run(
-        ["bash", "layout/magic.sh", "ccomp", "design/sizing.json"],
-        cwd=folder, capture_output=True, text=True, timeout=300,
-    )
+    return run_layout(folder, "ccomp", {"mos": mos})
 
 
 def drawn_units(folder):

@@ -1,11 +1,10 @@
 import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import run_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND = json.loads((ROOT / "design" / "bandgap_hand.json").read_text())
@@ -16,15 +15,7 @@ UNIT = 0.005
 
 
 def run_generator(folder, sizing):
-    assert shutil.which("magic"), "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    shutil.copytree(ROOT / "layout", folder / "layout")
-    (folder / "design").mkdir()
-    (folder / "design" / "sizing.json").write_text(json.dumps(sizing))
-    return subprocess.run(
-        ["bash", "layout/magic.sh", "ota", "design/sizing.json"],
-        cwd=folder, capture_output=True, text=True, timeout=300,
-    )
+    return run_layout(folder, "ota", sizing)
 
 
 def with_counts(**counts):

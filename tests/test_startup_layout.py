@@ -1,12 +1,11 @@
 import copy
 import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import run_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = json.loads((ROOT / "design" / "bandgap_hand.json").read_text())
@@ -14,16 +13,7 @@ GROUPS = ["ms", "msa", "mse", "msd", "mso", "mst", "mk"]
 
 
 def run_generator(folder, sizing):
-    # a missing tool fails the test rather than skipping it
-    assert shutil.which("magic"), "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    shutil.copytree(ROOT / "layout", folder / "layout")
-    (folder / "design").mkdir()
-    (folder / "design" / "sizing.json").write_text(json.dumps(sizing))
-    return subprocess.run(
-        ["bash", "layout/magic.sh", "startup", "design/sizing.json"],
-        cwd=folder, capture_output=True, text=True, timeout=300,
-    )
+    return run_layout(folder, "startup", sizing)
 
 
 def placements(mag):
