@@ -1,6 +1,6 @@
 DESIGN ?= design/bandgap.toml
 SIZING ?= build/sizing/bandgap.json
-CELLS := pnp_array res_array mirror ota startup ccomp
+CELLS := pnp_array res_array mirror ota startup ccomp bandgap
 
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -50,6 +50,9 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/sizing.tcl layout/magic.sh $(SIZING)
 	layout/magic.sh $* $(SIZING)
+
+# the top cell reads every subcell's .mag and LEF, which their own runs write beside the GDS
+build/gds/bandgap.gds: $(filter-out build/gds/bandgap.gds,$(GDS))
 
 # device tables and the tables of every MOS unit that the design can draw, rebuilt whole whenever a
 # module that builds them or the design changes
