@@ -124,7 +124,7 @@ proc place {name x y flip} {
     if {[box width] == 0} {
         error "bandgap: build/mag/$name.mag could not be read"
     }
-    identify x$name
+    identify x[string map {pnp_array pnp res_array res} $name]
     select clear
     dict set placed $name [list $x $y [expr {$flip ? -1 : 1}]]
 }
@@ -332,7 +332,8 @@ drop vdd $x $y $thin
 # The middle row ties its top rings up to the vss track on metal2, the mirror
 # its lower ring down on metal3, across vdd.
 set vss_y [dict get $track vss]
-foreach name {ccomp pnp_array startup} xs {{15 45} {10 48} {10}} {
+set pnp_width [width_of pnp_array]
+foreach name {ccomp pnp_array startup} xs [list {15 45} [list [expr {0.2 * $pnp_width}] [expr {0.8 * $pnp_width}]] {10}] {
     set side [expr {$name eq "startup" ? "bottom" : "top"}]
     lassign [pin_shape $name vss met1 $side] - ring_low - ring_high
     foreach local $xs {
