@@ -369,7 +369,7 @@ foreach net {vss shield} {
     via $column_vss [dict get $track $net] via2
     land $net $column_vss
 }
-vwire m3 $column_vss 0.3 [dict get $track shield] 1.0
+rect m3 [expr {$column_vss - 0.5}] 0.1 [expr {$column_vss + 0.5}] [expr {[dict get $track shield] + 0.2}]
 
 # channel tracks, each from its first to its last landing; va, vb and the
 # vss tracks share one span so that both inputs carry the same length
@@ -382,8 +382,8 @@ dict for {net xs} $reach {
         set low [expr {min($low, $span_low)}]
         set high [expr {max($high, $span_high)}]
     }
-    if {$net in {vss vdd}} {set low 0}
     set width [expr {$net in {vss vdd} ? $wide : $thin}]
+    if {$net in {vss vdd}} {set low [expr {$width / 2.0}]}
     hwire m2 [dict get $track $net] $low $high $width
 }
 
