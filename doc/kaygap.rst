@@ -787,7 +787,8 @@ The sizing before lands 3.5 % above the Iq target, outside the tolerance that
 is now judged, because its R3 was two whole units. The schematic's spread is
 σ/mean of the 40 samples of the mc row at tt, and the predicted one is that of
 the model at 27 °C. Every row of the schematic of either sizing meets its
-limit; the extracted rows are not run while the block has no layout.
+limit; the extracted rows were not run at those commits, because the block had no
+layout yet.
 
 Predictions against the schematic
 ---------------------------------

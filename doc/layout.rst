@@ -7,8 +7,8 @@ batch by layout/magic.sh. Every device is drawn by the kit's own generator
 (``magic::gencell``), one device per unit of the sizing, and no device carries
 a multiplier. Each generator writes the cell's GDS, its LEF abstract and its
 Magic views under build/, and the LEF is committed under lef/, where signoff's
-rebuilt check compares it with a fresh one. The top cell bandgap, which
-places the six cells below, is not drawn yet (signoff/pending, kaygap:layout).
+rebuilt check compares it with a fresh one. The top cell bandgap,
+layout/bandgap.tcl, places the six cells below and routes them (`Floorplan`_).
 
 The sizes below are those of the sizing that ``kaygap size design/bandgap.toml``
 keeps (N = 48), as the lef check of ``signoff run signoff/bandgap.toml`` printed
