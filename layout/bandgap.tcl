@@ -158,9 +158,14 @@ proc height_of {name} {return [expr {[bound $name y2] - [bound $name y1]}]}
 # upside down so that their straps and risers end on the channel. A column
 # on the left takes va, vb and vtop from the resistor ports up to the
 # channel, and vss down to the rails.
-set column_vss 0.75
-set column_x [dict create va 1.85 vb 2.65 vtop 3.45]
-set left 4.3
+#
+# The column runs vss, va, vb, vss, vtop from left to right. The second vss
+# wire keeps vtop off vb, and the first sits 0.3 um from va as the second does
+# from vb, so that both inputs see the same neighbours.
+set column_vss 0.8
+set column_shield 3.45
+set column_x [dict create va 1.85 vb 2.65 vtop 4.25]
+set left 5.1
 set lower_gap 1.6
 set pnp_gap 1.0
 # startup's deep n-well sits 0.5 um inside its edge and the PNP bases about
@@ -365,11 +370,16 @@ rect m1 [expr {$column_vss - 0.5}] [expr {$res_top - 0.6}] [expr {$left + [width
 rect m1 [expr {$column_vss - 0.5}] 0 [expr {$left + 1.0}] 0.6
 via $column_vss 0.3 {via1 via2}
 via $column_vss [expr {$res_top + 0.6}] {via1 via2}
+via $column_shield 0.3 {via1 via2}
+via $column_shield [expr {$res_top + 0.6}] {via1 via2}
 foreach net {vss shield} {
-    via $column_vss [dict get $track $net] via2
-    land $net $column_vss
+    foreach x [list $column_vss $column_shield] {
+        via $x [dict get $track $net] via2
+        land $net $x
+    }
 }
 rect m3 [expr {$column_vss - 0.5}] 0.1 [expr {$column_vss + 0.5}] [expr {[dict get $track shield] + 0.2}]
+vwire m3 $column_shield 0.3 [dict get $track shield] $thin
 
 # channel tracks, each from its first to its last landing; va, vb and the
 # vss tracks share one span so that both inputs carry the same length
