@@ -17,7 +17,7 @@ The subcells stand in three rows with a routing channel between the middle
 and top rows. mirror and ota are turned upside down, so that the mirror's
 metal3 straps and the amplifier's va and vb risers end on the channel, and so
 is startup, whose va and vg trunks then end on the channel too. A column
-4.3 µm wide on the left carries va, vb and vtop from the resistor ports up to
+5.1 µm wide on the left carries va, vb and vtop from the resistor ports up to
 the channel and vss down to the rails.
 
 Positions are the lower left corners of the subcell boxes, in µm from the lower
@@ -36,42 +36,42 @@ left corner of the block, for the sizing of build/sizing/bandgap.json.
    * - res_array
      - xres
      - as drawn
-     - 4.30
+     - 5.10
      - 0
      - 136.32
      - 50.76
    * - ccomp
      - xccomp
      - as drawn
-     - 4.30
+     - 5.10
      - 52.36
      - 67.73
      - 68.83
    * - pnp_array
      - xpnp
      - as drawn
-     - 73.03
+     - 73.83
      - 62.97
      - 58.22
      - 58.22
    * - startup
      - xstartup
      - upside down
-     - 134.75
+     - 135.55
      - 93.41
      - 29.38
      - 27.78
    * - mirror
      - xmirror
      - upside down
-     - 4.30
+     - 5.10
      - 130.74
      - 79.67
      - 78.71
    * - ota
      - xota
      - upside down
-     - 86.97
+     - 87.77
      - 130.74
      - 74.01
      - 75.00
@@ -82,8 +82,8 @@ inside its edge, 4.5 µm from the PNP base wells (nwell.7). The gap of 3 µm
 between mirror and ota carries vg from the amplifier's left edge down to the
 channel.
 
-The block is 164.13 µm by 209.45 µm, 34377 µm². The subcells take 27600 µm²
-of it. The channel, the left column and the ve2 gap take about 2700 µm², and
+The block is 164.93 µm by 209.45 µm, 34545 µm². The subcells take 27600 µm²
+of it. The channel, the left column and the ve2 gap take about 2800 µm², and
 the rest is the space left beside startup and above pnp_array and ota.
 
 Routing
@@ -132,7 +132,17 @@ neighbour (the other input) and one vss neighbour at the same spacing. Both
 tracks span the same length, from the left column to the amplifier's vb riser,
 which is the furthest landing of either. The mirror straps of va and vb are
 5.25 µm apart, and the amplifier risers stand at mirrored places on its left
-and right. Both left column wires rise side by side from the resistor ports.
+and right.
+
+The left column holds five metal3 wires. From the block's left edge they are
+vss (1.0 µm wide, centred at x = 0.8 µm), va (1.85 µm), vb (2.65 µm), a second
+vss wire (0.5 µm wide, 3.45 µm) and vtop (4.25 µm), and the signal wires are
+0.5 µm wide. The second vss wire keeps vtop off vb. Each input is 0.3 µm from
+its vss neighbour and 0.3 µm from the other input, so va and vb see the same
+neighbours in the column as in the channel. Both vss wires run from the bottom
+ring of res_array up to the upper vss track of the channel. The resistor ports
+reach the column on metal2, passing under the metal3 wires between their own
+wire and res_array.
 
 ve2 runs on its own metal2 track 0.8 µm above res_array. pnp_array's e2 comes
 down to it on metal2 from the middle of the array, the resistor port joins it
@@ -145,9 +155,9 @@ Rails
 vss is tied at three heights: the channel tracks, a metal1 rail over the top
 edges of mirror and ota, and a metal1 rail between res_array and the middle
 row that covers the top ring of res_array and the lower rings of ccomp and
-pnp_array. The left column joins the lower rail, the bottom ring of
-res_array and both vss tracks of the channel. vdd is the top track of the
-channel, which every n-well ring reaches.
+pnp_array. Both vss wires of the left column join the lower rail, the
+bottom ring of res_array and both vss tracks of the channel. vdd is the top
+track of the channel, which every n-well ring reaches.
 
 Ports
 -----
