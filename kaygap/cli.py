@@ -1,6 +1,8 @@
 import argparse
 import sys
 
+from kaygap.bounds import BoundError
+from kaygap.compare import CompareError
 from kaygap.core import PredictError
 from kaygap.design import DesignError
 from kaygap.kit import KitError
@@ -46,6 +48,28 @@ def main(argv=None):
     size.add_argument("--jobs", type=int, default=None, help="candidates sized at once (default: one each)")
     size.add_argument("--kit", default=None, help="kit whose library built the tables (default: the design's kit)")
 
+    compare = commands.add_parser("compare", help="hold the predictions against ngspice within the locked bounds")
+    source = compare.add_mutually_exclusive_group(required=True)
+    source.add_argument("--schematic", action="store_true",
+                        help="simulate the written schematic at every corner, in runs of its own")
+    source.add_argument("--extracted", action="store_true",
+                        help="read the figures that signoff run left in build/signoff/bandgap/spec/values.csv")
+    compare.add_argument("--sizing", default="build/sizing/bandgap.json",
+                         help="sizing file (default: build/sizing/bandgap.json)")
+    compare.add_argument("--predictions", default="build/sizing/predictions.json",
+                         help="predictions of kaygap predict (default: build/sizing/predictions.json)")
+    compare.add_argument("--config", default="signoff/bandgap.toml",
+                         help="signoff configuration whose corners apply (default: signoff/bandgap.toml)")
+    compare.add_argument("--bounds", default="signoff/prediction.bounds.toml",
+                         help="agreement bounds (default: signoff/prediction.bounds.toml)")
+    compare.add_argument("--values", default="build/signoff/bandgap/spec/values.csv",
+                         help="signoff's figures, for --extracted (default: build/signoff/bandgap/spec/values.csv)")
+    compare.add_argument("--out", default="build/compare", help="run folders, for --schematic (default: build/compare)")
+    compare.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default: 2)")
+    compare.add_argument("--fresh", action="store_true",
+                         help="simulate every run again, even one whose deck and inputs are unchanged")
+    compare.add_argument("--kit", default=None, help="kit whose combined library is simulated (default: $PDK or sky130A)")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "tables":
@@ -64,7 +88,17 @@ def main(argv=None):
             if arguments.jobs is not None and arguments.jobs < 1:
                 parser.error("--jobs must be at least 1")
             size(arguments.design, arguments.tables, arguments.out, jobs=arguments.jobs, kit=arguments.kit)
-    except (DesignError, KitError, NetlistError, PredictError, RunError, TableError) as error:
+        elif arguments.command == "compare":
+            from kaygap import compare as check
+            if arguments.jobs < 1:
+                parser.error("--jobs must be at least 1")
+            if arguments.schematic:
+                agrees = check.schematic(arguments.sizing, arguments.predictions, arguments.config, arguments.bounds,
+                                         arguments.out, arguments.jobs, arguments.fresh, arguments.kit)
+            else:
+                agrees = check.extracted(arguments.predictions, arguments.config, arguments.bounds, arguments.values)
+            return 0 if agrees else 1
+    except (BoundError, CompareError, DesignError, KitError, NetlistError, PredictError, RunError, TableError) as error:
         print(f"kaygap: {error}", file=sys.stderr)
         return 1
     return 0
