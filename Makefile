@@ -24,7 +24,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the benches that signoff starts read the sizing's designed vref and nets
 export KAYGAP_SIZING := $(SIZING)
 
-.PHONY: all venv layout tables size netlist predict figures hand test pytest signoff pending clean
+.PHONY: all venv layout tables size netlist predict figures hand test pytest compare compare-extracted signoff pending clean
 
 all: layout tables size netlist predict figures
 
@@ -88,6 +88,15 @@ hand: $(INSTALLED)
 pytest: $(INSTALLED) $(TABLES) $(SIZING)
 	python3 -m pytest -q -n auto --dist loadfile --durations=10 tests
 
+# the predictions against runs of the written schematic at every corner; a run whose deck and inputs are
+# unchanged is taken from build/compare, which the drop_voff fault's clean and planted copies also read
+compare: netlist predict
+	kaygap compare --schematic --sizing $(SIZING) --jobs $(JOBS)
+
+# the predictions against the figures that the last signoff run left
+compare-extracted: $(INSTALLED)
+	kaygap compare --extracted
+
 # pending is printed whatever the verdict, then the verdict decides
 signoff: layout netlist $(INSTALLED)
 	@status=0; signoff run signoff/bandgap.toml || status=$$?; \
@@ -96,7 +105,7 @@ signoff: layout netlist $(INSTALLED)
 pending:
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
-test: pytest signoff
+test: pytest compare signoff compare-extracted
 
 clean:
 	rm -rf build
