@@ -16,12 +16,12 @@ The findings below are those of the Design review of the architecture that held,
      - Noise at 10 kHz with 150 kΩ level shifters in the emitter legs came to 750 to 1140 nV/√Hz, because a current into node A saw Rs + re.
      - blocks noise row
      - No level shifters. Iq is 2 µA and N is 24, and every loop resistor, mirror and PNP is budgeted at its own gain.
-     - noise bench at every corner and temperature (signoff row noise). tests/test_smallsignal.py holds kaygap's noise sum at tt, 27 °C against the hand table of the budgets within 20 %, and its noise against the noise bench at tt and at fs with res high, 1.98 V and 125 °C. kaygap size predicts the noise of N = 8, 24 and 48 at every corner and records it with the reason for the ratio it keeps. kaygap compare is not built yet (kaygap:compare).
+     - noise bench at every corner and temperature (signoff row noise). tests/test_smallsignal.py holds kaygap's noise sum at tt, 27 °C against the hand table of the budgets within 20 %, and its noise against the noise bench at tt and at fs with res high, 1.98 V and 125 °C. kaygap size predicts the noise of N = 8, 24 and 48 at every corner and records it with the reason for the ratio it keeps. ``kaygap compare --schematic`` holds the noise against the noise bench with its injectors at every corner and temperature.
    * - R2
      - Spread from Iq = (Vt ln N + Voff)/R3 alone missed the Voff/R2 unbalance, so the offset gain was 11 V/V rather than 6.7, and 3σ came to 2.3 to 5.6 %.
      - blocks spread row
      - dVref/dVoff = -R4 F (F/R3 + 1/R2). The input pair is 720 µm² a side and the mirrors 640 µm² a branch.
-     - mc bench, 40 samples (signoff row spread). tests/test_predict.py holds kaygap's spread, σ(VA − VB) and offset gain against the mc bench, bandgap_mc.sp and bandgap_offset.sp at tt, 27 °C. kaygap size judges every candidate's spread against the row, and kaygap compare is not built yet (kaygap:compare).
+     - mc bench, 40 samples (signoff row spread). tests/test_predict.py holds kaygap's spread, σ(VA − VB) and offset gain against the mc bench, bandgap_mc.sp and bandgap_offset.sp at tt, 27 °C. kaygap size judges every candidate's spread against the row, and ``kaygap compare --schematic`` holds σ(vref)/mean and σ(VA − VB) against 200 samples at tt, 27 °C.
    * - R3
      - K taken from dVEB/dT at a constant 2 µA gave 72 to 91 ppm/°C, because Iq rises 2.6 times over temperature.
      - blocks tempco row
@@ -31,7 +31,7 @@ The findings below are those of the Design review of the architecture that held,
      - drop_voff moved the predicted σ by only 4 to 42 %, inside a ±35 % bound, and compare read predictions that the patch did not rebuild.
      - blocks the faults
      - σ(VA - VB) is compared too, 200 samples, and the fault rebuilds with kaygap predict.
-     - not built yet (kaygap:faults).
+     - the drop_voff [[fault]] of signoff/bandgap.toml, whose build reruns ``kaygap predict`` on the patched copy and whose command ``kaygap compare --schematic`` must print the miss of σ(VA - VB); tests/test_compare.py::test_bound_edge holds every compared figure just inside and just past its bound.
    * - R5
      - Phase margin at -40 °C with res high was 25 to 36° with two node poles near 500 kHz.
      - blocks phase-margin row
@@ -46,12 +46,12 @@ The findings below are those of the Design review of the architecture that held,
      - compare was to read extracted results before any existed.
      - blocks sign-off
      - compare --schematic makes its own runs; compare --extracted runs after sign-off.
-     - not built yet (kaygap:compare).
+     - the order of ``make test`` (compare before signoff, compare --extracted after it), which .ci/run calls; tests/test_compare.py::test_missing_values_file, test_unreadable_values_file, test_missing_row, test_missing_corner, test_garbled_number and test_garbled_columns.
    * - R8
      - Line and PSRR bounds passed a prediction off by 2, and phase margin had no bound.
      - degrades the checks
      - Bounds are those of signoff/prediction.bounds.toml, read by kaygap/bounds.py.
-     - tests/test_bounds.py (every bound just inside and just past, a factor of 2 and a wrong sign). The compare command is not built yet (kaygap:compare).
+     - tests/test_bounds.py (every bound just inside and just past, a factor of 2 and a wrong sign), and tests/test_compare.py::test_bound_edge and test_floor_edge (each figure of kaygap compare just inside and just past its bound, and the floors of tempco and line).
    * - R9
      - The tail of an NMOS pair keeps only 0.13 V at ss, 125 °C with the body at vss.
      - degrades margin
@@ -86,7 +86,7 @@ The findings below are those of the Design review of the architecture that held,
      - A slope of Vref against VA - VB fitted over 200 samples carries a 12 to 18 % standard error.
      - blocks the faults
      - The offset gain is checked by a 1 mV source in series with the amplifier input, without mismatch.
-     - not built yet (kaygap:compare).
+     - ``kaygap compare --schematic`` (offset_gain_tap at every corner and temperature); tests/test_compare.py::test_offset_copy_has_one_source_on_the_pair and test_bound_edge[offset_gain_tap].
    * - R16
      - A current into node B reaches Vref with 1.38 R4, not 0.38 R4, and R3 has 0.36 % mismatch, not 0.15 %.
      - degrades margin

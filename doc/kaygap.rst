@@ -355,10 +355,10 @@ at most the absolute width where the row gives one. A missing or garbled file,
 a row without exactly one of relative and absolute, and a value that is not a
 finite number are refused.
 
-Until ``kaygap compare`` runs its own simulations at every corner, the unit
-tests hold one point of each predicted figure against a bench of signoff or a
-closed-loop run of the hand calculation, each with its bound and with the
-tolerance the test writes beside it.
+``kaygap compare`` (below) holds every bounded figure at every corner. Beside
+it, the unit tests hold one point of each predicted figure against a bench of
+signoff or a closed-loop run of the hand calculation, each with its bound and
+with the tolerance the test writes beside it.
 
 .. list-table::
    :header-rows: 1
@@ -1181,6 +1181,147 @@ of R4 and −3.157 V/V at the tap, against −4.42 and −3.16 V/V from the ±1 
 step of ``bandgap_offset.sp``. vref at tt and 27 °C is 0.48316 V, against
 0.48323 V of ``bandgap_op.sp``.
 
+Compare
+-------
+
+``kaygap compare --schematic`` holds the predictions of
+build/sizing/predictions.json against ngspice runs of the written schematic
+that it makes itself. It takes the corners from signoff/bandgap.toml and the
+bounds from signoff/prediction.bounds.toml, and runs the project's benches as
+signoff writes them: the corner's includes of the combined library, the solver
+options of the ``[spice]`` table, ``.temp`` and ``.param vdd``, the files of
+the block in the order of ``block_files()``, and then the body of the deck.
+The post scripts of benches/ judge and read each run, and loop.py and card.py
+are started with the header and netlist that signoff would hand them. Every
+run is one ngspice thread in a folder of its own under build/compare, with a
+fixed seed, and ``--jobs`` runs go at once (2 by default).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 34 22
+
+   * - Figure
+     - Prediction
+     - Simulated by
+     - Held at
+   * - vref
+     - vref
+     - the operating point of the supply bench
+     - tt, 27 °C
+   * - tempco, vref swing
+     - tempco, vref_swing
+     - temp bench
+     - every corner
+   * - the same in the card view
+     - tempco_card, vref_swing_card
+     - card.py temp
+     - every corner
+   * - supply current
+     - supply_current
+     - supply bench
+     - every corner at −40, 27 and 125 °C
+   * - supply current, card view
+     - supply_current_card
+     - card.py supply
+     - every corner at −40, 27 and 125 °C
+   * - noise at 10 kHz
+     - noise
+     - noise bench with the injectors of build/cells/body_noise.spice
+     - every corner at −40, 27 and 125 °C
+   * - noise, card view
+     - noise_card
+     - card.py noise
+     - every corner at −40, 27 and 125 °C
+   * - line
+     - line
+     - line bench
+     - every corner at −40, 27 and 125 °C
+   * - PSRR at 1 kHz
+     - psrr
+     - PSRR bench
+     - every corner at −40, 27 and 125 °C
+   * - phase margin
+     - phase_margin
+     - loop.py
+     - every corner at −40, 27 and 125 °C
+   * - σ(vref)/mean, σ(VA − VB)
+     - spread, offset
+     - 200 mismatch samples
+     - tt, 27 °C
+   * - dVref/dVoff
+     - offset_gain_tap
+     - a 1 mV step of the offset source
+     - every corner at −40, 27 and 125 °C
+
+Noise is compared like for like. ngspice makes the kit's res_xhigh_po body a
+noiseless B source in ``.noise``, and the noise bench restores the thermal
+noise of each string's body with its injectors, which is the body noise that
+kaygap predicts. The card view has plain bodies with their own noise and no
+injectors.
+
+The spread is drawn from ten decks (seeds 7001 to 7010), each holding 20
+copies of the block on one supply with the kit's mismatch switched on. The kit
+draws its mismatch parameters for each device instance, so every copy is a
+sample of its own, which a test checks on 20 nfet units in one deck. The
+copies are powered up by the 50 µs optran ramp and held for 20 µs, as
+benches/mc.sp powers up its one copy, because a lone operating point misses
+about one sample in 200 (finding R34). A copy whose vref ends outside the
+rails, more than 5 % from the designed value, or spans more than 1 µV over the
+last 10 µs of the hold fails its run. σ is taken with n − 1 over the 200
+samples, so it carries about 5 % standard error.
+
+The offset gain is measured on kaygap's own copy of the block, bandgap_offset,
+in which a voltage source sits between node A and the gates of the mia units,
+the input device on node A, so that those gates see VA − voff. One deck holds
+two copies without mismatch, at voff = 0 and 1 mV, from one ``op``, and
+dVref/dVoff is the difference of their vref over 1 mV. The loop moves VA − VB
+by the step, and the run records that move beside the gain.
+
+compare prints the prediction, the simulation, their ratio (simulation over
+prediction), the bound and a verdict for every figure at every corner and
+temperature, and then, for each figure, the entry that uses the largest share
+of its bound. It exits non-zero on any miss, and on any run that gives no
+figure: an ngspice error, a post script that refuses its run, or a missing
+prediction or bound. A missed bound is never widened, and a miss stays on
+signoff/pending with its figure.
+
+Each run folder keeps result.json, with the figures and a digest of all that
+they depend on: the corner header, the block's files, the injectors, the
+sizing, the kit's library, kaygap/compare.py, and the decks and scripts of
+benches/ that the run reads. A run whose digest is unchanged is not simulated
+again, and is reported as reused; ``--fresh`` simulates every run. The
+predictions are not part of the digest, since they are what is compared. That
+is what keeps the drop_voff fault cheap: signoff runs the command on a clean
+copy and on the patched one, and both copies carry build/compare from the
+``make test`` that ran before.
+
+``kaygap compare --extracted`` reads the figures that signoff run leaves in
+build/signoff/bandgap/spec/values.csv and holds them against the predictions
+with the same bounds: tempco, supply current and noise in both views, line,
+PSRR and phase margin at every corner and temperature, and the spread of the mc
+row from its 40 samples at tt, 27 °C. The bound of the spread is written for
+200 samples, so that comparison carries about 11 % standard error. vref, the
+swing, σ(VA − VB) and the offset gain have no row there, and are compared only
+by ``--schematic``. A missing or unreadable file, a header other than
+``row,where,value,unit,netlist``, a missing row, corner or temperature, and a
+value that is not a finite number fail it. While the bandgap has no layout,
+signoff's rows hold the schematic (netlist ``schematic``), so the command says
+that the comparison is not yet meaningful and compares those rows.
+
+``make test`` runs ``kaygap compare --schematic`` after the unit tests and
+before signoff, and ``kaygap compare --extracted`` after signoff.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The drop_voff fault of signoff/bandgap.toml applies tests/faults/drop_voff.patch
+to a copy of the project, which leaves the pair and load terms, and with them
+the amplifier offset Voff, out of the spread. Its build reruns ``kaygap
+predict`` in the copy, so that the predictions follow the patch (finding R4),
+and its command is ``kaygap compare --schematic``. The loop holds VA − VB at
+the amplifier offset, so the patched predictions put σ(VA − VB) near zero and
+the command must print ``MISS offset at tt, 27 C``.
+
 What the predictions leave out
 ------------------------------
 
@@ -1188,8 +1329,8 @@ What the predictions leave out
   A static check of the start-up comparator's trip does not decide the start:
   with msa at 3 units and mse at 1 the comparator can never kick, yet the
   start-up bench started at tt;
-* a comparison at every corner, and at points off the locked corners, which
-  are the work of ``kaygap compare`` and of the corners stage;
+* a comparison at points off the locked corners, which is the work of the
+  corners stage;
 * the voltage coefficient of the res_xhigh_po body, since the resistor table
   is taken at 1 µA a segment;
 * the kick device and the start-up pull-up stack in the operating point and

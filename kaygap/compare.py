@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kaygap.bounds import BoundError, load as load_bounds
+from kaygap.bounds import load as load_bounds
 from kaygap.kit import combined_library, header as kit_header
 from kaygap.netlist import NetlistError, Sizing, block_files
 from kaygap.predict import TEMPS, corner_points, key, read_config
@@ -58,7 +58,7 @@ VALUE_ROWS = {"tempco": "tempco", "tempco_card": "tempco_card", "noise": "noise"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # ngspice's start-up file as signoff writes it for the sky130 kit, found through SPICE_USERINIT_DIR by every
-# ngspice that a run starts, the command benches' own included
+# ngspice that a run starts, including those that loop.py and card.py start
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
@@ -166,7 +166,7 @@ def table(entries, failures=()):
 
     lines += ["", "worst of each figure, by the share of its bound used:"]
     for figure, entry in worst(entries).items():
-        lines.append(f"  {figure:20} {entry.where:14} ratio {entry.ratio:.4f}, {entry.used:.0%} of {bound_text(entry.bound)}")
+        lines.append(f"  {figure:20} {entry.where:16} ratio {entry.ratio:.4f}, {entry.used:4.0%} of its bound")
 
     misses = [f"MISS {entry.figure} at {entry.where}: predicted {entry.prediction:.6g}, simulated "
               f"{entry.simulation:.6g}, bound {bound_text(entry.bound)}" for entry in entries if not entry.agrees]
@@ -324,11 +324,10 @@ def simulate_deck(setup, run, folder):
 
 
 def operating_vref(path):
-    lines = path.read_text().split("\n")
-    names, values = lines[0].split(), lines[1].split()
-    if "vref" not in names or len(values) != len(names):
+    point = read_point(path)
+    if "vref" not in point:
         raise RunError(f"{path} holds no vref")
-    return float(values[names.index("vref")])
+    return point["vref"]
 
 
 def simulate_command(setup, run, folder):
@@ -386,16 +385,22 @@ def held(columns, name, vdd):
     return values[-1]
 
 
-def simulate_spread(setup, run, folder):
-    sys.path.insert(0, str(BENCHES.resolve()))
-    import wrdata
+def bench_module(name):
+    """A module of benches/, whose checks the posts share."""
+    folder = str(BENCHES.resolve())
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    return __import__(name)
 
+
+def simulate_spread(setup, run, folder):
+    wrdata = bench_module("wrdata")
     (folder / "cells.spice").write_text(setup.cells)
     ngspice(folder, spread_deck(setup, run))
     columns = read_hold(folder / "hold.txt")
-    times = columns["time"]
-    if times[-1] < 19.99e-6:
-        raise RunError(f"the hold ends at {times[-1]:g} s")
+    times = columns.get("time")
+    if times is None or times[-1] < 19.99e-6:
+        raise RunError("the hold does not reach 20 us")
     vdd = setup.vdd(run.corner)
     samples = []
     for index in range(1, COPIES + 1):
@@ -413,23 +418,25 @@ def simulate_spread(setup, run, folder):
 
 
 def offset_cells(setup):
-    """kaygap's own copy of the block with a source in series with the gate of the pair device on node A. The
-    copy is named bandgap_offset, and its value is the parameter voff."""
-    data = Sizing(setup.sizing).data
-    group = data["mos"]["mia"]
+    """The block, and kaygap's own copy of it, bandgap_offset, with a source of value voff in series with the gates
+    of the pair device on node A."""
+    group = Sizing(setup.sizing).data["mos"]["mia"]
     cell, gate = group["cell"], group["gate"]
-    text, found = [], 0
-    inside = None
+    copies = {cell: [], "bandgap": []}
+    inside, found = None, 0
     for line in setup.cells.splitlines():
         words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = cell
-            line = f"{line} voff=0"
-            text += [line.replace(f".subckt {cell} ", f".subckt {cell}_offset ", 1), f"voffset {gate} gate_offset dc {{voff}}"]
+        if words[:1] == [".subckt"] and words[1] in copies:
+            inside = words[1]
+            copies[inside].append(f"{line.replace(inside, inside + '_offset', 1)} voff=0")
+            if inside == cell:
+                copies[inside].append(f"voffset {gate} gate_offset dc {{voff}}")
             continue
-        if words[:2] == [".subckt", "bandgap"]:
-            inside = "bandgap"
-            text.append(line.replace(".subckt bandgap ", ".subckt bandgap_offset ", 1) + " voff=0")
+        if inside is None:
+            continue
+        if words[:1] == [".ends"]:
+            copies[inside].append(f".ends {inside}_offset")
+            inside = None
             continue
         if inside == cell and words and words[0].startswith("xmia_"):
             if words[2] != gate:
@@ -437,14 +444,11 @@ def offset_cells(setup):
             words[2] = "gate_offset"
             line, found = " ".join(words), found + 1
         elif inside == "bandgap" and words and words[-1] == cell:
-            line = f"{line[: -len(cell)]}{cell}_offset voff={{voff}}"
-        elif words[:1] == [".ends"] and inside:
-            line = f".ends {inside}_offset" if inside == "bandgap" else f".ends {cell}_offset"
-            inside = None
-        text.append(line)
-    if found != int(group["count"]):
-        raise RunError(f"found {found} units of mia in {cell}, not {group['count']}")
-    return setup.cells + "\n" + "\n".join(line for line in text if line) + "\n"
+            line = " ".join([*words[:-1], f"{cell}_offset", "voff={voff}"])
+        copies[inside].append(line)
+    if found != int(group["count"]) or not copies["bandgap"]:
+        raise RunError(f"found {found} units of mia in {cell}, not {group['count']}, or no bandgap cell")
+    return setup.cells + "\n" + "\n".join(copies[cell] + copies["bandgap"]) + "\n"
 
 
 def offset_deck(setup, run):
@@ -458,9 +462,7 @@ def offset_deck(setup, run):
 
 
 def simulate_offset(setup, run, folder):
-    sys.path.insert(0, str(BENCHES.resolve()))
-    import wrdata
-
+    wrdata = bench_module("wrdata")
     (folder / "cells.spice").write_text(offset_cells(setup))
     ngspice(folder, offset_deck(setup, run))
     columns = read_point(folder / "offset.txt")
@@ -486,6 +488,8 @@ def read_point(path):
         values = [float(value) for value in lines[1]]
     except ValueError:
         raise RunError(f"{path} holds a value that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise RunError(f"{path} holds a value that is not finite")
     return dict(zip(lines[0], values))
 
 
@@ -566,9 +570,10 @@ def simulate_all(setup, root, jobs, fresh, report=say):
     done, failures = [], []
 
     def work(run):
+        # whatever stops a run is that run's miss, and the others go on
         try:
             execute(setup, run, root, fresh)
-        except (RunError, OSError, subprocess.SubprocessError) as error:
+        except Exception as error:
             with lock:
                 failures.append(f"run {run.name} gave no figure: {error}")
                 report(f"compare: {run.name} failed: {error}")

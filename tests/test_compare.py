@@ -226,7 +226,7 @@ def test_copies_draw_their_own_mismatch(tmp_path):
 
 # offset source
 
-def test_offset_copy_has_one_source_on_the_pair(tmp_path, monkeypatch):
+def test_offset_copy_has_one_source_on_the_pair():
     setup = compare.Setup.__new__(compare.Setup)
     setup.sizing = ROOT / "design/bandgap_hand.json"
     setup.cells = "".join((ROOT / f"cells/{name}.spice").read_text() for name in ("pnp_array", "res_array")) + bandgap_cell()
@@ -238,5 +238,8 @@ def test_offset_copy_has_one_source_on_the_pair(tmp_path, monkeypatch):
     assert moved and all(line.split()[2] == "gate_offset" for line in moved)
     assert any(line.startswith(".subckt bandgap_offset ") and line.endswith("voff=0") for line in lines)
     assert any(line.endswith("ota_offset voff={voff}") for line in lines)
-    # the plain block is left as it was
-    assert setup.cells in text
+    # the plain block is left as it was, and each copy is defined once
+    assert text.startswith(setup.cells)
+    names = [line.split()[1] for line in lines if line.startswith(".subckt ")]
+    assert len(names) == len(set(names))
+    assert {"ota_offset", "bandgap_offset"} <= set(names)
