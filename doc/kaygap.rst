@@ -1311,6 +1311,119 @@ that the comparison is not yet meaningful and compares those rows.
 ``make test`` runs ``kaygap compare --schematic`` after the unit tests and
 before signoff, and ``kaygap compare --extracted`` after signoff.
 
+Results
+~~~~~~~
+
+In the run of .ci/run on a clean clone of commit a67f420 held to 2 cores,
+``kaygap compare --schematic`` made its 171 runs in 610 s of wall time and
+1216 s of ngspice and bench CPU time, and every one of its 199 figures agreed
+with its prediction. A run of the same commit's code outside CI gave the same
+table. The entry of each figure that uses the largest share of its bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Where
+     - Prediction
+     - Simulation
+     - Ratio
+     - Share of the bound
+   * - vref
+     - tt, 27 °C
+     - 0.479356 V
+     - 0.479416 V
+     - 1.0001
+     - 1 %
+   * - tempco
+     - ff_rlow
+     - 31.01 ppm/°C
+     - 31.50 ppm/°C
+     - 1.0157
+     - 5 %
+   * - vref swing
+     - ff_rlow
+     - −1.752 mV
+     - −1.806 mV
+     - 1.0308
+     - 10 %
+   * - tempco, card view
+     - fs
+     - 32.19 ppm/°C
+     - 31.91 ppm/°C
+     - 0.9913
+     - 3 %
+   * - vref swing, card view
+     - fs
+     - 2.548 mV
+     - 2.526 mV
+     - 0.9912
+     - 3 %
+   * - supply current
+     - fs, 125 °C
+     - 19.886 µA
+     - 19.908 µA
+     - 1.0011
+     - 1 %
+   * - supply current, card view
+     - fs, 125 °C
+     - 25.632 µA
+     - 25.655 µA
+     - 1.0009
+     - 1 %
+   * - noise
+     - ff_rlow, 27 °C
+     - 176.5 nV/√Hz
+     - 176.7 nV/√Hz
+     - 1.0011
+     - 0.4 %
+   * - noise, card view
+     - ss_rlow, −40 °C
+     - 169.6 nV/√Hz
+     - 169.8 nV/√Hz
+     - 1.0014
+     - 1 %
+   * - line
+     - ff_rlow, 27 °C
+     - 0.0432 mV/V
+     - 0.0414 mV/V
+     - 0.9582
+     - 9 %
+   * - PSRR
+     - ss_rlow, 27 °C
+     - 94.84 dB
+     - 95.89 dB
+     - 1.0110
+     - 35 %
+   * - phase margin
+     - ss_rhigh, −40 °C
+     - 56.38°
+     - 55.84°
+     - 0.9904
+     - 5 %
+   * - σ(vref)/mean
+     - tt, 27 °C
+     - 0.4951 %
+     - 0.5021 %
+     - 1.0140
+     - 6 %
+   * - σ(VA − VB)
+     - tt, 27 °C
+     - 0.3297 mV
+     - 0.3526 mV
+     - 1.0692
+     - 26 %
+   * - dVref/dVoff
+     - fs, 125 °C
+     - −2.654
+     - −2.623
+     - 0.9884
+     - 12 %
+
+The offset gain at fs and 125 °C stands apart from the other 20 points, which
+all lie between −2.648 and −2.656. The worst PSRR entries all sit at 27 °C,
+where the slope of vref against the supply passes through zero.
+
 Planted fault
 ~~~~~~~~~~~~~
 
@@ -1321,6 +1434,15 @@ predict`` in the copy, so that the predictions follow the patch (finding R4),
 and its command is ``kaygap compare --schematic``. The loop holds VA − VB at
 the amplifier offset, so the patched predictions put σ(VA − VB) near zero and
 the command must print ``MISS offset at tt, 27 C``.
+
+In the run of .ci/run at commit a67f420, the patched predictions gave
+σ(VA − VB) = 0.0162 mV at tt, 27 °C, against 0.3297 mV from the clean
+predictions and 0.3526 mV from the 200 samples (ratio 21.7, 382 % of the
+bound), and signoff's faults check reported drop_voff caught: the command
+exited with 1 and printed the miss. σ(vref)/mean fell from 0.4951 % to
+0.4605 %, which is still inside its bound of the simulated 0.5021 % (ratio
+1.090), so the spread alone would not have caught the fault (finding R4). The
+clean and the patched copy both took all 171 runs from build/compare.
 
 What the predictions leave out
 ------------------------------

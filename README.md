@@ -11,7 +11,7 @@ This revision holds the design targets in design/bandgap.toml, the block's sizin
 | `make` | extracts the device tables (`kaygap tables`), sizes the block from design/bandgap.toml (`kaygap size`), builds every layout and LEF from that sizing, writes the schematic from it (`kaygap netlist`), predicts the DC, temperature and small-signal figures (`kaygap predict`), runs each testbench of signoff/bandgap.toml once on the schematic at tt, and prints every figure with its unit and the limit of its row |
 | `make test` | runs the unit tests on every core, holds the predictions against runs of the schematic (`kaygap compare --schematic`), runs `signoff run signoff/bandgap.toml` whole, prints signoff/pending, and then holds the predictions against the figures that signoff left (`kaygap compare --extracted`) |
 
-Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. In the run of .ci/run on a clean clone of commit cf24920 held to 2 cores (`taskset -c 0,1`), `make` took 428 s of wall time and 11.1 CPU minutes. On two idle cores `kaygap size --jobs 2` alone took 137 s at the same commit (three candidates, two at a time), and at commit 5bbf378 `kaygap tables --jobs 2` took 138 s and `kaygap predict` 39 s on one core; the testbenches took 102 s in the run of .ci/run at 5bbf378, and the venv and the two layouts take the rest.
+Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. In the run of .ci/run on a clean clone of commit cf24920 held to 2 cores (`taskset -c 0,1`), `make` took 428 s of wall time and 11.1 CPU minutes. On two idle cores `kaygap size --jobs 2` alone took 137 s at the same commit (three candidates, two at a time), and at commit 5bbf378 `kaygap tables --jobs 2` took 138 s and `kaygap predict` 39 s on one core; the testbenches took 102 s in the run of .ci/run at 5bbf378, and the venv and the two layouts take the rest. In the run of .ci/run on a clean clone of commit a67f420 held to 2 cores, `make` took 544 s, `make test` 1852 s, of which `kaygap compare --schematic` took 610 s of wall time and 20.3 CPU minutes, and the whole run 2412 s of wall time and 70.1 CPU minutes.
 
 ## kaygap
 
