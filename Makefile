@@ -17,6 +17,7 @@ TABLE_SOURCES := $(addprefix kaygap/,kit.py runner.py raw.py store.py lookup.py 
   design.py)
 NETLIST := build/cells/bandgap.spice
 PREDICTIONS := build/sizing/predictions.json
+CORNERS := build/sizing/corners.json
 
 # recipes, signoff's post scripts and design/runs/hand.py all run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -24,9 +25,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the benches that signoff starts read the sizing's designed vref and nets
 export KAYGAP_SIZING := $(SIZING)
 
-.PHONY: all venv layout tables size netlist predict figures hand test pytest signoff pending clean
+.PHONY: all venv layout tables size netlist predict corners figures sweep crossings hand test pytest signoff pending clean
 
-all: layout tables size netlist predict figures
+all: layout tables size netlist predict corners figures
 
 # the venv is made afresh when requirements.txt or pyproject.toml changes, and its copy of
 # requirements.txt is written last, so that an install that failed halfway is redone
@@ -80,15 +81,31 @@ predict: $(PREDICTIONS)
 $(PREDICTIONS): $(TABLES) $(SIZING) signoff/bandgap.toml signoff/bandgap.limits.toml $(wildcard kaygap/*.py)
 	kaygap predict --sizing $(SIZING) --out $@
 
+# the points of the full corner set that set each figure's worst value, from the same predictions
+corners: $(CORNERS)
+
+$(CORNERS): $(TABLES) $(SIZING) signoff/bandgap.toml signoff/bandgap.limits.toml $(wildcard kaygap/*.py)
+	kaygap corners --sizing $(SIZING) --out $@ --jobs $(JOBS)
+
 # every figure of every bench, on the schematic at tt
 figures: layout netlist $(INSTALLED)
 	python3 benches/figures.py signoff/bandgap.toml
+
+# the project's benches at the 135 points of the full corner set, one ngspice thread a run, outside CI;
+# tests/cases/sweep.csv is written from the runs, which are kept in build/sweep and not run again
+sweep: netlist $(INSTALLED)
+	python3 benches/sweep.py run --jobs $(JOBS)
+	python3 benches/sweep.py table
+
+# the point benches and the start-up bench at the crossings of the specification's ranges, outside CI
+crossings: netlist $(INSTALLED)
+	python3 benches/sweep.py crossings --jobs $(JOBS)
 
 # hand-sizing runs of design/runs, two ngspice runs at a time
 hand: $(INSTALLED)
 	python3 design/runs/hand.py --jobs 2
 
-pytest: $(INSTALLED) $(TABLES) $(SIZING)
+pytest: $(INSTALLED) $(TABLES) $(SIZING) $(CORNERS)
 	python3 -m pytest -q -n auto --dist loadfile --durations=10 tests
 
 # pending is printed whatever the verdict, then the verdict decides

@@ -37,6 +37,18 @@ def main(argv=None):
                          help="predictions to write (default: build/sizing/predictions.json)")
     predict.add_argument("--kit", default=None, help="kit whose library built the tables (default: $PDK or sky130A)")
 
+    corners = commands.add_parser("corners", help="prune the corner set to the points that move each figure")
+    corners.add_argument("--sizing", default="build/sizing/bandgap.json",
+                         help="sizing file (default: build/sizing/bandgap.json)")
+    corners.add_argument("--tables", default="build/tables", help="table folder (default: build/tables)")
+    corners.add_argument("--config", default="signoff/bandgap.toml",
+                         help="signoff configuration whose limits apply (default: signoff/bandgap.toml)")
+    corners.add_argument("--out", default="build/sizing/corners.json",
+                         help="pruned corners to write (default: build/sizing/corners.json)")
+    corners.add_argument("--jobs", type=int, default=None,
+                         help="process and sheet corners evaluated at once (default: the core count, at most 15)")
+    corners.add_argument("--kit", default=None, help="kit whose library built the tables (default: $PDK or sky130A)")
+
     size = commands.add_parser("size", help="size the bandgap from a design file, one candidate per PNP ratio")
     size.add_argument("design", nargs="?", default="design/bandgap.toml",
                       help="design file (default: design/bandgap.toml)")
@@ -59,6 +71,11 @@ def main(argv=None):
         elif arguments.command == "predict":
             from kaygap.predict import run
             run(arguments.sizing, arguments.tables, arguments.config, arguments.out, kit=arguments.kit)
+        elif arguments.command == "corners":
+            from kaygap.corners import run
+            if arguments.jobs is not None and arguments.jobs < 1:
+                parser.error("--jobs must be at least 1")
+            run(arguments.sizing, arguments.tables, arguments.config, arguments.out, arguments.jobs, kit=arguments.kit)
         elif arguments.command == "size":
             from kaygap.size import size
             if arguments.jobs is not None and arguments.jobs < 1:
