@@ -52,7 +52,7 @@ OPTIONAL = {"startup_time"}
 # the crossings of the specification's ranges, each with res low and res high
 CROSSINGS = [(process, sheet, temp, vdd) for process, temp, vdd in (("ss", -40.0, 1.62), ("ff", 125.0, 1.62),
                                                                     ("ff", 125.0, 1.98)) for sheet in ("low", "high")]
-CROSSING_BENCHES = ["supply", "noise", "psrr", "loop", "card", "startup"]
+CROSSING_BENCHES = ["supply", "noise", "psrr", "loop", "card", "startup", "line", "temp", "card_temp"]
 COMMANDS = {"loop": ["benches/loop.py"], "card": ["benches/card.py", "supply", "noise"],
             "card_temp": ["benches/card.py", "temp"]}
 
@@ -197,35 +197,46 @@ def run(arguments):
     launch(jobs, Path(arguments.out), arguments.jobs)
 
 
+def placed(bench, point):
+    """The point of a bench's own run at a crossing; a bench that sweeps an axis itself drops it."""
+    process, sheet, temp, vdd = point
+    axes = BENCHES[bench][2]
+    return process, sheet, temp if "temp" in axes else None, vdd if "vdd" in axes else None
+
+
 def crossings(arguments):
-    """The point benches and the start-up bench at each crossing, as a table against the rows' limits."""
-    results = launch([(bench, point) for point in CROSSINGS for bench in CROSSING_BENCHES], Path(arguments.out),
-                     arguments.jobs)
+    """Every bench but the mc bench at each crossing, as a table against the rows' limits."""
+    jobs = list(dict.fromkeys((bench, placed(bench, point)) for point in CROSSINGS for bench in CROSSING_BENCHES))
+    results = launch(jobs, Path(arguments.out), arguments.jobs)
     _, specs = read_config(ROOT / "signoff" / "bandgap.toml", ROOT)
-    figures = [figure for bench in CROSSING_BENCHES for figure in BENCHES[bench][1]]
-    print("crossing," + ",".join(figures))
+    figures = [(bench, figure) for bench in CROSSING_BENCHES for figure in BENCHES[bench][1]]
+    lines = [["process", "res", "temp", "vdd", *(figure for _, figure in figures)]]
     misses = []
     for point in CROSSINGS:
-        cells = []
-        for bench in CROSSING_BENCHES:
-            result = results[bench, point]
-            for figure in BENCHES[bench][1]:
-                if "failed" in result:
-                    cells.append(FAILED)
-                    misses.append(f"{point_text(point)}: {bench} failed: {result['failed']}")
-                    continue
-                value = result["figures"].get(figure)
-                if value is None:
-                    cells.append("none")
-                    continue
-                cells.append(f"{value:.4g}")
-                spec = specs[figure]
-                if margin(value, spec) < 0:
-                    misses.append(f"{point_text(point)}: {figure} {value:.4g} misses its row "
-                                  f"({'max' if 'max' in spec else 'min'} {spec.get('max', spec.get('min')):g})")
-        print(f"{point_text(point)}," + ",".join(cells))
+        process, sheet, temp, vdd = point
+        cells = [process, sheet, f"{temp:g}", f"{vdd:g}"]
+        for bench, figure in figures:
+            result = results[bench, placed(bench, point)]
+            if "failed" in result:
+                cells.append(FAILED)
+                misses.append(f"{point_text(point)}: {bench} failed: {result['failed']}")
+                continue
+            value = result["figures"].get(figure)
+            if value is None:
+                cells.append("none")
+                continue
+            cells.append(f"{value:.4g}")
+            spec = specs[figure]
+            if margin(value, spec) < 0:
+                misses.append(f"{point_text(point)}: {figure} {value:.4g} misses its row "
+                              f"({'max' if 'max' in spec else 'min'} {spec.get('max', spec.get('min')):g})")
+        lines.append(cells)
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    for line in lines:
+        print("  ".join(cell.rjust(width) for cell, width in zip(line, widths)))
     for miss in misses:
         print(f"crossings: {miss}")
+    print(f"crossings: {len(misses)} misses")
 
 
 def table(arguments):

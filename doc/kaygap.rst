@@ -28,6 +28,11 @@ each writes its result under build/.
      - a sizing file, build/tables/, signoff/bandgap.toml and the limits it
        includes
      - build/sizing/predictions.json and a table on the terminal
+   * - ``kaygap corners --sizing FILE``
+     - a sizing file, build/tables/, signoff/bandgap.toml and the limits it
+       includes
+     - build/sizing/corners.json and the kept points of each figure on the
+       terminal
 
 ``make`` runs them in this order. ``make netlist``, ``make predict`` and the
 layout generators read the sizing file that the Makefile's ``SIZING`` names,
@@ -418,6 +423,90 @@ tolerance the test writes beside it.
 The offset terms of σ(VA − VB) are also held apart against
 equation (7) of the hand calculation with the tables' own coefficients, within
 5 %, because each of them alone can move σ(VA − VB) by less than the bound.
+
+Corner pruning
+--------------
+
+``kaygap corners`` evaluates every figure that a row bounds over the full
+corner set and keeps, for each figure, the points that set its worst value.
+It uses the operating point and the small-signal model of ``kaygap predict``.
+The full set is the five process corners tt, ss, ff, sf and fs, each with res
+and cap together at their low, typical or high sheet corner (the sheet axis of
+the PNP and resistor tables; Ccomp is a MOS capacitor, which the cap corner
+does not move), at −40, 27 and 125 °C and at 1.62, 1.8 and 1.98 V, 135 points. A figure that spans an axis
+has no point on that axis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Figure
+     - Points
+     - Taken at
+   * - supply current, noise at 10 kHz (both views), PSRR, phase margin
+     - 135
+     - every process, sheet, temperature and supply
+   * - tempco (both views)
+     - 45
+     - every process, sheet and supply, over −40 to 125 °C
+   * - line
+     - 45
+     - every process, sheet and temperature, over 1.62 to 1.98 V
+   * - spread
+     - 45
+     - every process, sheet and supply, at 27 °C where the mc row runs
+
+The margin of a value is its distance inside the row's limit: the limit less
+the value for a max, the value less the limit for a min, and below zero for a
+value that misses. With m\ :sub:`w` the least margin over the full set, a point
+of margin m is kept when
+
+.. math::
+
+   m - m_w \le 0.10\,|m_w|
+
+so with a noise worst of 250 nV/√Hz against a limit of 300, every point up to
+245 nV/√Hz is kept, and with a worst that misses by 20, every point within 2
+of it. A figure far inside its limit keeps many points, because its band is
+wide: the line sensitivity, at most 0.44 mV/V against 5, keeps every point.
+
+build/sizing/corners.json holds, for each figure, the row and its limit, the
+worst value and its point, the counts of the full and the pruned set, the
+kept points with their values and every value of the full set. The command
+prints the same per figure, with the ratio of the full set to the pruned one.
+``make corners`` runs it with ``--jobs`` set to the make's JOBS, one process
+and sheet corner a worker, and ``make`` runs it before the benches.
+
+Full sweep
+~~~~~~~~~~
+
+``make sweep`` runs the project's benches at every point of the full set,
+outside CI, and writes tests/cases/sweep.csv from the runs. benches/sweep.py
+writes each deck as signoff does: the combined library at the point's process
+and sheet corner, the options of signoff/bandgap.toml with seed 1, one
+ngspice thread, the written schematic of build/cells/ and the bench's own
+post. The loop and card benches run as the commands that signoff starts,
+with its environment. A bench that sweeps temperature (temp, card_temp) runs
+at 27 °C and one that sweeps the supply (line) at 1.8 V. Each run is kept in
+build/sweep/ with a result.json and is not run again, and a folder of runs of
+another schematic is refused. The mc bench is not swept, so the spread has no
+swept value.
+
+sweep.csv gives one value a row (figure, process, res, temp, vdd, value),
+where an empty temp or vdd is an axis that the figure spans, and ``failed``
+marks a point at which the bench refused the block. Its first line names the
+commit and the sha256 of the schematic without its comment lines. A missing or
+garbled file, an unknown figure, a point outside the figure's set, a point given
+twice or missing, and a value that is not a finite number are refused.
+
+tests/test_corners.py holds the pruned set of build/sizing/corners.json
+against the sweep: for each figure the worst swept value on the pruned points
+must equal the worst swept value on the full set within 5 % of the row's
+limit. A failed point is worse than any number, so a failed point outside the
+pruned set is a miss. The test fails when the sweep was run on another
+schematic. It also holds every prediction of the full set against its swept
+value with the bounds of signoff/prediction.bounds.toml, the card-view figures
+with the bound of their figure.
 
 Sizing
 ------
@@ -1189,8 +1278,9 @@ What the predictions leave out
   A static check of the start-up comparator's trip does not decide the start:
   with msa at 3 units and mse at 1 the comparator can never kick, yet the
   start-up bench started at tt;
-* a comparison at every corner, and at points off the locked corners, which
-  are the work of ``kaygap compare`` and of the corners stage;
+* a comparison with runs of its own at every corner, which is the work of
+  ``kaygap compare``; the committed sweep holds the predictions at every point
+  of the full set (Corner pruning);
 * the voltage coefficient of the res_xhigh_po body, since the resistor table
   is taken at 1 µA a segment;
 * the kick device and the start-up pull-up stack in the operating point and

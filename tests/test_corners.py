@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from kaygap import bounds as prediction_bounds
 from kaygap.core import PredictError
 from kaygap.corners import (BAND, FAILED, FIGURES, SWEEP_COLUMNS, SweepError, full_set, hold, netlist_digest,
                             point_key, point_record, prune, read_sweep)
@@ -18,6 +19,11 @@ PSRR = {"name": "psrr", "min": 40}
 
 # figures that the committed sweep does not hold, with the reason; each stays a listed miss
 NOT_SWEPT = {"spread": "the sweep has no mismatch runs; the spread row is sampled at tt alone"}
+
+# the locked bound that holds each figure's predictions, the card view with its figure's own
+BOUNDS = {"tempco": "tempco", "tempco_card": "tempco", "supply_current": "supply_current",
+          "supply_current_card": "supply_current", "line": "line", "spread": "spread", "noise": "noise",
+          "noise_card": "noise", "psrr": "psrr", "phase_margin": "phase_margin"}
 
 # figures whose pruned worst misses the swept worst by more than 5 % of the limit, with what was seen
 MISSES = {}
@@ -224,3 +230,18 @@ def test_corners_file_holds_every_figure(pruned):
         assert 1 <= entry["pruned"] == len(entry["kept"]) <= entry["full"] == len(entry["values"])
         worst = point_key(entry["worst_point"])
         assert worst in [point_key(kept) for kept in entry["kept"]]
+
+
+@pytest.mark.parametrize("figure", [
+    pytest.param(figure, marks=pytest.mark.xfail(strict=True, reason=NOT_SWEPT[figure]))
+    if figure in NOT_SWEPT else figure for figure in FIGURES])
+def test_every_prediction_against_sweep(figure, pruned, swept):
+    bound = prediction_bounds.load(ROOT / "signoff" / "prediction.bounds.toml")[BOUNDS[figure]]
+    assert figure in swept, f"the sweep holds no {figure}"
+    misses = []
+    for record in pruned["figures"][figure]["values"]:
+        point = point_key(record)
+        simulated = swept[figure][point]
+        if simulated == FAILED or not bound.agrees(record["value"], simulated):
+            misses.append(f"{point}: predicted {record['value']:.5g}, swept {simulated}")
+    assert not misses, f"{len(misses)} points outside the {bound.name} bound: " + "; ".join(misses[:5])
