@@ -508,6 +508,96 @@ schematic. It also holds every prediction of the full set against its swept
 value with the bounds of signoff/prediction.bounds.toml, the card-view figures
 with the bound of their figure.
 
+The sweep of tests/cases/sweep.csv was run by ``python3 benches/sweep.py run
+--jobs 2`` under ``taskset -c 0,1`` at commit 5aa91a6, on the sizing that
+``make`` builds from design/bandgap.toml. Its 810 runs took 1663 s of wall time
+and 55 CPU minutes, and none failed. The temp bench took most of it, about 38 s
+a run against 0.5 to 1.7 s for the point benches. At the same commit,
+``make corners JOBS=2`` took 82 s of wall time and 161 s of CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 9 27 27 11 9
+
+   * - Figure
+     - Kept
+     - Worst predicted
+     - Worst swept, full set
+     - Pruned set
+     - Largest error
+   * - tempco (ppm/°C)
+     - 6 of 45
+     - 36.68, ss, res high, 1.62 V
+     - 37.06, ss, res high, 1.62 V
+     - 37.06
+     - 0.61
+   * - tempco, card (ppm/°C)
+     - 3 of 45
+     - 37.53, sf, res high, 1.98 V
+     - 37.31, sf, res high, 1.98 V
+     - 37.31
+     - 0.28
+   * - supply current (µA)
+     - 45 of 135
+     - 23.58, ff, res low, 27 °C, 1.98 V
+     - 23.59, ff, res low, 27 °C, 1.98 V
+     - 23.59
+     - 0.04
+   * - supply current, card (µA)
+     - 15 of 135
+     - 29.69, ff, res low, 125 °C, 1.98 V
+     - 29.71, ff, res low, 125 °C, 1.98 V
+     - 29.71
+     - 0.04
+   * - line (mV/V)
+     - 45 of 45
+     - 0.437, fs, res low, 125 °C
+     - 0.438, fs, res low, 125 °C
+     - 0.438
+     - 0.005
+   * - noise (nV/√Hz)
+     - 3 of 135
+     - 248.2, sf, res high, 125 °C, 1.98 V
+     - 248.3, sf, res high, 125 °C, 1.98 V
+     - 248.3
+     - 0.44
+   * - noise, card (nV/√Hz)
+     - 3 of 135
+     - 242.9, sf, res high, −40 °C, 1.98 V
+     - 243.1, sf, res high, −40 °C, 1.98 V
+     - 243.1
+     - 0.43
+   * - PSRR (dB)
+     - 8 of 135
+     - 60.23, fs, res low, −40 °C, 1.62 V
+     - 60.29, fs, res low, −40 °C, 1.62 V
+     - 60.29
+     - 1.35
+   * - phase margin (°)
+     - 3 of 135
+     - 54.80, sf, res high, −40 °C, 1.62 V
+     - 54.25, sf, res high, −40 °C, 1.62 V
+     - 54.25
+     - 0.57
+   * - spread (σ/mean)
+     - 6 of 45
+     - 0.00523, sf, res high, 27 °C, 1.98 V
+     - not swept
+     - not swept
+     - not swept
+
+Every pruned set holds the swept worst point itself, so the pruned and the
+full worst are equal for every swept figure, and no figure is a listed miss.
+The largest error is that of a prediction against its swept value over the
+whole set, and every one lies within its bound of
+signoff/prediction.bounds.toml. The noise of the simulated view is worst at
+125 °C, because its resistor bodies keep their value over temperature while
+their thermal noise rises with it. The card view is worst at sf, res high,
+−40 °C, where the bodies are at their highest value and the PNP's beta at its
+lowest (finding R13).
+The spread is a listed miss of both tests (xfail), because the mc bench is not
+swept.
+
 Sizing
 ------
 
