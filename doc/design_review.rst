@@ -76,12 +76,12 @@ The findings below are those of the Design review of the architecture that held,
      - At sf and -40 °C the PNP's beta halves and its flicker noise rises 1.5 times, so noise reached 300 to 346 nV/√Hz.
      - blocks noise row
      - vref is the tap of R4 at k = 5/7 (R4a 2 units, R4b 5 units).
-     - noise bench at sf and -40 °C (row noise). kaygap size writes the tap from the vref target at the closed-loop output current, R4b with a trim segment of its own (R4a 2 units, R4b 4 units and 32 µm for the kept N = 48). Corner pruning is not built yet (kaygap:corners).
+     - noise bench at sf and -40 °C (row noise). kaygap size writes the tap from the vref target at the closed-loop output current, R4b with a trim segment of its own (R4a 2 units, R4b 4 units and 32 µm for the kept N = 48). kaygap corners keeps sf, res high, −40 °C for the card-view noise, whose worst it is (242.9 nV/√Hz predicted, 243.1 swept), and sf, res high, 125 °C for the simulated view, whose bodies keep their value over temperature (248.2 and 248.3); tests/test_corners.py holds both pruned sets against the full sweep of tests/cases/sweep.csv.
    * - R14
      - A PNP table against current and temperature alone cannot see the beta change of R13.
      - blocks the pruning check
      - PNP tables are taken against process corner too.
-     - not built yet (kaygap:tables, kaygap:corners).
+     - tests/test_corners.py holds the pruned noise sets and every noise prediction of the 135 points against the full ngspice sweep (tests/cases/sweep.csv), within 0.5 nV/√Hz at every point.
    * - R15
      - A slope of Vref against VA - VB fitted over 200 samples carries a 12 to 18 % standard error.
      - blocks the faults
@@ -146,7 +146,7 @@ The findings below are those of the Design review of the architecture that held,
      - At sf with res and cap low and −40 °C the predicted line was 1.85 mV/V against 0.197 from the line bench. The predicted vref stepped by 0.6 mV between 1.62 and 1.66 V, all of it from a false systematic offset, because the pair's output-side device sat at 0.18 V of drain-source voltage between the table's points at 0.1 and 0.2 V, where the spline overshot the knee. Headroom was judged at 1.8 V only.
      - a prediction far outside its bound where no test looks
      - The MOS tables step the drain in 25 mV up to 0.3 V and in 0.1 V above. The spline along the drain takes its slopes on the uneven grid. The prediction there is now 0.204 mV/V. Tail, output and mirror headroom are also given and judged at 1.62 V (0.128 V least output headroom, sf, −40 °C).
-     - tests/test_predict.py (the line at that point against a run of the line bench with its bound, the pair's current rising with its drain across the knee there, the output headroom at 1.62 V against 1.8 V). Holding every prediction at every point of the full sweep is the corners issue's work (kaygap:corners).
+     - tests/test_predict.py (the line at that point against a run of the line bench with its bound, the pair's current rising with its drain across the knee there, the output headroom at 1.62 V against 1.8 V). tests/test_corners.py holds every prediction of the full corner set against the committed sweep with the locked bounds; the line is within 0.005 mV/V at every point.
    * - R24
      - No code read signoff/prediction.bounds.toml while the tool's document said every figure lies inside its bounds, and the tests used tolerances of their own. The pending reason of drop_voff named a cause that no longer held, the sizing step had no pending row, and the least-mirror-headroom test would have caught a reversed pick only by 2 mV within a 20 mV tolerance.
      - degrades the checks

@@ -363,7 +363,8 @@ finite number are refused.
 Until ``kaygap compare`` runs its own simulations at every corner, the unit
 tests hold one point of each predicted figure against a bench of signoff or a
 closed-loop run of the hand calculation, each with its bound and with the
-tolerance the test writes beside it.
+tolerance the test writes beside it. The committed sweep of Corner pruning
+holds every point of the full corner set as well, with the bounds alone.
 
 .. list-table::
    :header-rows: 1

@@ -38,7 +38,7 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs, checks the 
 | kaygap/ | the Python package: table extraction and lookup, the netlist writer and the predictions |
 | benches/ | ngspice testbenches and their post scripts |
 | signoff/ | signoff configuration, locked limits and bounds, pending list |
-| doc/ | hand calculation, device tables, the tool's method and design review |
+| doc/ | hand calculation, device tables, the tool's method with its corner pruning, the crossings, and design review |
 | tests/ | pytest; tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted patches |
 
 ## Tools
