@@ -134,6 +134,7 @@ def _combination(process, sheet):
 def evaluate(sizing, tables_folder, jobs=1, kit=None):
     """{figure: [(point, value)]} over the full set, in the order of full_set."""
     pairs = list(itertools.product(PROCESSES, SHEETS))
+    jobs = min(jobs, len(pairs))
     if jobs == 1:
         _start(sizing, tables_folder, kit)
         parts = [_combination(*pair) for pair in pairs]
@@ -147,13 +148,13 @@ def evaluate(sizing, tables_folder, jobs=1, kit=None):
     return {figure: [(point, found[figure][point]) for point in full_set(figure)] for figure in FIGURES}
 
 
-def corners(sizing, tables_folder, config, jobs=1, report=print, root=".", kit=None):
+def corners(sizing, tables_folder, config, jobs=1, root=".", kit=None):
     load_design(sizing)
     _, specs = read_config(config, root)
     for figure, (row, _, _) in FIGURES.items():
         if row not in specs:
             raise PredictError(f"the configuration has no row {row}")
-    start, cpu = time.monotonic(), time.process_time()
+    start = time.monotonic()
     values = evaluate(sizing, tables_folder, jobs, kit)
     wall = time.monotonic() - start
 
@@ -192,10 +193,10 @@ def point_key(record):
 def run(sizing, tables_folder, config, out, jobs=None, report=print, kit=None):
     jobs = jobs or min(os.cpu_count() or 1, len(PROCESSES) * len(SHEETS))
     start = time.monotonic()
-    result = corners(sizing, tables_folder, config, jobs, report, kit=kit)
+    result = corners(sizing, tables_folder, config, jobs, kit=kit)
     report(summary(result))
     write(result, out)
-    report(f"corners: written to {out} in {time.monotonic() - start:.0f} s with {jobs} jobs")
+    report(f"corners: written to {out} in {time.monotonic() - start:.0f} s, {jobs} at a time")
     return result
 
 

@@ -6,8 +6,8 @@ import pytest
 
 from kaygap import bounds as prediction_bounds
 from kaygap.core import PredictError
-from kaygap.corners import (BAND, FAILED, FIGURES, SWEEP_COLUMNS, SweepError, full_set, hold, netlist_digest,
-                            point_key, point_record, prune, read_sweep)
+from kaygap.corners import (BAND, FAILED, FIGURES, SWEEP_COLUMNS, SweepError, corners, full_set, hold,
+                            netlist_digest, point_key, point_record, prune, read_sweep)
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ROOT / "build" / "sizing" / "corners.json"
@@ -106,6 +106,13 @@ def test_value_that_is_not_a_number_fails(value):
 def test_row_without_limit_fails():
     with pytest.raises(PredictError, match="neither max nor min"):
         prune([(full_set("noise")[0], 250.0)], {"name": "noise"})
+
+
+def test_configuration_without_a_row_fails(tmp_path):
+    config = tmp_path / "bandgap.toml"
+    config.write_text('[[spec]]\nname = "noise"\nfigure = "noise.vn_10k"\nmax = 300\n')
+    with pytest.raises(PredictError, match="no row tempco"):
+        corners(ROOT / "design" / "bandgap_hand.json", ROOT / "build" / "tables", config)
 
 
 # sweep file
