@@ -432,10 +432,10 @@ Corner pruning
 corner set and keeps, for each figure, the points that set its worst value.
 It uses the operating point and the small-signal model of ``kaygap predict``.
 The full set is the five process corners tt, ss, ff, sf and fs, each with res
-and cap together at their low, typical or high sheet corner (the sheet axis of
-the PNP and resistor tables; Ccomp is a MOS capacitor, which the cap corner
-does not move), at −40, 27 and 125 °C and at 1.62, 1.8 and 1.98 V, 135 points. A figure that spans an axis
-has no point on that axis.
+and cap together at their low, typical or high sheet corner, at −40, 27 and
+125 °C and at 1.62, 1.8 and 1.98 V, 135 points. The sheet corner moves the PNP
+and resistor tables. Ccomp is a MOS capacitor, which the cap corner does not
+move. A figure that spans an axis has no point on that axis.
 
 .. list-table::
    :header-rows: 1
@@ -513,8 +513,9 @@ The sweep of tests/cases/sweep.csv was run by ``python3 benches/sweep.py run
 --jobs 2`` under ``taskset -c 0,1`` at commit 5aa91a6, on the sizing that
 ``make`` builds from design/bandgap.toml. Its 810 runs took 1663 s of wall time
 and 55 CPU minutes, and none failed. The temp bench took most of it, about 38 s
-a run against 0.5 to 1.7 s for the point benches. At the same commit,
-``make corners JOBS=2`` took 82 s of wall time and 161 s of CPU time.
+a run against 0.5 to 1.7 s for the point benches. At commit e9dc28f, which
+has the same kaygap package, ``make corners JOBS=2`` under ``taskset -c 0,1``
+took 82 s of wall time and 161 s of CPU time.
 
 .. list-table::
    :header-rows: 1
