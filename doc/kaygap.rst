@@ -515,7 +515,8 @@ The sweep of tests/cases/sweep.csv was run by ``python3 benches/sweep.py run
 and 55 CPU minutes, and none failed. The temp bench took most of it, about 38 s
 a run against 0.5 to 1.7 s for the point benches. At commit e9dc28f, which
 has the same kaygap package, ``make corners JOBS=2`` under ``taskset -c 0,1``
-took 82 s of wall time and 161 s of CPU time.
+took 82 s of wall time and 161 s of CPU time, and 100 s in the run of
+.ci/run on a clean clone of commit 5269cc7 held to 2 cores.
 
 .. list-table::
    :header-rows: 1
