@@ -13,7 +13,7 @@ This revision holds the design targets in design/bandgap.toml, the block's sizin
 | `make sweep` | outside CI: runs every bench but the mc bench at the 135 points of the full corner set into build/sweep/ and writes tests/cases/sweep.csv from the runs |
 | `make crossings` | outside CI: prints every bench's figures at the crossings of doc/crossings.rst, from the same runs |
 
-Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. In the run of .ci/run on a clean clone of commit cf24920 held to 2 cores (`taskset -c 0,1`), `make` took 428 s of wall time and 11.1 CPU minutes. On two idle cores `kaygap size --jobs 2` alone took 137 s at the same commit (three candidates, two at a time), and at commit 5bbf378 `kaygap tables --jobs 2` took 138 s and `kaygap predict` 39 s on one core; the testbenches took 102 s in the run of .ci/run at 5bbf378, and the venv and the two layouts take the rest. In the same run on a clean clone of commit 5269cc7, `make` took 621 s of wall time and 16.5 CPU minutes, of which `kaygap corners --jobs 2` took 100 s.
+Both commands first make a Python virtual environment in build/venv from requirements.txt, install the kaygap package into it (editable, from pyproject.toml), and put build/venv/bin ahead of PATH for every recipe, so the post scripts that signoff starts run in it too. The venv is made again whenever requirements.txt or pyproject.toml changes. The figures of `make` are shown as `signoff sim` prints them, each beside the limit of its row, and none is held against that limit, which is left to signoff. The raw output of each testbench is kept in build/figures/. `make` fails when a testbench does not run, prints no figure, or prints a line that cannot be read. The testbenches run without mismatch samples, except the mc bench, whose figure is the spread of its 40 samples; the samples of the other rows are left to the sign-off of `make test`. In the run of .ci/run on a clean clone of commit cf24920 held to 2 cores (`taskset -c 0,1`), `make` took 428 s of wall time and 11.1 CPU minutes. On two idle cores `kaygap size --jobs 2` alone took 137 s at the same commit (three candidates, two at a time), and at commit 5bbf378 `kaygap tables --jobs 2` took 138 s and `kaygap predict` 39 s on one core; the testbenches took 102 s in the run of .ci/run at 5bbf378, and the venv and the two layouts take the rest. In a run of .ci/run on a clean clone of commit 5269cc7 held to 2 cores, `make` took 621 s of wall time and 16.5 CPU minutes, of which `kaygap corners --jobs 2` took 100 s.
 
 ## kaygap
 
