@@ -28,6 +28,11 @@ each writes its result under build/.
      - a sizing file, build/tables/, signoff/bandgap.toml and the limits it
        includes
      - build/sizing/predictions.json and a table on the terminal
+   * - ``kaygap corners --sizing FILE``
+     - a sizing file, build/tables/, signoff/bandgap.toml and the limits it
+       includes
+     - build/sizing/corners.json and the kept points of each figure on the
+       terminal
 
 ``make`` runs them in this order. ``make netlist``, ``make predict`` and the
 layout generators read the sizing file that the Makefile's ``SIZING`` names,
@@ -358,7 +363,9 @@ finite number are refused.
 ``kaygap compare`` (below) holds every bounded figure at every corner. Beside
 it, the unit tests hold one point of each predicted figure against a bench of
 signoff or a closed-loop run of the hand calculation, each with its bound and
-with the tolerance the test writes beside it.
+with the tolerance the test writes beside it, and the committed sweep of
+`Corner pruning`_ holds every point of the full corner set with the bounds
+alone.
 
 .. list-table::
    :header-rows: 1
@@ -418,6 +425,182 @@ with the tolerance the test writes beside it.
 The offset terms of σ(VA − VB) are also held apart against
 equation (7) of the hand calculation with the tables' own coefficients, within
 5 %, because each of them alone can move σ(VA − VB) by less than the bound.
+
+Corner pruning
+--------------
+
+``kaygap corners`` evaluates every figure that a row bounds over the full
+corner set and keeps, for each figure, the points that set its worst value.
+It uses the operating point and the small-signal model of ``kaygap predict``.
+The full set is the five process corners tt, ss, ff, sf and fs, each with res
+and cap together at their low, typical or high sheet corner, at −40, 27 and
+125 °C and at 1.62, 1.8 and 1.98 V, 135 points. The sheet corner moves the PNP
+and resistor tables. Ccomp is a MOS capacitor, which the cap corner does not
+move. A figure that spans an axis has no point on that axis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Figure
+     - Points
+     - Taken at
+   * - supply current, noise at 10 kHz (both views), PSRR, phase margin
+     - 135
+     - every process, sheet, temperature and supply
+   * - tempco (both views)
+     - 45
+     - every process, sheet and supply, over −40 to 125 °C
+   * - line
+     - 45
+     - every process, sheet and temperature, over 1.62 to 1.98 V
+   * - spread
+     - 45
+     - every process, sheet and supply, at 27 °C where the mc row runs
+
+The margin of a value is its distance inside the row's limit: the limit less
+the value for a max, the value less the limit for a min, and below zero for a
+value that misses. With m\ :sub:`w` the least margin over the full set, a point
+of margin m is kept when
+
+.. math::
+
+   m - m_w \le 0.10\,|m_w|
+
+so with a noise worst of 250 nV/√Hz against a limit of 300, every point up to
+245 nV/√Hz is kept, and with a worst that misses by 20, every point within 2
+of it. A figure far inside its limit keeps many points, because its band is
+wide: the line sensitivity, at most 0.44 mV/V against 5, keeps every point.
+
+build/sizing/corners.json holds, for each figure, the row and its limit, the
+worst value and its point, the counts of the full and the pruned set, the
+kept points with their values and every value of the full set. The command
+prints the same per figure, with the ratio of the full set to the pruned one.
+``make corners`` runs it with ``--jobs`` set to the make's JOBS, one process
+and sheet corner a worker, and ``make`` runs it before the benches.
+
+Full sweep
+~~~~~~~~~~
+
+``make sweep`` runs the project's benches at every point of the full set,
+outside CI, and writes tests/cases/sweep.csv from the runs. benches/sweep.py
+writes each deck as signoff does: the combined library at the point's process
+and sheet corner, the options of signoff/bandgap.toml with seed 1, one
+ngspice thread, the written schematic of build/cells/ and the bench's own
+post. The loop and card benches run as the commands that signoff starts,
+with its environment. A bench that sweeps temperature (temp, card_temp) runs
+at 27 °C and one that sweeps the supply (line) at 1.8 V. Each run is kept in
+build/sweep/ with a result.json and is not run again, and a folder of runs of
+another schematic is refused. The mc bench is not swept, so the spread has no
+swept value.
+
+sweep.csv gives one value a row (figure, process, res, temp, vdd, value),
+where an empty temp or vdd is an axis that the figure spans, and ``failed``
+marks a point at which the bench refused the block. Its first line names the
+commit and the sha256 of the schematic without its comment lines. A missing or
+garbled file, an unknown figure, a point outside the figure's set, a point given
+twice or missing, and a value that is not a finite number are refused.
+
+tests/test_corners.py holds the pruned set of build/sizing/corners.json
+against the sweep: for each figure the worst swept value on the pruned points
+must equal the worst swept value on the full set within 5 % of the row's
+limit. A failed point is worse than any number, so a failed point outside the
+pruned set is a miss. The test fails when the sweep was run on another
+schematic. It also holds every prediction of the full set against its swept
+value with the bounds of signoff/prediction.bounds.toml, the card-view figures
+with the bound of their figure.
+
+The sweep of tests/cases/sweep.csv was run by ``python3 benches/sweep.py run
+--jobs 2`` under ``taskset -c 0,1`` at commit 5aa91a6, on the sizing that
+``make`` builds from design/bandgap.toml. Its 810 runs took 1663 s of wall time
+and 55 CPU minutes, and none failed. The temp bench took most of it, about 38 s
+a run against 0.5 to 1.7 s for the point benches. At commit e9dc28f, which
+has the same kaygap package, ``make corners JOBS=2`` under ``taskset -c 0,1``
+took 82 s of wall time and 161 s of CPU time, and 100 s in the run of
+.ci/run on a clean clone of commit 5269cc7 held to 2 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 9 27 27 11 9
+
+   * - Figure
+     - Kept
+     - Worst predicted
+     - Worst swept, full set
+     - Pruned set
+     - Largest error
+   * - tempco (ppm/°C)
+     - 6 of 45
+     - 36.68, ss, res high, 1.62 V
+     - 37.06, ss, res high, 1.62 V
+     - 37.06
+     - 0.61
+   * - tempco, card (ppm/°C)
+     - 3 of 45
+     - 37.53, sf, res high, 1.98 V
+     - 37.31, sf, res high, 1.98 V
+     - 37.31
+     - 0.28
+   * - supply current (µA)
+     - 45 of 135
+     - 23.58, ff, res low, 27 °C, 1.98 V
+     - 23.59, ff, res low, 27 °C, 1.98 V
+     - 23.59
+     - 0.04
+   * - supply current, card (µA)
+     - 15 of 135
+     - 29.69, ff, res low, 125 °C, 1.98 V
+     - 29.71, ff, res low, 125 °C, 1.98 V
+     - 29.71
+     - 0.04
+   * - line (mV/V)
+     - 45 of 45
+     - 0.437, fs, res low, 125 °C
+     - 0.438, fs, res low, 125 °C
+     - 0.438
+     - 0.005
+   * - noise (nV/√Hz)
+     - 3 of 135
+     - 248.2, sf, res high, 125 °C, 1.98 V
+     - 248.3, sf, res high, 125 °C, 1.98 V
+     - 248.3
+     - 0.44
+   * - noise, card (nV/√Hz)
+     - 3 of 135
+     - 242.9, sf, res high, −40 °C, 1.98 V
+     - 243.1, sf, res high, −40 °C, 1.98 V
+     - 243.1
+     - 0.43
+   * - PSRR (dB)
+     - 8 of 135
+     - 60.23, fs, res low, −40 °C, 1.62 V
+     - 60.29, fs, res low, −40 °C, 1.62 V
+     - 60.29
+     - 1.35
+   * - phase margin (°)
+     - 3 of 135
+     - 54.80, sf, res high, −40 °C, 1.62 V
+     - 54.25, sf, res high, −40 °C, 1.62 V
+     - 54.25
+     - 0.57
+   * - spread (σ/mean)
+     - 6 of 45
+     - 0.00523, sf, res high, 27 °C, 1.98 V
+     - not swept
+     - not swept
+     - not swept
+
+Every pruned set holds the swept worst point itself, so the pruned and the
+full worst are equal for every swept figure, and no figure is a listed miss.
+The largest error is that of a prediction against its swept value over the
+whole set, and every one lies within its bound of
+signoff/prediction.bounds.toml. The noise of the simulated view is worst at
+125 °C, because its resistor bodies keep their value over temperature while
+their thermal noise rises with it. The card view is worst at sf, res high,
+−40 °C, where the bodies are at their highest value and the PNP's beta at its
+lowest (finding R13).
+The spread is a listed miss of both tests (xfail), because the mc bench is not
+swept.
 
 Sizing
 ------
@@ -1452,8 +1635,6 @@ What the predictions leave out
   A static check of the start-up comparator's trip does not decide the start:
   with msa at 3 units and mse at 1 the comparator can never kick, yet the
   start-up bench started at tt;
-* a comparison at points off the locked corners, which is the work of the
-  corners stage;
 * the voltage coefficient of the res_xhigh_po body, since the resistor table
   is taken at 1 µA a segment;
 * the kick device and the start-up pull-up stack in the operating point and
