@@ -1,6 +1,6 @@
 # kaygap
 
-kaygap is a sizing tool for a current-mode bandgap reference on the SKY130 1.8 V devices, and the reference block that proves it. The tool extracts gm/ID, PNP, resistor and mismatch tables from sky130_fd_pr by batch ngspice, sizes the bandgap with the bandgap equations, carries the amplifier offset through the PTAT term, and predicts tempco, noise and spread before the block is simulated. The block is a Banba core with N = 48 (pnp_05v5_W3p40L3p40, res_xhigh_po), laid out in Magic and signed off with `signoff`.
+kaygap is a sizing tool for a current-mode bandgap reference on the SKY130 1.8 V devices, and the reference block that proves it. The tool extracts gm/ID, PNP, resistor and mismatch tables from sky130_fd_pr by batch ngspice, sizes the bandgap with the bandgap equations, carries the amplifier offset through the PTAT term, and predicts tempco, noise and spread before the block is simulated. The block is a Banba core with N = 48 (pnp_05v5_W3p40L3p40, res_xhigh_po), laid out in Magic and signed off with `signoff`. Its output vref is the unbuffered tap of R4, so it drives only MOS gates and capacitance and takes no dc current.
 
 This revision holds the design targets in design/bandgap.toml, the block's sizing written from them by `kaygap size`, its schematic written from that sizing, the layout of the arrays, the four subcells and the whole block drawn from the same sizing, every testbench of the specification, and six stages of the tool: `kaygap tables`, `kaygap size`, `kaygap netlist`, `kaygap predict` for the DC, temperature and small-signal figures, `kaygap corners`, which prunes the full corner set to the points that set each figure's worst value, and `kaygap compare`, which holds the predictions against ngspice. The hand sizing of the hand calculation (N = 24), design/bandgap_hand.json, is the input of the unit tests; the N = 24 candidate of `kaygap size` reproduces its unit counts, and lands R3 and the tap of R4 with trim segments of their own where the hand rounded them to whole units. signoff runs every row of the specification on the extracted netlist of the whole block. What is missing is listed in signoff/pending.
 
